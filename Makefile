@@ -6,13 +6,13 @@ LEAVES := plucol_pixel plucol_colload plucol_inject plucol_ota plucol_sc plucol_
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/plucol.toml
 
-.PHONY: all build netlist rtl frame seq-alone test clean
+.PHONY: all build netlist layout pictures rtl frame crossing seq-alone test clean
 
 all: frame
 
-build: netlist rtl
+build: netlist rtl layout
 
-netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice) $(BUILD)/xschem/plucol_core.spice
+netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice) $(BUILD)/xschem/plucol_core.spice $(BUILD)/xschem/plucol_core_lvs.spice
 
 # leaf netlists; xschem needs its own folder under HOME
 $(BUILD)/xschem/%.spice: cells/%.sch cells/%.sym
@@ -27,6 +27,36 @@ $(BUILD)/xschem/plucol_core.spice: cells/plucol_core.sch cells/plucol_core.sym c
 	$(XSCHEM) -o $(BUILD)/xschem/tmp_core $<
 	awk '/^\.subckt plucol_core /{keep=1} keep{print} /^\.ends/{keep=0}' $(BUILD)/xschem/tmp_core/plucol_core.spice > $@
 	rm -r $(BUILD)/xschem/tmp_core
+
+# the core with both leaves, the schematic that the drawn assembly is compared with
+$(BUILD)/xschem/plucol_core_lvs.spice: cells/plucol_core.sch cells/plucol_core.sym $(BUILD)/xschem/plucol_ota.spice $(BUILD)/xschem/plucol_sc.spice
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(BUILD)/xschem/tmp_core_lvs $<
+	grep -v '^\*\*' $(BUILD)/xschem/tmp_core_lvs/plucol_core.spice | grep -v '^\.end$$' > $@
+	rm -r $(BUILD)/xschem/tmp_core_lvs
+
+# drawn cells, GDS and .mag in build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := plucol_ota plucol_sc
+
+layout: $(BUILD)/layout/plucol_core.gds
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
+	rm -rf $(BUILD)/layout/$* $@
+	mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && $(MAGIC) ../../../$< </dev/null > ../$*.log 2>&1 || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	@grep 'drc errors' $(BUILD)/layout/$*.log
+	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+
+$(BUILD)/layout/plucol_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+# datasheet picture of the drawn core, committed; KLayout renders it headless
+PYTHON_EXE ?= python3
+
+pictures: doc/plucol_core_layout.png
+
+doc/plucol_core_layout.png: $(BUILD)/layout/plucol_core.gds scripts/layout_picture.py
+	$(PYTHON_EXE) scripts/layout_picture.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 # sequencer for d_cosim
 rtl: $(BUILD)/plucol_seq_cosim.vvp
@@ -46,6 +76,13 @@ seq-alone: rtl
 frame: build
 	signoff sim $(CONFIG) frame --corner tt
 	@cat $(BUILD)/signoff/plucol.sim.frame/spec/frame/tt/post.log
+
+# shortest benches at the passives-against-transistors crossings, outside CI
+CROSSING_BENCHES := testlevel row stability noise wake linearity inject pixel
+
+crossing: build
+	signoff sim signoff/crossing/plucol_crossing.toml $(CROSSING_BENCHES) \
+		--corner ss_lowrc_cold,ff_highrc_hot --samples 0 -j 4
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -38,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 noise v(sum_a) vcol_a dec 40 100 1g 1
-echo "s1_noise_v = $&onoise_total.m.xsc_a.xms1.msky130_fd_pr__pfet_01v8"
+print all > noise_reset_parts.txt
 setplot noise1
 wrdata noise_reset.dat onoise_spectrum
 noise v(col_b) vpd_b dec 40 100 1g

@@ -151,22 +151,6 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l109 lab=tail4}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l110 lab=vbn}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l112 lab=vss}
-C {devices/capa.sym} 1800 300 0 0 {name=Cw1 value=5f m=1}
-C {devices/lab_pin.sym} 1800 270 0 0 {name=l113 lab=out}
-C {devices/lab_pin.sym} 1800 330 0 0 {name=l114 lab=vss}
-C {devices/capa.sym} 1950 300 0 0 {name=Cw2 value=2f m=1}
-C {devices/lab_pin.sym} 1950 270 0 0 {name=l115 lab=fold_left}
-C {devices/lab_pin.sym} 1950 330 0 0 {name=l116 lab=vss}
-C {devices/capa.sym} 2100 300 0 0 {name=Cw3 value=2f m=1}
-C {devices/lab_pin.sym} 2100 270 0 0 {name=l117 lab=fold_right}
-C {devices/lab_pin.sym} 2100 330 0 0 {name=l118 lab=vss}
-C {devices/capa.sym} 2250 300 0 0 {name=Cw4 value=2f m=1}
-C {devices/lab_pin.sym} 2250 270 0 0 {name=l119 lab=mirror}
-C {devices/lab_pin.sym} 2250 330 0 0 {name=l120 lab=vss}
-C {devices/capa.sym} 2400 300 0 0 {name=Cw5 value=2f m=1}
-C {devices/lab_pin.sym} 2400 270 0 0 {name=l121 lab=tail}
-C {devices/lab_pin.sym} 2400 330 0 0 {name=l122 lab=vss}
-T {wire estimate} 1800 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 300 0 0 {name=Cout model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 270 0 0 {name=l132 lab=out}
 C {devices/lab_pin.sym} 2600 330 0 0 {name=l133 lab=vss}

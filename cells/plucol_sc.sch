@@ -13,9 +13,6 @@ T {the plate sits at vref in P1, where the pfet carries it, W 4 so less of its n
 T {lvt pair to out, because standard devices leave a 300 kOhm gap near 0.9 V at ss 1.62 V -20 C} 0 -180 0 0 0.2 0.2 {}
 T {unit 100 fF, (W + 0.15 um)^2 at 2 fF/um^2, c0 is the capm top plate} 650 -400 0 0 0.2 0.2 {}
 T {corner dummies of the 3 x 3 array} 650 -20 0 0 0.2 0.2 {}
-T {bottom plate estimate} 650 160 0 0 0.2 0.2 {}
-T {wire estimate} 950 160 0 0 0.2 0.2 {}
-T {out to sum coupling, kept below 0.5 fF for gain} 1310 180 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -900 -500 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -470 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -900 -440 0 0 {name=p3 lab=col}
@@ -142,24 +139,6 @@ C {devices/lab_pin.sym} 890 -70 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1010 -100 0 0 {name=Cdummy4 model=cap_mim_m3_1 W=6.92 L=6.92 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1010 -130 0 0 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 1010 -70 0 0 {name=l94 lab=vss}
-C {devices/capa.sym} 650 100 0 0 {name=Cbcol value=6f m=1}
-C {devices/lab_pin.sym} 650 70 0 0 {name=l95 lab=col}
-C {devices/lab_pin.sym} 650 130 0 0 {name=l96 lab=vss}
-C {devices/capa.sym} 770 100 0 0 {name=Cbplate value=1.5f m=1}
-C {devices/lab_pin.sym} 770 70 0 0 {name=l97 lab=plate}
-C {devices/lab_pin.sym} 770 130 0 0 {name=l98 lab=vss}
-C {devices/capa.sym} 950 100 0 0 {name=Cwsum value=2f m=1}
-C {devices/lab_pin.sym} 950 70 0 0 {name=l99 lab=sum}
-C {devices/lab_pin.sym} 950 130 0 0 {name=l100 lab=vss}
-C {devices/capa.sym} 1070 100 0 0 {name=Cwout value=3f m=1}
-C {devices/lab_pin.sym} 1070 70 0 0 {name=l101 lab=out}
-C {devices/lab_pin.sym} 1070 130 0 0 {name=l102 lab=vss}
-C {devices/capa.sym} 1190 100 0 0 {name=Cwplate value=1f m=1}
-C {devices/lab_pin.sym} 1190 70 0 0 {name=l103 lab=plate}
-C {devices/lab_pin.sym} 1190 130 0 0 {name=l104 lab=vss}
-C {devices/capa.sym} 1310 100 0 0 {name=Cwcross value=0.2f m=1}
-C {devices/lab_pin.sym} 1310 70 0 0 {name=l105 lab=sum}
-C {devices/lab_pin.sym} 1310 130 0 0 {name=l106 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -300 0 0 {name=Msx L=0.15 W=16 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 -330 0 0 {name=l140 lab=out}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l141 lab=p1_b}

@@ -138,5 +138,18 @@ on the schematic.
    * - pixel at ss, 1.62 V, 85 C and at ff, 1.62 V, 85 C
      - step ratio 0.845 and 0.862 at the least
 
-The passives-against-transistors crossing (resistor and capacitor corners against the opposite
-transistor corner) has not been run yet.
+   * - testlevel, row, stability, noise, wake, linearity, inject and pixel at ss transistors with
+       low resistors and capacitors, 1.62 V, -20 C, no mismatch
+     - gain error 0.33 %, offset 2.83 mV, settling 460 ns, function error 1.40 and 1.47 %, margins
+       86.5 and 87.4 degrees or more, read noise 164 uV, start-up 0.26 us, nonlinearity 0.004 %,
+       injector step error 9e-6 %, step ratio 0.850 at the least
+   * - the same benches at ff transistors with high resistors and capacitors, 1.98 V, 85 C, no
+       mismatch
+     - gain error 0.24 %, offset 3.24 mV, settling 568 ns, function error 1.45 and 1.61 %, margins
+       86.4 and 87.9 degrees or more, read noise 184 uV, start-up 0.26 us, nonlinearity 0.007 %,
+       injector step error 2e-6 %, step ratio 0.876 at the least
+
+The passives-against-transistors runs are ``make crossing``, whose configuration
+``signoff/crossing/plucol_crossing.toml`` adds the two corners to ``signoff/plucol.toml``. The
+figures above are from the schematic as it stood before the core was drawn, with its estimated
+wire loads. Every row held at both, so no project row was added for them.

@@ -3,7 +3,7 @@ package provide plucol::measure 1.0
 
 namespace eval ::plucol::measure {
     namespace export read_table column crossings value_at settle_time line_fit \
-        inl_pct rows gain_offset function_errors quadrature startup_time \
+        inl_pct rows gain_offset function_errors kind_spread quadrature startup_time \
         sampled_power read_noise
 }
 
@@ -216,6 +216,23 @@ proc ::plucol::measure::function_errors {rows kinds gain full_scale} {
         lappend errors $error_pct
     }
     return $errors
+}
+
+# largest difference between the held outputs of the rows of one kind
+proc ::plucol::measure::kind_spread {rows kinds kind} {
+    if {[llength $rows] != [llength $kinds]} {
+        error "[llength $rows] rows found, [llength $kinds] expected"
+    }
+    set outputs {}
+    foreach row $rows each $kinds {
+        if {$each eq $kind} {
+            lappend outputs [dict get $row out]
+        }
+    }
+    if {[llength $outputs] < 2} {
+        error "[llength $outputs] $kind rows, two or more needed"
+    }
+    return [expr {[tcl::mathfunc::max {*}$outputs] - [tcl::mathfunc::min {*}$outputs]}]
 }
 
 proc ::plucol::measure::quadrature {parts} {

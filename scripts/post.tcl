@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # figures from a bench's waveform file in $SIGNOFF_DIR; any failure exits non-zero
 source [file join [file dirname [info script]] measure.tcl]
-namespace import ::plucol::measure::*
+source [file join [file dirname [info script]] netlist.tcl]
+namespace import ::plucol::measure::* ::plucol::netlist::*
 
 set nominal_gain 4.0
 set full_scale 0.8
@@ -66,6 +67,36 @@ proc testlevel {} {
     figure settle_ns [expr {1e9 * $settle}]
 }
 
+# the core alone: gain and input offset from the held output before and after the column
+# step, and the settling from the step
+proc core {} {
+    global nominal_gain settle_band
+    set table [read_table [run_file core.dat]]
+    set times [column $table time]
+    set col [column $table col]
+    set out [column $table out]
+    set low [tcl::mathfunc::min {*}$col]
+    set high [tcl::mathfunc::max {*}$col]
+    if {$high - $low < 0.1} {
+        error "the column never steps"
+    }
+    set edges [crossings $times $col [expr {($low + $high) / 2}] rise]
+    if {[llength $edges] != 1} {
+        error "[llength $edges] column steps found, one expected"
+    }
+    set step [lindex $edges 0]
+    set before [expr {$step - 50e-9}]
+    set end [lindex $times end]
+
+    set result [gain_offset [value_at $times $out $before] [value_at $times $out $end] \
+        [value_at $times $col $before] [value_at $times $col $end] \
+        [value_at $times [column $table vref] $before] $nominal_gain]
+    figure gain [dict get $result gain]
+    figure gain_error_pct [dict get $result gain_error_pct]
+    figure offset_mv [expr {1e3 * [dict get $result offset]}]
+    figure settle_ns [expr {1e9 * [settle_time $times $out $step $end $settle_band]}]
+}
+
 proc function {file kinds} {
     global nominal_gain full_scale
     set table [read_table [run_file $file]]
@@ -75,6 +106,11 @@ proc function {file kinds} {
         puts [format "row %-6s signal %.4f V reset %.4f V out %.4f V error %.3f %%" $kind \
             [dict get $row signal] [dict get $row reset] [dict get $row out] $error]
         figure function_error_pct $error
+    }
+
+    # an offset row must not remember the row before it
+    if {[llength [lsearch -all $kinds offset]] > 1} {
+        figure offset_row_spread_mv [expr {1e3 * [kind_spread $found $kinds offset]}]
     }
 }
 
@@ -128,12 +164,18 @@ proc noise {} {
             $sample_period $weight]
     }
 
-    set handle [open [run_file run.log] r]
-    set log [read $handle]
-    close $handle
-    if {![regexp -line {^s1_noise_v = (\S+)\s*$} $log -> s1] || ![string is double -strict $s1]} {
-        error "the noise deck printed no s1_noise_v"
+    # S1 by its nets, since an extraction renumbers its devices
+    set stage [read_subckt [run_file cells.spice] plucol_sc]
+    set switches [find_devices $stage sky130_fd_pr__pfet_01v8 p1e_b {sum out}]
+    if {[llength $switches] == 0} {
+        error "no pfet from sum to out with its gate on p1e_b in plucol_sc"
     }
+    set s1_parts {}
+    foreach name $switches {
+        lappend s1_parts [noise_part [run_file noise_reset_parts.txt] xsc_a.$name]
+    }
+    set s1 [quadrature $s1_parts]
+    figure s1_noise_v $s1
     set parts [read_noise $power(reset) $s1 $power(column) $power(amplify) $kelvin $cin $cf $csum]
     foreach name {ktc reset column amplify} {
         figure noise_${name}_uv [expr {1e6 * [dict get $parts $name]}]
@@ -145,12 +187,13 @@ proc noise {} {
 set command [lindex $argv 0]
 switch -- $command {
     testlevel {testlevel}
+    core {core}
     function {function [lindex $argv 1] [lrange $argv 2 end]}
     linearity {linearity}
     wake {wake}
     noise {noise}
     default {
-        puts stderr "usage: post.tcl testlevel|function FILE KINDS|linearity|wake|noise"
+        puts stderr "usage: post.tcl testlevel|core|function FILE KINDS|linearity|wake|noise"
         exit 2
     }
 }

@@ -290,3 +290,19 @@ tcltest::test readnoise-4 {a garbled part fails} -body {
 tcltest::test function-6 {a dark row with a 15 mV column step scores 100} -body {
     function_errors [list [row 1.0496 1.0346 1.26]] {dark} 4 0.8
 } -result 100.0
+
+# offset rows after different rows
+
+tcltest::test spread-1 {spread of the offset rows only, whatever their order} -body {
+    set rows [list [dict create out 1.1880] [dict create out 0.4] [dict create out 1.1874] [dict create out 1.1879]]
+    list [format %.4f [kind_spread $rows {offset gain offset offset} offset]] \
+        [format %.4f [kind_spread [lreverse $rows] {offset offset gain offset} offset]]
+} -result {0.0006 0.0006}
+
+tcltest::test spread-2 {one row of the kind fails} -body {
+    kind_spread [list [dict create out 1.1] [dict create out 0.4]] {offset gain} offset
+} -returnCodes error -result {1 offset rows, two or more needed}
+
+tcltest::test spread-3 {row count must match} -body {
+    kind_spread [list [dict create out 1.1]] {offset offset} offset
+} -returnCodes error -result {1 rows found, 2 expected}

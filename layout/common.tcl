@@ -1,0 +1,78 @@
+# drawing helpers shared by the cell scripts
+
+proc um {value} {
+    return ${value}um
+}
+
+# a kit device as a subcell with its origin at x y
+proc place {device name x y args} {
+    set definition [magic::gencell_makecell sky130::$device {*}$args]
+    load $::top
+    box 0 0 0 0
+    getcell $definition child 0 0 parent [um $x] [um $y]
+    identify $name
+    return $name
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# contact cut types between neighbouring routing layers, and the margin each metal needs around it
+array set ::cut {
+    li:metal1 mcon metal1:metal2 via1 metal2:metal3 via2 metal3:metal4 via3 metal4:metal5 via4
+}
+set ::routing {li metal1 metal2 metal3 metal4 metal5}
+set ::enclosure 0.1
+
+# a stack of contacts from one routing layer to another over a square of side size around x y
+proc via {from to x y {size 0.5}} {
+    set first [lsearch $::routing $from]
+    set last [lsearch $::routing $to]
+    if {$first < 0 || $last < 0} {
+        error "via: unknown layer $from or $to"
+    }
+    if {$first > $last} {
+        set swap $first
+        set first $last
+        set last $swap
+    }
+    set half [expr {$size / 2.0}]
+    set outer [expr {$half + $::enclosure}]
+    for {set index $first} {$index < $last} {incr index} {
+        set lower [lindex $::routing $index]
+        set upper [lindex $::routing [expr {$index + 1}]]
+        rect $lower [expr {$x - $outer}] [expr {$y - $outer}] [expr {$x + $outer}] [expr {$y + $outer}]
+        rect $upper [expr {$x - $outer}] [expr {$y - $outer}] [expr {$x + $outer}] [expr {$y + $outer}]
+        rect $::cut($lower:$upper) [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# a labelled port on a painted shape, numbered in the order of the calls
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make [incr ::port_index]
+    select clear
+}
+
+# each cell is drawn in its own empty folder under build/layout, so load starts from nothing
+proc start {name} {
+    set ::top $name
+    set ::port_index 0
+    drc on
+    drc style drc(full)
+    load $name -force
+}
+
+# full rules, the count on stdout for the make log, and the GDS beside the cell's folder
+proc finish {} {
+    load $::top
+    select top cell
+    drc check
+    drc catchup
+    puts "drc errors $::top: [drc listall count total]"
+    gds write ../$::top.gds
+}

@@ -1,0 +1,11 @@
+import sys
+
+import klayout.lay as lay
+
+gds, properties, png = sys.argv[1:4]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(properties)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 800, 600)
