@@ -50,6 +50,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 
 $(BUILD)/layout/plucol_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
+# the assembly reads its leaves' GDS, so a leaf's change redraws it
+
 # datasheet picture of the drawn core, committed; KLayout renders it headless
 PYTHON_EXE ?= python3
 
