@@ -13,8 +13,11 @@ threshold cancels in the difference. The 3T pixel's reset kTC noise is not remov
 reset level is read after the signal level and comes from a new reset (see Greig, Development of
 CMOS Active Pixel Sensors, section 3.5.6).
 
-Every figure below is from the schematic, with estimated wire and bottom-plate capacitance, in
-``signoff run signoff/plucol.toml`` (the run that ``make test`` makes). No layout exists yet.
+The OTA and the double sampling stage are drawn in Magic, and every bench simulates their
+capacitance extractions. The pixel, column load, injector and bias are simulated from their
+schematics with estimated wire loads. The figures below come from ``signoff run
+signoff/plucol.toml`` and ``signoff run signoff/plucol_core.toml``, the runs that ``make test``
+makes, in the closing run on a clean clone.
 
 Blocks
 ------
@@ -38,7 +41,7 @@ Blocks
        half-size dummy on the out side, Cf plate switches, a 6 pF load switched onto out during P1,
        local clock inverters
    * - plucol_core
-     - plucol_ota and plucol_sc
+     - plucol_ota and plucol_sc, drawn as one block with the wires between them
    * - plucol_bias
      - wide-swing cascode bias from the bench current, off while en is low
    * - plucol_channel
@@ -150,6 +153,10 @@ V0.
 Results
 -------
 
+Rows marked extracted are from benches in which plucol_ota and plucol_sc are capacitance
+extractions of their layouts. The core rows are from the core bench on the extraction of the whole
+plucol_core assembly, with the wires between the two cells.
+
 .. list-table::
    :header-rows: 1
 
@@ -158,66 +165,135 @@ Results
      - tt
      - slow_cold
      - fast_hot
+     - Source
    * - Gain error (%)
      - 3
-     - 0.27
-     - 0.24
-     - 0.35
+     - 0.77
+     - 0.67
+     - 0.92
+     - extracted, testlevel bench
    * - Offset sigma at the input, 30 samples (uV)
      - 100
-     - 4.6
+     - 7.8
      -
      -
+     - extracted, testlevel bench
    * - Systematic input offset (mV)
      -
-     - 3.03
-     - 2.27
-     - 3.98
+     - 2.75
+     - 2.08
+     - 3.56
+     - extracted, testlevel bench
    * - Settling to 0.1 % of 0.8 V into 2 pF (ns)
      - 1000
-     - 499
-     - 495
-     - 538
+     - 504
+     - 497
+     - 551
+     - extracted, testlevel bench
+   * - Core gain error (%)
+     - 3
+     - 0.81
+     - 0.71
+     - 1.04
+     - extracted core, core bench
+   * - Core systematic input offset (mV)
+     - 5
+     - 2.80
+     - 2.10
+     - 3.65
+     - extracted core, core bench
+   * - Core settling (ns)
+     - 1000
+     - 511
+     - 494
+     - 558
+     - extracted core, core bench
+   * - Clock coupling onto the summing node (fF)
+     - 0.2
+     - 0.090
+     -
+     -
+     - extracted core, coupling bench
    * - Nonlinearity (% of full scale)
      - 0.5
-     - 0.007
+     - 0.003
      - 0.004
      - 0.004
+     - extracted, linearity bench
    * - Read noise at the input, estimate (uV rms)
      - 250
-     - 173
+     - 172
      - 156
-     - 193
+     - 192
+     - extracted, noise bench
    * - Reset-phase margin (degrees)
      - 60
-     - 86.3
+     - 86.4
      - 87.7
-     - 85.6
+     - 85.7
+     - extracted, stability bench
    * - Amplify-phase margin, worst of three output levels (degrees)
      - 60
-     - 87.7
-     - 87.3
-     - 88.0
+     - 87.9
+     - 87.5
+     - 88.1
+     - extracted, stability bench
    * - Power (uW)
      - 270
-     - 103
+     - 105
      -
      -
+     - extracted, power bench
    * - Bias start-up (us)
      - 2
-     - 0.26
      - 0.27
-     - 0.25
+     - 0.28
+     - 0.26
+     - extracted, wake bench
 
 The systematic offset comes from S1's gate overlap as its gate rises. It is the same in every
-column and is part of V0 in the tester procedure, so the dark output sits 9 to 16 mV below VREF.
+column and is part of V0 in the tester procedure, so the dark output sits 8 to 15 mV below VREF.
+
+The gain error is about 0.5 % larger on the extraction than on the schematic. Most of it is the
+0.75 fF between sum and out, which sits across Cf and is mainly the coupling between S1's own
+source and drain strips.
 
 The read noise is an estimate from .noise spectra weighted by the double sampling, plus the sampled
 kT/C of Cin and Cf, which stands in for S1's own noise. At typical its parts are 114 uV of kT/C,
-85 uV of OTA noise frozen when S1 opens, 78 uV from the column line and 59 uV from the amplify
+84 uV of OTA noise frozen when S1 opens, 78 uV from the column line and 59 uV from the amplify
 phase. The pixel's reset kTC is not in it.
+
+Layout
+------
+
+.. image:: plucol_core_layout.png
+
+plucol_core holds the double sampling stage on the west and the OTA on the east, with the summing
+node and out crossing a 4 um gap on metal2. In the stage, the 6 pF reset-phase load fills the
+north-west, and the 3 x 3 array of 100 fF units (Cf in the centre, the four Cin units on its sides
+and dummies at the corners) sits in a vss metal3 ring east of it. The summing node runs on the
+units' top plates in metal4, and every active unit carries the same four metal4 arms, so Cf and
+each Cin see the same fringe. The clock inverters sit at the far west, and their outputs run on
+metal3 under the array ring. S1 and its out-side dummy sit at the east edge next to the ports. In
+the OTA, the eight input pair fingers form one row A B B A B A A B with a dummy at each end, and
+the fold sources, mirror pair and tail units are interdigitated with dummies at both ends. The
+picture is made by ``make pictures`` from the GDS that ``make layout`` draws.
 
 Area
 ----
 
-The core is not drawn yet, so no area is given.
+Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/plucol_core.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+   * - plucol_ota
+     - 2648 (66.2 x 40.0 um)
+   * - plucol_sc
+     - 7781 (100.4 x 77.5 um)
+   * - plucol_core
+     - 13904
+
+The pixel, column load, injector and bias are not drawn.

@@ -131,7 +131,7 @@ lvt S1 missed the offset budget
 
 Cf plate switch had a dead zone
    A standard transmission gate from the Cf plate to out measured 300 kOhm near 0.9 V at ss, 1.62 V,
-   -20 C, because Vtn + |Vtp| with body effect exceeds the supply there. That pole sits near the
+   -20 C, because Vtn + \|Vtp\| with body effect exceeds the supply there. That pole sits near the
    amplify-phase crossover. An lvt pair (nfet W = 2, L = 0.15, pfet W = 4, L = 0.35) brings the worst case
    to 5.6 kOhm.
 
@@ -196,3 +196,58 @@ Read noise above its limit
 
    With the column load changes above, the estimate is 156 uV (slow_cold), 173 uV (tt) and
    193 uV (fast_hot).
+
+Layout
+------
+
+Kit generators counted errors that the cell does not have
+   Magic's full-rule count in the cell scripts checks each generated device as a subcell of its own.
+   Transistors drawn without their own tap ring reported latch-up and well-tap errors (LU.2, LU.3,
+   nwell.4), and the stage's devices reported a gate pad under the metal1 minimum area (met1.6)
+   even where a wire of the cell covers it. Neither signoff deck showed them. Every transistor is
+   now flattened into its cell after placement, and the count is zero.
+
+MIM generator shorted the summing-node straps to col
+   The kit's MIM generator draws a via3 and a metal4 strip on the east side of every unit for the
+   bottom plate, whatever bconnect is set to. In the 3 x 3 array that strip shorted the metal4 sum
+   straps to col. The array units of plucol_sc are painted directly with the generator's layers and
+   margins, and each bottom plate has a metal3 tab into the gap at one corner that carries its via.
+
+Bottom-plate tab failed met3.1
+   A tab joined to a 0.2 um metal3 margin around the capm failed met3.1 at the corner where they
+   meet. The margin is now 0.35 um.
+
+Cf saw more fringe than each Cin
+   With only the straps needed for connection, Cf had four metal4 crossings of its bottom-plate
+   edge and each Cin one or two, so Magic gave Cf about 0.3 fF more than each Cin, a 0.3 % gain
+   error. Every active unit now carries the same four metal4 arms. Magic also extracts about 5 fF
+   between the plates of every unit on top of the device model, the same on each, so the ratio
+   stays at 4.
+
+Inverter gate wire touched the drain strip
+   The first gate wires of the stage's clock inverters started below the nfet gate contact and
+   touched the source and drain strips, which Magic flagged as met1.1 and which would have shorted
+   gate to drain. The wires now start at the gate contact.
+
+fold_left split in two
+   The first OTA layout failed LVS with fold_left in two pieces. Its metal3 drop to the input pair
+   sat at a point where the fold_left bus had been shortened to match fold_right's length, so the
+   via landed on nothing. The drop was moved to where both buses exist.
+
+Tap rings met at a T-junction
+   Where the tail tap ring stood on the mirror ring, the contact strips of the two rings ended
+   0.13 um apart, and Magic reported licon.2. The rings now line up, and the tail ring's west side
+   stops its contacts 0.45 um short of the shared side.
+
+Gate contact side moved the channel
+   Choosing the gate contact above or below (topc or botc) moves a 4 um finger's channel by
+   0.31 um. The inn fingers of the input pair take their contact below and sit 0.31 um lower, so
+   the channels of both sides line up.
+
+Gain error grew on the extraction
+   The gain error at typical went from 0.27 % on the schematic, with its estimated wire loads, to
+   0.77 % on the extracted OTA and stage, and the core bench reads 1.04 % at fast_hot. The
+   extraction puts 0.75 fF between sum and out, across Cf, most of it between S1's own source and
+   drain strips (0.66 fF in S1 alone), against the 0.2 fF that the schematic estimated. That is
+   0.75 % of Cf. The binding row (3 %) holds with more than 2 % of margin, and the testlevel stretch
+   row (1 %) still holds at 0.92 %, so S1 was left as drawn.

@@ -2,10 +2,15 @@ Design review
 =============
 
 The plan was reviewed against the specification before design, and a second reading of the plan
-added two cases. Each finding below gives the failing case, its severity, the fix and the bench or
-run that covers it. Results are from ``signoff run signoff/plucol.toml`` on the schematic
-(tt, slow_cold and fast_hot), unless the entry names another run. The crossing runs are
-``signoff sim`` runs outside CI, made once with ``--at`` at the corner named.
+added two cases. A review of the channel as built and of the plan for its layout added cases 9 to
+13. Each finding below gives the failing case, its severity, the fix and the bench or run that
+covers it. Results of entries 1 to 8, R1 and R2 are from ``signoff run signoff/plucol.toml`` on the
+schematic (tt, slow_cold and fast_hot) before the core was drawn, unless the entry names another
+run. Entries 9 to 13 are from the closing runs of ``signoff/plucol.toml`` and
+``signoff/plucol_core.toml``, in which the OTA and the stage are capacitance extractions. Cases 11
+and 12 (the photodiode capacitance and the TEST synchroniser) belong to the model and sequencer
+work and are not entered yet. The crossing runs are ``signoff sim`` runs outside CI, made once with
+``--at`` at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +107,38 @@ run that covers it. Results are from ``signoff run signoff/plucol.toml`` on the 
      - Icarus reset test (re-entry after an odd run of test rows, and after a reset during a gain
        row), frame bench row 7.
      - The case held for the plan. The sequencer follows the rule: the reset test shows no
-       mismatch and frame row 7 reads 1.2004 V as an offset row.
+       mismatch, and frame rows 3, 5 and 7 read 1.1891 V as offset rows on the extracted core
+       (1.1879 V on the schematic), each a systematic offset below VREF. Row 3 follows a lit row,
+       row 5 a gain row and row 7 a lit row, and the three differ by 0.7 uV (offset_row_memory row,
+       at most 0.4 mV).
+   * - 9
+     - With plucol_ota and plucol_sc drawn apart and joined in SPICE, the summing-node and output
+       wires between them and any clock line beside them are never extracted. About 4 mV of input
+       offset per fF of clock-to-sum coupling leaves the row bench at fast_hot 2 mV from its limit.
+     - serious
+     - plucol_core is drawn as the assembly of both cells with sum and out straight across the gap,
+       and judged whole in its analog configuration. Clock-to-sum coupling is held to 0.2 fF.
+     - ``signoff run signoff/plucol_core.toml``: DRC and LVS of all three cells, core bench at every
+       corner (core_gain, core_offset, core_settling), coupling bench (clock_coupling).
+     - Core gain error 0.71 to 1.04 %, systematic input offset 2.10 to 3.65 mV, settling 494 to
+       558 ns. Clock coupling onto sum 0.090 fF, almost all of it from p1e_b at S1.
+   * - 10
+     - The noise post-processing read S1's noise by its schematic instance name, which the
+       extraction renumbers, so the estimate would abort or, with a missing value read as zero,
+       count S1's noise twice.
+     - serious once drawn
+     - S1 is found in the simulated netlist as the pfet_01v8 from sum to out with its gate on
+       p1e_b, and the estimate fails if there is none.
+     - noise bench at every corner on the extracted stage, and the netlist tests (a renumbered
+       stage, an absent device, a missing netlist).
+     - S1 found on the extraction at every corner, 62 to 81 uV of its own noise. Read noise 156 to
+       192 uV.
+   * - 13
+     - The R2 entry quoted frame row 7 at 1.2004 V, a figure no longer true.
+     - minor
+     - The entry quotes the current run, and the frame prints the spread of its offset rows.
+     - frame bench at tt (offset_row_memory row).
+     - See R2: 1.1891 V in rows 3, 5 and 7, within 0.7 uV of each other.
 
 Crossing runs
 -------------
@@ -137,7 +173,6 @@ on the schematic.
      - step error 9e-6 %, settled to 0.2 mV in 86 ns
    * - pixel at ss, 1.62 V, 85 C and at ff, 1.62 V, 85 C
      - step ratio 0.845 and 0.862 at the least
-
    * - testlevel, row, stability, noise, wake, linearity, inject and pixel at ss transistors with
        low resistors and capacitors, 1.62 V, -20 C, no mismatch
      - gain error 0.33 %, offset 2.83 mV, settling 460 ns, function error 1.40 and 1.47 %, margins
@@ -148,8 +183,19 @@ on the schematic.
      - gain error 0.24 %, offset 3.24 mV, settling 568 ns, function error 1.45 and 1.61 %, margins
        86.4 and 87.9 degrees or more, read noise 184 uV, start-up 0.26 us, nonlinearity 0.007 %,
        injector step error 2e-6 %, step ratio 0.876 at the least
+   * - the same benches at ss transistors with low resistors and capacitors, 1.62 V, -20 C, on
+       the extracted OTA and stage
+     - gain error 0.89 %, offset 2.60 mV, settling 467 ns, function error 1.27 and 1.37 %, margins
+       86.6 and 87.5 degrees or more, read noise 163 uV, start-up 0.27 us, nonlinearity 0.004 %,
+       injector step error 9e-6 %, step ratio 0.850 at the least
+   * - the same benches at ff transistors with high resistors and capacitors, 1.98 V, 85 C, on the
+       extracted OTA and stage
+     - gain error 0.68 %, offset 2.88 mV, settling 573 ns, function error 1.12 and 1.45 %, margins
+       86.4 and 88.0 degrees or more, read noise 183 uV, start-up 0.27 us, nonlinearity 0.003 %,
+       injector step error 2e-6 %, step ratio 0.876 at the least
 
 The passives-against-transistors runs are ``make crossing``, whose configuration
 ``signoff/crossing/plucol_crossing.toml`` adds the two corners to ``signoff/plucol.toml``. The
-figures above are from the schematic as it stood before the core was drawn, with its estimated
-wire loads. Every row held at both, so no project row was added for them.
+first two of these rows are from the schematic as it stood before the core was drawn, with its
+estimated wire loads, and the last two from the same runs once the OTA and the stage were drawn.
+Every row held at both crossings, so no project row was added for them.

@@ -26,26 +26,39 @@ design in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-Every figure is from the schematic netlists (with estimated wire and bottom-plate capacitance),
-made by `signoff run signoff/plucol.toml`, the run that `make test` makes. No figure is from an
-extracted layout yet, and the real-number model does not exist yet.
+The OTA and the double sampling stage are drawn in Magic Tcl (`layout/`), and every bench that
+uses them simulates their capacitance extractions. The pixel, column load, injector and bias stay
+schematic, with estimated wire loads. In the table, "extracted" marks a figure from such a bench,
+and "extracted core" one from the core bench on the extraction of the whole drawn plucol_core. The
+figures come from `signoff run signoff/plucol.toml` and `signoff run signoff/plucol_core.toml`, the
+runs that `make test` makes, in the closing run of `.ci/run` on a clean clone. The real-number
+model does not exist yet.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Gain error (%) | at most 3 | 0.27 | 0.24 | 0.35 | schematic, testlevel bench |
-| Offset sigma at the column input, 30 samples (uV) | at most 100 | 4.6 | | | schematic, testlevel bench |
-| Systematic input offset, no mismatch (mV) | | 3.03 | 2.27 | 3.98 | schematic, testlevel bench |
-| Settling to 0.1 % of a 0.8 V step into 2 pF (ns) | at most 1000 | 499 | 495 | 538 | schematic, testlevel bench |
-| Nonlinearity (% of full scale) | at most 0.5 | 0.007 | 0.004 | 0.004 | schematic, linearity bench |
-| Read noise at the column input, estimate (uV rms) | at most 250 | 173 | 156 | 193 | schematic, noise bench |
-| Reset-phase margin (degrees) | at least 60 | 86.3 | 87.7 | 85.6 | schematic, stability bench |
-| Amplify-phase margin, worst of three output levels (degrees) | at least 60 | 87.7 | 87.3 | 88.0 | schematic, stability bench |
-| Power (uW) | at most 270 | 103 | | | schematic, power bench |
-| Whole-channel frame, worst of eight rows (% of full scale) | at most 3 | 1.64 | | | schematic, frame bench |
-| Whole-channel dark and full-scale rows, worst (% of full scale) | at most 3 | 1.52 | 1.34 | 1.98 | schematic, row bench |
-| Bias start-up (us) | at most 2 | 0.26 | 0.27 | 0.25 | schematic, wake bench |
+| Gain error (%) | at most 3 | 0.77 | 0.67 | 0.92 | extracted, testlevel bench |
+| Offset sigma at the column input, 30 samples (uV) | at most 100 | 7.8 | | | extracted, testlevel bench |
+| Systematic input offset, no mismatch (mV) | | 2.75 | 2.08 | 3.56 | extracted, testlevel bench |
+| Settling to 0.1 % of a 0.8 V step into 2 pF (ns) | at most 1000 | 504 | 497 | 551 | extracted, testlevel bench |
+| Core gain error (%) | at most 3 | 0.81 | 0.71 | 1.04 | extracted core, core bench |
+| Core systematic input offset (mV) | within 5 | 2.80 | 2.10 | 3.65 | extracted core, core bench |
+| Core settling (ns) | at most 1000 | 511 | 494 | 558 | extracted core, core bench |
+| Clock coupling onto the summing node (fF) | at most 0.2 | 0.090 | | | extracted core, coupling bench |
+| Nonlinearity (% of full scale) | at most 0.5 | 0.003 | 0.004 | 0.004 | extracted, linearity bench |
+| Read noise at the column input, estimate (uV rms) | at most 250 | 172 | 156 | 192 | extracted, noise bench |
+| Reset-phase margin (degrees) | at least 60 | 86.4 | 87.7 | 85.7 | extracted, stability bench |
+| Amplify-phase margin, worst of three output levels (degrees) | at least 60 | 87.9 | 87.5 | 88.1 | extracted, stability bench |
+| Power (uW) | at most 270 | 105 | | | extracted, power bench |
+| Whole-channel frame, worst of eight rows (% of full scale) | at most 3 | 1.89 | | | extracted, frame bench |
+| Offset rows of the frame, spread (mV) | at most 0.4 | 0.0007 | | | extracted, frame bench |
+| Whole-channel dark and full-scale rows, worst (% of full scale) | at most 3 | 1.56 | 1.51 | 1.78 | extracted, row bench |
+| Bias start-up (us) | at most 2 | 0.27 | 0.28 | 0.26 | extracted, wake bench |
 | Column step over photodiode step, least | at least 0.75 | 0.866 | 0.850 | 0.876 | schematic, pixel bench |
 | Injector column step error (%) | at most 0.1 | 6e-7 | 9e-6 | 2e-6 | schematic, inject bench |
+
+The drawn cells measure 2648 um2 (plucol_ota), 7781 um2 (plucol_sc) and 13904 um2 (plucol_core),
+the `CELL.area_um2` figures of the core's run. `make pictures` renders the core into
+[doc/plucol_core_layout.png](doc/plucol_core_layout.png).
 
 Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which
 `make test` prints.
@@ -58,6 +71,8 @@ The project needs these on the machine:
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (`iverilog`, `vvp`), xschem, Tcl 8.6 with
   tcltest, and GNU make.
+- Magic 8.3 for the layout scripts, and the Netgen and KLayout that `signoff` runs for LVS and DRC.
+  `make pictures` needs KLayout's Python module (`$PYTHON_EXE`).
 - The SKY130 kit under `PDK_ROOT` (default `/opt/pdk`, with `sky130A`).
 
 ## Use
@@ -65,16 +80,22 @@ The project needs these on the machine:
 `make` netlists the schematics, compiles the sequencer and runs the whole-channel frame at typical,
 then prints each row's sampled column levels and held output.
 
-`make test` builds everything from source, runs `signoff run` on every configuration in `signoff/`,
-prints `signoff/pending`, and runs the Tcl tests, which end with a line `N passed, N failed`.
-`.ci/run` installs what is missing and calls `make test`.
+`make layout` draws plucol_ota, plucol_sc and plucol_core into `build/layout/`, each script run by
+Magic in batch in a folder of its own. `make crossing` runs the shortest benches at the
+passives-against-transistors crossings, outside CI, and `make pictures` redraws the layout picture.
+
+`make test` builds everything from source, the layout included, runs `signoff run` on every
+configuration in `signoff/`, prints `signoff/pending`, and runs the Tcl tests, which end with a line
+`N passed, N failed`. `.ci/run` installs what is missing and calls `make test`. The closing run on a
+clean clone took 1 min 31 s on 8 cores.
 
 | Folder | Contents |
 |---|---|
 | cells | xschem schematics and symbols of the leaf blocks and the core, and the SPICE top level |
+| layout | Magic Tcl scripts of the drawn cells and their shared drawing procedures |
 | rtl | the row sequencer and its d_cosim wrapper |
 | benches | ngspice decks, one a bench |
-| scripts | Tcl measurement code and bench post-processing |
-| signoff | the locked limits, the configuration and the pending list |
-| tests | Tcl tests, the sequencer reset test and the planted faults |
+| scripts | Tcl measurement code, bench post-processing and the layout picture |
+| signoff | the locked limits, the configurations of the channel and the core, and the pending list |
+| tests | Tcl tests with their cases, the sequencer reset test and the planted faults |
 | doc | datasheet, design review and design notes |
