@@ -31,8 +31,10 @@ uses them simulates their capacitance extractions. The pixel, column load, injec
 schematic, with estimated wire loads. In the table, "extracted" marks a figure from such a bench,
 and "extracted core" one from the core bench on the extraction of the whole drawn plucol_core. The
 figures come from `signoff run signoff/plucol.toml` and `signoff run signoff/plucol_core.toml`, the
-runs that `make test` makes, in the closing run of `.ci/run` on a clean clone. The real-number
-model does not exist yet.
+runs that `make test` makes, in the closing run of `.ci/run` on a clean clone. signoff's own
+table in `build/signoff/plucol/spec/` marks the channel's rows "met on the schematic", because the
+same benches hold the schematic pixel, load, injector and bias. The real-number model does not
+exist yet.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -87,7 +89,7 @@ passives-against-transistors crossings, outside CI, and `make pictures` redraws 
 `make test` builds everything from source, the layout included, runs `signoff run` on every
 configuration in `signoff/`, prints `signoff/pending`, and runs the Tcl tests, which end with a line
 `N passed, N failed`. `.ci/run` installs what is missing and calls `make test`. The closing run on a
-clean clone took 1 min 31 s on 8 cores.
+clean clone took 1 min 37 s on 8 cores.
 
 | Folder | Contents |
 |---|---|
