@@ -35,7 +35,7 @@ $(BUILD)/xschem/plucol_core_lvs.spice: cells/plucol_core.sch cells/plucol_core.s
 	grep -v '^\*\*' $(BUILD)/xschem/tmp_core_lvs/plucol_core.spice | grep -v '^\.end$$' > $@
 	rm -r $(BUILD)/xschem/tmp_core_lvs
 
-# drawn cells, GDS and .mag in build/layout
+# drawn cells, GDS in build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := plucol_ota plucol_sc
 
@@ -48,9 +48,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	@grep 'drc errors' $(BUILD)/layout/$*.log
 	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
-$(BUILD)/layout/plucol_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds)
-
 # the assembly reads its leaves' GDS, so a leaf's change redraws it
+$(BUILD)/layout/plucol_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 # datasheet picture of the drawn core, committed; KLayout renders it headless
 PYTHON_EXE ?= python3

@@ -5,14 +5,20 @@ namespace eval ::plucol::netlist {
     namespace export read_subckt find_devices spice_value coupling noise_part
 }
 
-# element lines of one subcircuit, continuations joined, in lower case
-proc ::plucol::netlist::read_subckt {path name} {
+# a whole text file in lower case
+proc ::plucol::netlist::read_lower {path kind} {
     if {![file readable $path]} {
-        error "no netlist $path"
+        error "no $kind $path"
     }
     set handle [open $path r]
     set text [string tolower [read $handle]]
     close $handle
+    return $text
+}
+
+# element lines of one subcircuit, continuations joined, in lower case
+proc ::plucol::netlist::read_subckt {path name} {
+    set text [read_lower $path netlist]
 
     set lines {}
     foreach line [split $text \n] {
@@ -104,12 +110,7 @@ proc ::plucol::netlist::coupling {elements net others} {
 
 # one device's integrated output noise from the lines of ngspice's print of the noise totals
 proc ::plucol::netlist::noise_part {path instance} {
-    if {![file readable $path]} {
-        error "no noise listing $path"
-    }
-    set handle [open $path r]
-    set text [string tolower [read $handle]]
-    close $handle
+    set text [read_lower $path "noise listing"]
     set pattern "^onoise_total\\.m\\.[string tolower $instance]\\.m\[^.\\s\]+ = (\\S+)\\s*$"
     set matches [regexp -all -inline -line $pattern $text]
     if {[llength $matches] != 2} {
