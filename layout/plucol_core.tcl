@@ -9,12 +9,14 @@ start plucol_core
 proc port_centre {cell name} {
     load $cell
     box -1 -1 -1 -1
+    set unmoved [box values]
     findlabel $name
-    lassign [box values] x1 y1 x2 y2
+    set found [box values]
     load $::top
-    if {$x1 == -1 && $y2 == -1} {
+    if {$found eq $unmoved} {
         error "no port $name in $cell"
     }
+    lassign $found x1 y1 x2 y2
     return [list [expr {[magic::i2u [expr {$x1 + $x2}]] / 2.0}] [expr {[magic::i2u [expr {$y1 + $y2}]] / 2.0}]]
 }
 
@@ -35,7 +37,7 @@ proc put {cell name x y} {
 
 # the stage at the origin, the OTA east of it with inn level with sum
 lassign [size plucol_sc] stage_width stage_height
-lassign [size plucol_ota] ota_width ota_height
+lassign [size plucol_ota] - ota_height
 set gap 4.0
 set ota_x [expr {$stage_width + $gap}]
 set ota_y [expr {[lindex [port_centre plucol_sc sum] 1] - [lindex [port_centre plucol_ota inn] 1]}]
@@ -48,6 +50,9 @@ put plucol_ota xota $ota_x $ota_y
 # sum and out straight across the gap on metal2, 0.5 um wide
 foreach {stage_port ota_port} {sum inn out out} {
     set y [lindex [port_centre plucol_sc $stage_port] 1]
+    if {abs($ota_y + [lindex [port_centre plucol_ota $ota_port] 1] - $y) > 0.001} {
+        error "plucol_ota $ota_port is not level with plucol_sc $stage_port"
+    }
     rect metal2 [expr {$stage_width - 0.5}] [expr {$y - 0.25}] [expr {$ota_x + 0.5}] [expr {$y + 0.25}]
 }
 
