@@ -13,7 +13,7 @@ vstep stepsrc 0 0
 vpd pdsrc stepsrc {vdd}
 rpd pdsrc pd 10k
 
-xphotodiode vss pd sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+.include benches/include/photodiode.inc
 xpix vdd vss rst_b sel pd col plucol_pixel
 xload vdd vss col vbn vbnc load plucol_colload
 ccol col vss 1.5p

@@ -3,8 +3,7 @@
 .include benches/include/clock.inc
 .include benches/include/enable.inc
 
-* bench photodiode, 3 x 3 um n+ on p-well, with its light
-xphotodiode vss pd sky130_fd_pr__diode_pw2nd_05v5 area=9 perim=12
+.include benches/include/photodiode.inc
 
 * column line and ADC input
 ccol col 0 1.5p
