@@ -6,7 +6,7 @@ LEAVES := plucol_pixel plucol_colload plucol_inject plucol_ota plucol_sc plucol_
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/plucol.toml
 
-.PHONY: all build netlist layout pictures rtl frame crossing seq-alone test clean
+.PHONY: all build netlist layout pictures plots rtl frame crossing seq-alone test clean
 
 all: frame
 
@@ -58,6 +58,34 @@ pictures: doc/plucol_core_layout.png
 
 doc/plucol_core_layout.png: $(BUILD)/layout/plucol_core.gds scripts/layout_picture.py
 	$(PYTHON_EXE) scripts/layout_picture.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
+
+# datasheet plots, outside CI; the model's two plots read the records of make ptc and make columns
+PLOTS := $(BUILD)/plots
+PLOT_CORNERS := tt slow_cold fast_hot
+PLOT_RUN = make plots at $(shell git describe --always --dirty)
+
+plots: build
+	signoff sim $(CONFIG) linearity noise testlevel --corner tt,slow_cold,fast_hot --samples 0 \
+		--out $(PLOTS)/benches -j 2
+	@mkdir -p $(PLOTS)/data
+	for corner in $(PLOT_CORNERS); do \
+		tclsh scripts/plot_data.tcl linearity $(PLOTS)/benches/spec/linearity/$$corner/linearity.dat \
+			$(PLOTS)/data/linearity_$$corner.dat || exit 1; \
+		tclsh scripts/plot_data.tcl settling $(PLOTS)/benches/spec/testlevel/$$corner/testlevel.dat \
+			$(PLOTS)/data/settling_$$corner.dat || exit 1; \
+	done
+	tclsh scripts/plot_data.tcl noise $(PLOTS)/data/noise.dat \
+		$(foreach corner,$(PLOT_CORNERS),$(corner) $(PLOTS)/benches/spec/noise/$(corner)/post.log)
+	iverilog -g2012 -o $(PLOTS)/timing.vvp rtl/plucol_seq.sv doc/plots/timing_dump.sv
+	vvp -n $(PLOTS)/timing.vvp > $(PLOTS)/timing_dump.txt
+	tclsh scripts/plot_data.tcl timing $(PLOTS)/timing_dump.txt $(PLOTS)/data/timing.dat 1 3
+	for plot in linearity noise settling timing; do \
+		gnuplot -e "run='$(PLOT_RUN)'" doc/plots/$$plot.gp || exit 1; \
+	done
+	@test -s $(BUILD)/model/ptc.dat || { echo "no $(BUILD)/model/ptc.dat, run make ptc first"; exit 1; }
+	tclsh scripts/plot_data.tcl histogram $(BUILD)/model/columns.dat $(PLOTS)/data/columns.dat 40
+	gnuplot -e "run='$(PLOT_RUN)'" doc/plots/ptc.gp
+	gnuplot -e "run='$(PLOT_RUN)'" doc/plots/columns.gp
 
 # sequencer for d_cosim
 rtl: $(BUILD)/plucol_seq_cosim.vvp

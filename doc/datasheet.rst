@@ -1,59 +1,73 @@
-plucol datasheet
-================
+plucol column readout channel
+=============================
 
-plucol is one column readout channel for a CMOS image sensor on SKY130. A 3T pixel drives the column
-line, and a capacitive-feedback amplifier takes the difference between the pixel's signal level and
-its reset level (delta double sampling). The OTA offset is stored on Cin and Cf during the reset
-phase, so the held output is
+plucol is one column readout channel for a CMOS image sensor on SKY130. A 3T pixel drives the
+column line, and a capacitive-feedback amplifier takes the difference between the pixel's signal
+level and its reset level (delta double sampling). The OTA offset is stored on Cin and Cf during
+the reset phase, and the pixel follower's threshold cancels in the difference. The held output is
 
-   out = VREF - (Cin/Cf) (Vrst - Vsig)
+   out = VREF - G (Vrst - Vsig) - G Vos
 
-with Cin = 400 fF and Cf = 100 fF (gain 4) and no offset term to first order. The follower's
-threshold cancels in the difference. The 3T pixel's reset kTC noise is not removed, because the
-reset level is read after the signal level and comes from a new reset (see Greig, Development of
-CMOS Active Pixel Sensors, section 3.5.6).
+where G is close to Cin/Cf = 4 (Cin = 400 fF, Cf = 100 fF) and Vos is a small systematic input
+offset that is common to all columns. A test mode switches the column to two reference levels,
+so that a production tester can read the gain and offset of each column without light. A
+SystemVerilog sequencer runs the row timing.
 
-The OTA and the double sampling stage are drawn in Magic, and every bench simulates their
-capacitance extractions. The pixel, column load, injector and bias are simulated from their
-schematics with estimated wire loads. The figures below come from ``signoff run
-signoff/plucol.toml`` and ``signoff run signoff/plucol_core.toml``, the runs that ``make test``
-makes, in the closing run on a clean clone.
+The 3T pixel's reset kTC noise is not removed. The reset level is read after the signal level and
+comes from a new reset, so the two resets are uncorrelated and the read carries sqrt(2kT/C) of
+the sense node (see Greig, Development of CMOS Active Pixel Sensors, section 3.5.6).
+
+::
+
+    bench PD - plucol_pixel -+- col (1.5 pF) -+- Cin 400f -+--------------+
+                             |                |            | S1 (p1e)     |
+         plucol_colload (sink, load)          |       +----+--+          |
+                             |                |   sum |- OTA  +-- out ---+-- 2 pF ADC
+                plucol_inject (vtlo/vthi)     |  vref |+      |    |
+                                              |       +-------+    |
+                                              |   Cf 100f: p1 -> vref, p2 -> out
+    ibias - plucol_bias - vbn vbnc vbp vbpc - en
+    clk, en, test - plucol_seq (SystemVerilog) - sel load rst_b p1e p1 p2 tlo thi
 
 Blocks
 ------
 
 .. list-table::
    :header-rows: 1
+   :widths: 20 80
 
    * - Cell
      - Contents
    * - plucol_pixel
      - pfet_01v8 hard reset, nfet_01v8_lvt follower (W/L 2), nfet_01v8_lvt row select (W/L 67)
    * - plucol_colload
-     - cascoded nfet_01v8 sink of 5 uA (W 5.35, L 8), cascode gate switched off by LOAD, and 4.5 pF
-       of MIM that band-limits the column
+     - cascoded nfet_01v8 sink of 5 uA (W 5.35, L 8) switched off by load, and 4.5 pF of MIM that
+       band-limits the column
    * - plucol_inject
-     - two lvt transmission gates (nfet W 4, pfet W 8), column to VTLO or VTHI
+     - two lvt transmission gates (nfet W 4, pfet W 8) that connect the column to vtlo or vthi
    * - plucol_ota
-     - folded cascode, lvt NMOS input pair, 20 uA tail, 2 x 15 uA fold, 0.5 pF on out
+     - folded cascode with an lvt NMOS input pair, 20 uA tail, 2 x 15 uA fold, 0.5 pF on out
    * - plucol_sc
-     - 4 Cin and 1 Cf units of cap_mim_m3_1, 4 dummy units, S1 opening over about 30 ns with a
-       half-size dummy on the out side, Cf plate switches, a 6 pF load switched onto out during P1,
-       local clock inverters
+     - 4 Cin and 1 Cf units of cap_mim_m3_1 with 4 dummy units, S1 (opening over about 30 ns, with
+       a half-size dummy on the out side), Cf plate switches, a 6 pF load switched onto out during
+       p1, and local clock inverters
    * - plucol_core
      - plucol_ota and plucol_sc, drawn as one block with the wires between them
    * - plucol_bias
      - wide-swing cascode bias from the bench current, off while en is low
    * - plucol_channel
-     - all of the above, row drivers (the reset line rises in about 40 ns) and the sequencer (SPICE)
+     - all of the above, the row drivers and the sequencer (SPICE top level)
    * - plucol_seq
      - row sequencer (SystemVerilog)
 
 Ports
 -----
 
+The ports are those of plucol_channel.
+
 .. list-table::
    :header-rows: 1
+   :widths: 15 12 73
 
    * - Port
      - Direction
@@ -61,44 +75,52 @@ Ports
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
-   * - col
-     - inout
-     - column line, 1.5 pF
-   * - pd
-     - inout
-     - photodiode node of the pixel
    * - ibias
      - in
-     - bias current, 5 uA into the IP
+     - bias current, 5 uA into the pin
    * - vref
      - in
-     - 1.20 V reference, the dark output
+     - reference, 1.20 V, which sets the OTA input and the dark output
    * - vtlo, vthi
      - in
      - test levels, 0.70 V and 0.90 V
-   * - out
-     - out
-     - held output into the 2 pF ADC input
    * - clk
      - in
      - row clock, 10 MHz
    * - en
      - in
-     - enable, and the sequencer's asynchronous reset
+     - enable, and the asynchronous reset of the sequencer
    * - test
      - in
-     - test mode, sampled at cycle 0 of each row
+     - test mode, through a two-flop synchroniser
+   * - col
+     - inout
+     - column line
+   * - pd
+     - inout
+     - photodiode node of the pixel
+   * - out
+     - out
+     - held output into the ADC input
 
 Row timing
 ----------
 
 A row is 48 cycles of clk (4.8 us). Every control is a register output and changes on a rising
 edge of clk. After en rises, a wake count of 20 cycles lets the bias settle, and row 0 starts on
-the 21st rising edge. While en is low every output is low, so every switch is open, the column
+the 21st rising edge. While en is low all outputs are low, so the switches are open, the column
 sink is off and the photodiode is held in reset.
+
+In a pixel row the column settles to the signal level while the OTA is in unity feedback (p1e and
+p1). S1 opens at cycle 12 and freezes the summing node, the Cf plate leaves vref at cycle 13 and
+joins out at cycle 14. The photodiode is then reset from cycle 15 to 24, and out settles to its
+held value while the column returns to the reset level. The ADC samples out late in cycles 25 to
+46. In a test row the pixel stays off, the column sink is off, and the injector holds the column at
+vtlo (offset row) or steps it from vtlo to vthi at cycle 16 (gain row).
 
 .. list-table::
    :header-rows: 1
+   :widths: 16 28 28 28
 
    * - Output
      - Pixel row
@@ -114,16 +136,16 @@ sink is off and the photodiode is held in reset.
      - low
    * - p1e
      - high 0 to 11
-     - same
-     - same
+     - high 0 to 11
+     - high 0 to 11
    * - p1
      - high 0 to 12
-     - same
-     - same
+     - high 0 to 12
+     - high 0 to 12
    * - p2
      - high 14 to 46
-     - same
-     - same
+     - high 14 to 46
+     - high 14 to 46
    * - tlo
      - low
      - high 0 to 46
@@ -133,159 +155,438 @@ sink is off and the photodiode is held in reset.
      - low
      - high 16 to 46
 
-The ADC samples out late in cycles 25 to 46. Test rows alternate offset, gain, offset and so on. The
-first test row after enable or after any pixel row is always an offset row. The photodiode stays in
+.. figure:: plots/timing.png
+
+   Sequencer outputs over a pixel row, an offset row and a gain row, from the sequencer RTL in
+   Icarus (``make plots``). Each level is drawn from the clock cycle at which it is registered.
+
+The row type is decided at cycle 0 from the synchronised test input, so test must be settled two
+clock cycles before the row starts. Test rows alternate offset, gain, offset and so on, and the
+first test row after enable or after any pixel row is an offset row. The photodiode stays in
 reset through test rows. In the first pixel row after the wake or a test row it is released at
 cycle 5, once the select is up and the column has settled, so that its reset level is set as in
 every other pixel row. Such a row integrates light from cycle 5 to cycle 11.
 
-Tester procedure
-----------------
+Test mode
+---------
 
-1. Hold test high for two rows. The first is the offset row and gives V0, the second is the gain
-   row and gives V1, each read from out at the end of the row.
-2. gain = (V0 - V1)/(VTHI - VTLO).
-3. Input offset = (VREF - V0)/gain.
+The tester holds test high for two rows and reads out at the end of each:
 
-After any pixel row the next test row is an offset row again, so every run of test rows starts with
-V0.
+1. The offset row gives V0.
+2. The gain row gives V1.
+3. gain = (V0 - V1)/(VTHI - VTLO).
+4. Input offset = (VREF - V0)/gain.
 
-Results
--------
+After any pixel row the next test row is an offset row again, so a run of test rows always
+starts with V0. The input offset contains the systematic offset Vos.
 
-Rows marked extracted are from benches in which plucol_ota and plucol_sc are capacitance
-extractions of their layouts. The core rows are from the core bench on the extraction of the whole
-plucol_core assembly, with the wires between the two cells.
+At tt the testlevel bench holds V0 = 1.1891 V and V1 = 0.3953 V with VREF = 1.2000 V,
+VTLO = 0.7000 V and VTHI = 0.9000 V. The gain is then (1.1891 - 0.3953)/0.2000 = 3.969, a gain
+error of 0.77 %, and the input offset is (1.2000 - 1.1891)/3.969 = 2.75 mV.
+
+Electrical characteristics
+--------------------------
+
+The corners are listed below. Typical is tt, and min and max are the least and greatest value
+over the three corners, with the corner that gives them. Rows without a min and max are simulated
+at tt alone.
 
 .. list-table::
    :header-rows: 1
+   :widths: 20 20 20 20 20
 
-   * - Figure
-     - Limit
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - R and C
+   * - slow_cold
+     - ss
+     - 1.62
+     - -20
+     - high
+   * - tt
      - tt
-     - slow_cold
-     - fast_hot
+     - 1.80
+     - 27
+     - typical
+   * - fast_hot
+     - ff
+     - 1.98
+     - 85
+     - low
+
+In the source column, "extracted" marks a bench that simulates the capacitance extractions of
+plucol_ota and plucol_sc, with the pixel, column load, injector and bias from their schematics
+and estimated wire loads. "Extracted core" marks the core bench on the extraction of the whole
+plucol_core, wires between the two cells included. The figures come from ``signoff run
+signoff/plucol.toml`` and ``signoff run signoff/plucol_core.toml`` in the closing run of
+``.ci/run`` on a clean clone. The plots are drawn by ``make plots``, which runs the benches again
+with ``signoff sim`` and marks each picture with the commit that it ran on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 8 12 11 8 19
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
      - Source
-   * - Gain error (%)
-     - 3
-     - 0.77
-     - 0.67
-     - 0.92
+   * - Gain from the test levels
+     - 3.963 (fast_hot)
+     - 3.969
+     - 3.973 (slow_cold)
+     -
+     - V/V
      - extracted, testlevel bench
-   * - Offset sigma at the input, 30 samples (uV)
-     - 100
+   * - Gain error against 4
+     - 0.67 (slow_cold)
+     - 0.77
+     - 0.92 (fast_hot)
+     - at most 3
+     - %
+     - extracted, testlevel bench
+   * - Gain error, worst of 30 mismatch samples
+     -
+     - 0.92
+     -
+     - at most 3
+     - %
+     - extracted, testlevel bench
+   * - Input offset sigma, 30 mismatch samples
+     -
      - 7.8
      -
-     -
+     - at most 100
+     - uV
      - extracted, testlevel bench
-   * - Systematic input offset (mV)
-     -
+   * - Systematic input offset Vos
+     - 2.08 (slow_cold)
      - 2.75
-     - 2.08
-     - 3.56
+     - 3.56 (fast_hot)
+     -
+     - mV
      - extracted, testlevel bench
-   * - Settling to 0.1 % of 0.8 V into 2 pF (ns)
-     - 1000
+   * - Settling to 0.1 % of a 0.8 V step into 2 pF
+     - 497 (slow_cold)
      - 504
-     - 497
-     - 551
+     - 551 (fast_hot)
+     - at most 1000
+     - ns
      - extracted, testlevel bench
-   * - Core gain error (%)
-     - 3
+   * - Core gain error against 4
+     - 0.71 (slow_cold)
      - 0.81
-     - 0.71
-     - 1.04
+     - 1.04 (fast_hot)
+     - at most 3
+     - %
      - extracted core, core bench
-   * - Core systematic input offset (mV)
-     - 5
+   * - Core systematic input offset
+     - 2.10 (slow_cold)
      - 2.80
-     - 2.10
-     - 3.65
+     - 3.65 (fast_hot)
+     - -5 to 5
+     - mV
      - extracted core, core bench
-   * - Core settling (ns)
-     - 1000
+   * - Core settling
+     - 494 (slow_cold)
      - 511
-     - 494
-     - 558
+     - 558 (fast_hot)
+     - at most 1000
+     - ns
      - extracted core, core bench
-   * - Clock coupling onto the summing node (fF)
-     - 0.2
+   * - Clock coupling onto the summing node
+     -
      - 0.090
      -
-     -
+     - at most 0.2
+     - fF
      - extracted core, coupling bench
-   * - Nonlinearity (% of full scale)
-     - 0.5
+   * - Nonlinearity over the 0.8 V output span
+     - 0.003 (tt)
      - 0.003
-     - 0.004
-     - 0.004
+     - 0.004 (slow_cold)
+     - at most 0.5
+     - % FS
      - extracted, linearity bench
-   * - Read noise at the input, estimate (uV rms)
-     - 250
+   * - Read noise at the column input, estimate
+     - 156 (slow_cold)
      - 172
-     - 156
-     - 192
+     - 192 (fast_hot)
+     - at most 250
+     - uV rms
      - extracted, noise bench
-   * - Reset-phase margin (degrees)
-     - 60
+   * - Phase margin, reset phase
+     - 85.7 (fast_hot)
      - 86.4
-     - 87.7
-     - 85.7
+     - 87.7 (slow_cold)
+     - at least 60
+     - degrees
      - extracted, stability bench
-   * - Amplify-phase margin, worst of three output levels (degrees)
-     - 60
+   * - Phase margin, amplify phase, worst of three output levels
+     - 87.5 (slow_cold)
      - 87.9
-     - 87.5
-     - 88.1
+     - 88.1 (fast_hot)
+     - at least 60
+     - degrees
      - extracted, stability bench
-   * - Power (uW)
-     - 270
+   * - Power, average over a pixel row
+     -
      - 105
      -
-     -
+     - at most 270
+     - uW
      - extracted, power bench
-   * - Bias start-up (us)
-     - 2
+   * - Bias start-up from en rising
+     - 0.26 (fast_hot)
      - 0.27
-     - 0.28
-     - 0.26
+     - 0.28 (slow_cold)
+     - at most 2
+     - us
      - extracted, wake bench
+   * - Whole channel, dark and full-scale rows, worst
+     - 1.51 (slow_cold)
+     - 1.56
+     - 1.78 (fast_hot)
+     - at most 3
+     - % FS
+     - extracted, row bench
+   * - Whole channel, frame of eight rows, worst
+     -
+     - 1.89
+     -
+     - at most 3
+     - % FS
+     - extracted, frame bench
+   * - Spread of the offset rows in the frame
+     -
+     - 0.0007
+     -
+     - at most 0.4
+     - mV
+     - extracted, frame bench
+   * - Column step over photodiode step, least
+     - 0.850 (slow_cold)
+     - 0.866
+     - 0.876 (fast_hot)
+     - at least 0.75
+     -
+     - schematic, pixel bench
+   * - Injector column step error
+     - 6e-7 (tt)
+     - 6e-7
+     - 9e-6 (slow_cold)
+     - at most 0.1
+     - %
+     - schematic, inject bench
 
-The systematic offset comes from S1's gate overlap as its gate rises. It is the same in every
-column and is part of V0 in the tester procedure, so the dark output sits 8 to 15 mV below VREF.
+Whole-channel errors compare the held output with VREF - 4 (Vrst - Vsig) for the sampled column
+levels, so they include Vos and the gain error. Full scale (FS) is the 0.8 V output span from
+1.2 V down to 0.4 V, which a column step of 0.2 V reaches.
 
-The gain error is about 0.5 % larger on the extraction than on the schematic. Most of it is the
-0.75 fF between sum and out, which sits across Cf and is mainly the coupling between S1's own
-source and drain strips.
+The systematic offset comes from the gate overlap of S1 as its gate rises. It is part of V0 in the
+tester procedure, so the dark output sits 8 to 15 mV below VREF. The gain error is about 0.5 %
+larger on the extraction than on the schematic. Most of it is the 0.75 fF between sum and out,
+which sits across Cf and is mainly the coupling between the source and drain strips of S1.
+
+.. figure:: plots/linearity.png
+
+   Held output against the column step at tt, and its deviation from the best-fit line at the
+   three corners. Linearity bench on the extracted OTA and stage, ``make plots``.
+
+.. figure:: plots/settling.png
+
+   Output of the gain row from the rise of p2, with the 0.1 % band around the held value. The
+   0.8 V step starts when thi rises 200 ns later. Testlevel bench on the extracted OTA and stage
+   at the three corners, ``make plots``.
+
+Read noise
+----------
 
 The read noise is an estimate from .noise spectra weighted by the double sampling, plus the sampled
-kT/C of Cin and Cf, which stands in for S1's own noise. At typical its parts are 114 uV of kT/C,
-84 uV of OTA noise frozen when S1 opens, 78 uV from the column line and 59 uV from the amplify
-phase. The pixel's reset kTC is not in it.
+kT/C of Cin and Cf, which stands in for the noise of S1. ngspice has no periodic noise analysis,
+and its devices make no noise in a transient run. The parts below add in quadrature to the read
+noise of the electrical characteristics. The pixel reset kTC is not in them.
 
-Layout
-------
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Part at the column input (uV rms)
+     - slow_cold
+     - tt
+     - fast_hot
+   * - kT/C of Cin and Cf
+     - 104.5
+     - 113.8
+     - 124.3
+   * - OTA noise frozen on the summing node when S1 opens
+     - 74.6
+     - 83.7
+     - 95.3
+   * - Column line, sampled twice
+     - 70.2
+     - 77.7
+     - 87.7
+   * - OTA noise in the amplify phase
+     - 52.6
+     - 59.4
+     - 67.6
+
+The parts are from the noise bench on the extracted OTA and stage, in the same closing run.
+
+.. figure:: plots/noise.png
+
+   Read-noise parts and total at the three corners. Noise bench estimate on the extracted OTA and
+   stage, ``make plots``.
+
+Conversion gain
+---------------
+
+The sense node and the conversion gains are printed by the model bench at each corner, from a
+transistor run of the pixel with the bench photodiode. The model bench has not run yet, so the
+cells below are empty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - slow_cold
+     - tt
+     - fast_hot
+     - Source
+   * - Sense node capacitance (fF)
+     - not run
+     - not run
+     - not run
+     - schematic, model bench
+   * - Conversion gain at the photodiode (uV/e-)
+     - not run
+     - not run
+     - not run
+     - schematic, model bench
+   * - Conversion gain at the column (uV/e-)
+     - not run
+     - not run
+     - not run
+     - schematic, model bench
+   * - Conversion gain at the output (uV/e-)
+     - not run
+     - not run
+     - not run
+     - schematic, model bench
+
+Photon transfer curve and column offsets
+----------------------------------------
+
+Records that are too long for transistor simulation run on the real-number SystemVerilog model of
+the channel, whose parameters come from the model bench at tt. ``make ptc`` sweeps the photocurrent
+with photodiode shot noise and fits the conversion gain to the slope of variance against mean.
+``make columns`` draws the offsets of 1024 columns and compares the column fixed pattern
+noise with the temporal read noise. Neither record has run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - tt
+     - Source
+   * - Conversion gain at the output, from the curve's slope (uV/e-)
+     - not run
+     - model, ``make ptc``
+   * - Conversion gain at the output, transistor value (uV/e-)
+     - not run
+     - schematic, model bench
+   * - Slope against transistor value (%)
+     - not run
+     - model, ``make ptc``
+   * - Column offset sigma over 1024 columns (uV)
+     - not run
+     - model, ``make columns``
+   * - Temporal read noise (uV rms)
+     - not run
+     - model, ``make columns``
+   * - Column offset sigma over read noise
+     - not run
+     - model, ``make columns``
+
+.. figure:: plots/ptc.png
+
+   Variance of the held output against its mean, real-number model at tt, ``make ptc`` and
+   ``make plots``.
+
+.. figure:: plots/columns.png
+
+   Input offsets of 1024 columns, real-number model at tt, ``make columns`` and ``make plots``.
+
+Interface requirements
+----------------------
+
+The figures above hold for the sources and loads of the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Signal
+     - Source or load in the benches
+   * - vdd
+     - ideal source, 1.62 to 1.98 V
+   * - ibias
+     - 5 uA from an ideal current source, counted in the power
+   * - vref
+     - 1.20 V through 200 ohm, with 20 pF on the pin
+   * - vtlo, vthi
+     - 0.70 V and 0.90 V, each through 200 ohm with 20 pF on the pin
+   * - clk
+     - 10 MHz with 1 ns edges, through 1 kohm with 20 fF on the pin
+   * - en
+     - 1 ns edge through 1 kohm with 20 fF, rising between clock edges
+   * - test
+     - through 1 kohm, settled two clock cycles before the row starts
+   * - col
+     - 1.5 pF of column line
+   * - out
+     - 2 pF ADC input
+   * - pd
+     - kit diode sky130_fd_pr__diode_pw2nd_05v5 of 10.51 um2 and 12 um perimeter (8.64 fF at the
+       1.8 V reset bias of tt) in parallel with the photocurrent
+   * - rst_b
+     - internal row line that rises in about 40 ns
+
+A reference with more than 200 ohm of source impedance has not been simulated. The reset line's
+slow rise is deliberate. The row driver limits its pull-up to about 1 uA, so the reset pfet turns
+off slowly and its channel charge drains to vdd. A fast edge left the photodiode 41 mV above vdd
+at fast_hot, from where it leaked back through the reset pfet during the row. A shared row driver
+in an array must keep the rise at about 40 ns or slower.
+
+Layout and area
+---------------
 
 .. image:: plucol_core_layout.png
 
 plucol_core holds the double sampling stage on the west and the OTA on the east, with the summing
 node and out crossing a 4 um gap on metal2. In the stage, the 6 pF reset-phase load fills the
 north-west, and the 3 x 3 array of 100 fF units (Cf in the centre, the four Cin units on its sides
-and dummies at the corners) sits in a vss metal3 ring east of it. The summing node runs on the
-units' top plates in metal4, and every active unit carries the same four metal4 arms, so Cf and
-each Cin see the same fringe. The clock inverters sit at the far west, and their outputs run on
-metal3 under the array ring. S1 and its out-side dummy sit at the east edge next to the ports. In
-the OTA, the eight input pair fingers form one row A B B A B A A B with a dummy at each end, and
-the fold sources, mirror pair and tail units are interdigitated with dummies at both ends. The
-picture is made by ``make pictures`` from the GDS that ``make layout`` draws.
+and dummies at the corners) sits in a vss metal3 ring east of it. The summing node runs on the top
+plates in metal4, and each active unit carries the same four metal4 arms, so Cf and each Cin see
+the same fringe. The clock inverters sit at the far west, and their outputs run on metal3 under
+the array ring. S1 and its out-side dummy sit at the east edge next to the ports. In the OTA, the
+eight input pair fingers form one row A B B A B A A B with a dummy at each end, and the fold
+sources, mirror pair and tail units are interdigitated with dummies at both ends. The picture is
+rendered by ``make pictures`` from the GDS that ``make layout`` draws.
 
-Area
-----
-
-Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/plucol_core.toml``.
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/plucol_core.toml``. The
+pixel, column load, injector and bias are not drawn, so they have no area yet.
 
 .. list-table::
    :header-rows: 1
+   :widths: 40 60
 
    * - Cell
      - Area (um2)
@@ -295,5 +596,3 @@ Areas are the ``CELL.area_um2`` figures of ``signoff run signoff/plucol_core.tom
      - 7781 (100.4 x 77.5 um)
    * - plucol_core
      - 13904
-
-The pixel, column load, injector and bias are not drawn.

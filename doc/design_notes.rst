@@ -44,6 +44,16 @@ Bench light overlapped the reset-level read
    The bench light is now pulsed from cycle 47.5 of one row to cycle 11 of the next, as a flash
    would be, so every reset level is read in the dark.
 
+Bench photodiode was 8.64 fF only near 1 V
+   The bench photodiode was the kit's pw2nd diode with the 9 um2 area and 12 um perimeter of a
+   3 x 3 um square. Its capacitance falls with reverse bias, from 8.74 fF at 1.0 V to 7.46 fF at
+   the 1.8 V reset bias of typical (7.25 fF at 1.98 V), so it matched the specification's 8.64 fF
+   only near 1 V, which a hard-reset photodiode never comes near. Every conversion gain read
+   from that bench would have been about 16 % high at the photodiode junction alone. The kit
+   diode is now given 10.51 um2 of area with the same perimeter, which is 8.64 fF at 1.8 V
+   (benches/include/photodiode.inc). The function rows moved by less than 0.1 % of full scale
+   (frame bench at tt: worst row 1.80 % against 1.89 % before).
+
 OTA and bias
 ------------
 

@@ -1,0 +1,35 @@
+height = 480
+load 'doc/plots/style.gp'
+if (!exists("data")) data = 'build/plots/data/settling'
+set output 'doc/plots/settling.png'
+
+# 0.1 % of the 0.8 V span
+band = 0.8
+
+set multiplot layout 2,1 title "Gain row settling into 2 pF, testlevel bench (extracted OTA and stage)"
+
+set lmargin 10
+set ylabel "out (V)"
+set format x ""
+set xrange [0:1500]
+set arrow 1 from 200, graph 0 to 200, graph 1 nohead lt 4
+set arrow 2 from 1200, graph 0 to 1200, graph 1 nohead lt 4
+plot data.'_tt.dat' using 1:2 with lines lt 1 title "tt", \
+     data.'_slow_cold.dat' using 1:2 with lines lt 2 title "slow_cold", \
+     data.'_fast_hot.dat' using 1:2 with lines lt 3 title "fast_hot"
+
+unset label 99
+set format x "%g"
+set xlabel "time after p2 rises (ns)"
+set label 1 "thi rises" at 210, graph 0.92
+set label 2 "1 us after thi" at 1190, graph 0.92 right
+set ylabel "out minus held value (mV)"
+set yrange [-4:4]
+set key bottom right
+plot data.'_tt.dat' using 1:3 with lines lt 1 notitle, \
+     data.'_slow_cold.dat' using 1:3 with lines lt 2 notitle, \
+     data.'_fast_hot.dat' using 1:3 with lines lt 3 notitle, \
+     band with lines lt 4 title "0.1 % band", \
+     -band with lines lt 4 notitle
+
+unset multiplot
