@@ -19,6 +19,8 @@ module plucol_seq (
     localparam logic [5:0] FIRST_RELEASE = 6'd5;
 
     logic [4:0] wake;
+    logic       test_meta;
+    logic       test_sync;
     logic       running;
     logic [5:0] cycle;
     logic       row_test;
@@ -37,9 +39,23 @@ module plucol_seq (
     assign starting = running ? (cycle == LAST_CYCLE) : (wake == WAKE_CYCLES);
     assign active = running || starting;
     assign cycle_next = (!running || starting) ? 6'd0 : cycle + 6'd1;
-    assign test_next = starting ? test : row_test;
-    assign gain_row_next = starting ? (test && gain_next) : row_gain;
+    assign test_next = starting ? test_sync : row_test;
+    assign gain_row_next = starting ? (test_sync && gain_next) : row_gain;
     assign first_pixel_next = starting ? !(running && !row_test) : first_pixel;
+
+    // test synchroniser
+    // TEST is asynchronous and reaches only test_meta. Every row-type flop reads
+    // test_sync, so a change of TEST near an edge can never split the row type.
+    // TEST must be stable at the edge two cycles before a row starts.
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            test_meta <= 1'b0;
+            test_sync <= 1'b0;
+        end else begin
+            test_meta <= test;
+            test_sync <= test_meta;
+        end
+    end
 
     // row counter and row type
     // en is released asynchronously. On the first edge after it rises only the
@@ -63,7 +79,7 @@ module plucol_seq (
             row_gain <= gain_row_next;
             first_pixel <= first_pixel_next;
             if (starting)
-                gain_next <= test && !gain_next;
+                gain_next <= test_sync && !gain_next;
         end
     end
 

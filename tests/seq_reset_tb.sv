@@ -25,6 +25,7 @@ module seq_reset_tb;
     int seq_failures = 0;
     int row_samples = 0;
     int edges = 0;
+    bit decided = 1'b0;
     bit after_reset = 1'b0;
     bit running = 1'b0;
     bit thi_seen = 1'b0;
@@ -66,7 +67,8 @@ module seq_reset_tb;
         else
             edges <= edges + 1;
 
-    // check at the falling edge, then set test for the coming edge
+    // check at the falling edge, then set test two edges ahead of the row start,
+    // the latency of the synchroniser
     always @(negedge clk) begin
         int row, cycle, next_row;
         next_row = -1;
@@ -75,7 +77,7 @@ module seq_reset_tb;
             sample(8'b0, "while en low");
         end else if (edges <= WAKE_CYCLES) begin
             sample(8'b0, "in wake");
-            if (edges == WAKE_CYCLES)
+            if (edges == WAKE_CYCLES - 2)
                 next_row = 0;
         end else begin
             row = (edges - WAKE_CYCLES - 1) / ROW_CYCLES;
@@ -94,17 +96,20 @@ module seq_reset_tb;
             if (cycle == ROW_CYCLES - 1 && plan[row] == "o" && thi_seen)
                 seq_failures++;
 
-            if (cycle == ROW_CYCLES - 1)
+            if (cycle == ROW_CYCLES - 3)
                 next_row = row + 1;
         end
 
-        // a wrong test level between row starts must not matter
-        if (next_row >= 0 && next_row < plan.len())
-            test <= plan[next_row] != "p";
-        else if (running && edges > WAKE_CYCLES)
-            test <= plan[(edges - WAKE_CYCLES - 1) / ROW_CYCLES] == "p";
-        else
+        // a wrong test level away from the synchroniser's sample must not matter,
+        // and the opposite level is held through the row-start edge itself
+        if (next_row >= 0 && next_row < plan.len()) begin
+            decided = plan[next_row] != "p";
+            test <= decided;
+        end else if (running && edges > WAKE_CYCLES - 2) begin
+            test <= !decided;
+        end else begin
             test <= 1'b1;
+        end
     end
 
     task automatic run(string rows, int last_row, int last_cycle);
