@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {minimum pfet hard reset, small load on the photodiode} 60 -320 0 0 0.2 0.2 {}
+T {hard reset, L 0.35 because a 0.15 um pfet leaks 0.5 nA into the photodiode at ff, 85 C} 60 -320 0 0 0.2 0.2 {}
 T {L = 0.5 for low 1/f, W/L = 2 for about 0.15 V overdrive at 5 uA} 60 -120 0 0 0.2 0.2 {}
 T {lvt select, W/L 33 times the follower's so it never sets the column} 60 80 0 0 0.2 0.2 {}
 T {wire estimate} 300 -190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mrst L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Mrst L=0.35 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=rst_b}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l3 lab=pd}

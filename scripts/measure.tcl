@@ -339,3 +339,173 @@ proc ::plucol::measure::read_noise {reset_power s1_rms column_power amplify_powe
     dict set parts total [quadrature [dict values $parts]]
     return $parts
 }
+
+# sense node from small-signal runs at photodiode levels falling from the reset level: C fitted
+# as C0 + slope * depth, and the follower gain averaged (trapezoids) over depths up to reach
+proc ::plucol::measure::sense_node {levels capacitances gains reach} {
+    set count [llength $levels]
+    if {$count < 3 || [llength $capacitances] != $count || [llength $gains] != $count} {
+        error "a sense-node fit needs three or more levels, each with a capacitance and a gain"
+    }
+    set top [lindex $levels 0]
+    set depths {}
+    foreach level $levels capacitance $capacitances gain $gains {
+        foreach value [list $level $capacitance $gain] {
+            if {![string is double -strict $value]} {
+                error "not a number: $value"
+            }
+        }
+        if {$capacitance <= 0} {
+            error "a capacitance of $capacitance F"
+        }
+        set depth [expr {$top - $level}]
+        if {[llength $depths] && $depth <= [lindex $depths end]} {
+            error "the photodiode levels must fall from the reset level"
+        }
+        lappend depths $depth
+    }
+    lassign [line_fit $depths $capacitances] slope intercept
+
+    set area 0.0
+    set span 0.0
+    for {set k 1} {$k < $count && [lindex $depths $k] <= $reach * (1 + 1e-9)} {incr k} {
+        set width [expr {[lindex $depths $k] - [lindex $depths $k-1]}]
+        set area [expr {$area + 0.5 * $width * ([lindex $gains $k] + [lindex $gains $k-1])}]
+        set span [expr {$span + $width}]
+    }
+    if {$span <= 0} {
+        error "no level within $reach V of the reset level"
+    }
+    return [dict create c0 $intercept slope $slope follower [expr {$area / $span}]]
+}
+
+# sample standard deviation
+proc ::plucol::measure::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "a standard deviation needs two or more values"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($squares / ($count - 1))}]
+}
+
+# standard error of the slope of line_fit
+proc ::plucol::measure::slope_error {xs ys} {
+    lassign [line_fit $xs $ys] slope intercept
+    set count [llength $xs]
+    if {$count < 3} {
+        error "a slope error needs three or more points"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set residuals 0.0
+    set spread 0.0
+    foreach x $xs y $ys {
+        set residuals [expr {$residuals + ($y - $slope * $x - $intercept) ** 2}]
+        set spread [expr {$spread + ($x - $mean) ** 2}]
+    }
+    return [expr {sqrt($residuals / ($count - 2) / $spread)}]
+}
+
+# capacitors on the summing node of the stage and the OTA, in F: Cin to col, Cf to the
+# plate and to out (the plate joins out while the output is held), and the rest as Csum.
+# mim_values maps "W L" of each MIM size to its value at the corner
+proc ::plucol::measure::summing_capacitors {stage ota mim_values} {
+    set totals [dict create cin 0.0 cf 0.0 csum 0.0]
+    foreach {elements sum feedback} [list $stage sum {plate out} $ota inn {out}] {
+        foreach words $elements {
+            set name [lindex $words 0]
+            if {[string match c* $name]} {
+                if {[llength $words] < 4} {
+                    error "capacitor line with no value: $words"
+                }
+                lassign $words name first second text
+                regexp {^c=(.*)$} $text -> text
+                set value [::plucol::netlist::spice_value $text]
+            } elseif {[string match x* $name] && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
+                lassign $words name first second
+                set size {}
+                set count 1.0
+                foreach word [lrange $words 4 end] {
+                    if {[regexp {^(w|l|mf|m)=(.+)$} $word -> key text]} {
+                        set number [::plucol::netlist::spice_value $text]
+                        switch -- $key {
+                            w {set width $number}
+                            l {set length $number}
+                            default {set count [expr {$count * $number}]}
+                        }
+                    }
+                }
+                if {![info exists width] || ![info exists length]} {
+                    error "MIM capacitor with no W or L: $words"
+                }
+                set size [format "%g %g" $width $length]
+                unset width length
+                if {![dict exists $mim_values $size]} {
+                    error "no value for a MIM capacitor of W L $size"
+                }
+                set value [expr {$count * [dict get $mim_values $size]}]
+            } else {
+                continue
+            }
+            if {$first eq $sum && $second ne $sum} {
+                set other $second
+            } elseif {$second eq $sum && $first ne $sum} {
+                set other $first
+            } else {
+                continue
+            }
+            if {$sum eq "sum" && $other eq "col"} {
+                dict set totals cin [expr {[dict get $totals cin] + $value}]
+            } elseif {$other in $feedback} {
+                dict set totals cf [expr {[dict get $totals cf] + $value}]
+            } else {
+                dict set totals csum [expr {[dict get $totals csum] + $value}]
+            }
+        }
+    }
+    if {[dict get $totals cin] <= 0 || [dict get $totals cf] <= 0} {
+        error "no input or feedback capacitor on the summing node"
+    }
+    return $totals
+}
+
+# MIM sizes, as "W L", of the capacitors in some subcircuits
+proc ::plucol::measure::mim_sizes {args} {
+    set sizes {}
+    foreach elements $args {
+        foreach words $elements {
+            if {![string match x* [lindex $words 0]] || [lindex $words 3] ne "sky130_fd_pr__cap_mim_m3_1"} {
+                continue
+            }
+            set width {}
+            set length {}
+            foreach word [lrange $words 4 end] {
+                regexp {^w=(.+)$} $word -> width
+                regexp {^l=(.+)$} $word -> length
+            }
+            if {$width eq {} || $length eq {}} {
+                error "MIM capacitor with no W or L: $words"
+            }
+            set size [format "%g %g" [::plucol::netlist::spice_value $width] [::plucol::netlist::spice_value $length]]
+            if {$size ni $sizes} {
+                lappend sizes $size
+            }
+        }
+    }
+    return $sizes
+}
+
+namespace eval ::plucol::measure {
+    namespace export sense_node sigma slope_error summing_capacitors mim_sizes
+}

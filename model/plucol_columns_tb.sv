@@ -1,0 +1,72 @@
+`timescale 1ns / 1ps
+
+module plucol_columns_tb;
+
+    parameter int COLUMNS = 1024;
+
+    logic clk, en, test;
+    logic sel, load, rst_b, p1e, p1, p2, tlo, thi;
+    real  iphoto, vtlo, vthi, vref;
+    real  held[COLUMNS];
+    real  drawn[COLUMNS];
+    int   rows, frames, handle;
+    string path;
+
+    plucol_seq sequencer (.*);
+
+    for (genvar k = 0; k < COLUMNS; k++) begin : column
+        real col, out;
+        plucol_channel_model #(.STREAM(k + 1)) channel (
+            .en, .sel, .load, .rst_b, .p1e, .p1, .p2, .tlo, .thi,
+            .iphoto, .vtlo, .vthi, .vref, .col, .out);
+        always @(negedge p2)
+            held[k] = out;
+        initial
+            #1 drawn[k] = channel.mismatch_v;
+    end
+
+    initial begin
+        clk = 1'b1;
+        forever begin
+            #50 clk = ~clk;
+        end
+    end
+
+    // test rows alternate, offset row then gain row; one line a row with every column
+    always @(negedge p2)
+        if (en === 1'b1) begin
+            #1;
+            $fwrite(handle, "%0d", rows);
+            for (int k = 0; k < COLUMNS; k++)
+                $fwrite(handle, " %.7f", held[k]);
+            $fwrite(handle, "\n");
+            rows++;
+        end
+
+    initial begin
+        en = 1'b0;
+        test = 1'b1;
+        iphoto = 0.0;
+        vtlo = 0.7;
+        vthi = 0.9;
+        vref = 1.2;
+        rows = 0;
+        if (!$value$plusargs("frames=%d", frames) || frames < 2)
+            $fatal(1, "+frames=N, 2 or more, is needed");
+        if (!$value$plusargs("out=%s", path))
+            $fatal(1, "+out=PATH is needed");
+        handle = $fopen(path, "w");
+        if (handle == 0)
+            $fatal(1, "cannot write %s", path);
+        #2;
+        $fwrite(handle, "drawn");
+        for (int k = 0; k < COLUMNS; k++)
+            $fwrite(handle, " %.9f", drawn[k]);
+        $fwrite(handle, "\n");
+        #948.5 en = 1'b1;
+        wait (rows == 2 * frames);
+        $fclose(handle);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,111 @@
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts netlist.tcl]
+set model_script [file join [file dirname [info script]] .. scripts model.tcl]
+set model_cases [file join [file dirname [info script]] cases]
+tcltest::makeDirectory model_run
+
+# sense node of 10 fF at 1.8 V rising by 2 fF/V of depth, follower gain 0.8 + 0.2 * depth
+proc sense_levels {} {
+    set levels {}
+    set capacitances {}
+    set gains {}
+    foreach depth {0 0.05 0.1 0.15 0.2 0.25 0.3} {
+        lappend levels [expr {1.8 - $depth}]
+        lappend capacitances [expr {10e-15 + 2e-15 * $depth}]
+        lappend gains [expr {0.8 + 0.2 * $depth}]
+    }
+    return [list $levels $capacitances $gains]
+}
+
+tcltest::test model-sense-1 {10 fF at the reset level, 2 fF/V, gain 0.82 averaged to 0.2 V} -body {
+    lassign [sense_levels] levels capacitances gains
+    set fit [::plucol::measure::sense_node $levels $capacitances $gains 0.2]
+    list [format %.4g [expr {1e15 * [dict get $fit c0]}]] [format %.4g [expr {1e15 * [dict get $fit slope]}]] \
+        [format %.4g [dict get $fit follower]]
+} -result {10 2 0.82}
+
+tcltest::test model-sense-2 {levels that rise fail} -body {
+    lassign [sense_levels] levels capacitances gains
+    ::plucol::measure::sense_node [lreverse $levels] $capacitances $gains 0.2
+} -returnCodes error -match glob -result {the photodiode levels must fall*}
+
+tcltest::test model-sense-3 {a garbled or missing capacitance fails} -body {
+    lassign [sense_levels] levels capacitances gains
+    list [catch {::plucol::measure::sense_node $levels [lreplace $capacitances 2 2 nan(x)] $gains 0.2}] \
+        [catch {::plucol::measure::sense_node $levels [lrange $capacitances 1 end] $gains 0.2}] \
+        [catch {::plucol::measure::sense_node $levels $capacitances $gains 0.01}]
+} -result {1 1 1}
+
+tcltest::test model-sigma-1 {sample deviation of 1 to 4, either order} -body {
+    list [format %.6f [::plucol::measure::sigma {1 2 3 4}]] [format %.6f [::plucol::measure::sigma {4 3 2 1}]]
+} -result {1.290994 1.290994}
+
+tcltest::test model-sigma-2 {one value or a word fails} -body {
+    list [catch {::plucol::measure::sigma {5}}] [catch {::plucol::measure::sigma {1 x}}]
+} -result {1 1}
+
+tcltest::test model-slope-1 {slope error of a known scatter, zero on a line} -body {
+    list [format %.6f [::plucol::measure::slope_error {0 1 2 3} {0 1.1 1.9 3.0}]] \
+        [format %.6f [::plucol::measure::slope_error {0 1 2 3} {1 3 5 7}]]
+} -result {0.042426 0.000000}
+
+proc unit_values {} {
+    return [dict create "6.92 6.92" 100e-15 "27.24 27.24" 1.5e-12 "15.66 15.66" 0.5e-12]
+}
+
+tcltest::test model-summing-1 {Cin, Cf and Csum of a stage and its OTA} -body {
+    set path [file join $model_cases model_stage.spice]
+    set totals [::plucol::measure::summing_capacitors [::plucol::netlist::read_subckt $path plucol_sc] \
+        [::plucol::netlist::read_subckt $path plucol_ota] [unit_values]]
+    list [format %.2f [expr {1e15 * [dict get $totals cin]}]] \
+        [format %.2f [expr {1e15 * [dict get $totals cf]}]] \
+        [format %.2f [expr {1e15 * [dict get $totals csum]}]]
+} -result {420.00 101.40 7.10}
+
+tcltest::test model-summing-2 {a MIM size with no value fails} -body {
+    set path [file join $model_cases model_stage.spice]
+    ::plucol::measure::summing_capacitors [::plucol::netlist::read_subckt $path plucol_sc] \
+        [::plucol::netlist::read_subckt $path plucol_ota] [dict create "6.92 6.92" 100e-15]
+} -returnCodes error -result {no value for a MIM capacitor of W L 27.24 27.24}
+
+tcltest::test model-summing-3 {a capacitor line with no value fails} -body {
+    set path [file join $model_cases model_stage_garbled.spice]
+    ::plucol::measure::summing_capacitors [::plucol::netlist::read_subckt $path plucol_sc] \
+        [::plucol::netlist::read_subckt $path plucol_ota] [unit_values]
+} -returnCodes error -match glob -result {capacitor line with no value*}
+
+tcltest::test model-sizes-1 {MIM sizes of both cells, once each} -body {
+    set path [file join $model_cases model_stage.spice]
+    ::plucol::measure::mim_sizes [::plucol::netlist::read_subckt $path plucol_sc] \
+        [::plucol::netlist::read_subckt $path plucol_ota]
+} -result {{6.92 6.92} {27.24 27.24} {15.66 15.66}}
+
+proc write_log {name text} {
+    set path [file join [tcltest::temporaryDirectory] model_run $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+tcltest::test model-params-1 {the printed figures become the parameter file} -body {
+    set log [write_log bench.log "cin_ff = 419.9\nsource of cin_ff: netlist\ngain_agreement_pct = 0.02\ncharge_agreement_pct = 0.08\n"]
+    set out [file join [tcltest::temporaryDirectory] model_run tt.params]
+    exec tclsh $model_script params $log $out
+    set handle [open $out r]
+    set text [read $handle]
+    close $handle
+    set text
+} -result "cin_ff = 419.9\ngain_agreement_pct = 0.02\ncharge_agreement_pct = 0.08\n"
+
+tcltest::test model-params-2 {a bench log that stopped early fails} -body {
+    set log [write_log short.log "cin_ff = 419.9\n"]
+    list [catch {exec tclsh $model_script params $log [file join [tcltest::temporaryDirectory] model_run x.params]} message] \
+        [string match "*has no gain_agreement_pct*" $message]
+} -result {1 1}
+
+tcltest::test model-params-3 {a garbled figure fails} -body {
+    set log [write_log garbled.log "cin_ff = 41x\ngain_agreement_pct = 0.02\ncharge_agreement_pct = 0.08\n"]
+    list [catch {exec tclsh $model_script params $log [file join [tcltest::temporaryDirectory] model_run y.params]} message] \
+        [string match "*is not a number*" $message]
+} -result {1 1}
