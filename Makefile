@@ -6,11 +6,11 @@ LEAVES := plucol_pixel plucol_colload plucol_inject plucol_ota plucol_sc plucol_
 XSCHEM := xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIG := signoff/plucol.toml
 
-.PHONY: all build netlist layout pictures plots rtl frame crossing seq-alone test clean
+.PHONY: all build netlist layout pictures plots rtl model-params ptc columns seqbench flow frame crossing seq-alone test clean
 
 all: frame
 
-build: netlist rtl layout
+build: netlist rtl layout model-params
 
 netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice) $(BUILD)/xschem/plucol_core.spice $(BUILD)/xschem/plucol_core_lvs.spice
 
@@ -94,6 +94,29 @@ $(BUILD)/plucol_seq_cosim.vvp: rtl/plucol_seq.sv rtl/plucol_seq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# model parameters at typical from the model bench, for the sequencer's bench and the long records
+MODEL := $(BUILD)/model
+
+model-params: netlist rtl layout
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL)/sim
+	tclsh scripts/model.tcl params $(MODEL)/sim/spec/model/tt/command.log $(MODEL)/tt.params
+
+# long records on the model, outside CI
+ptc: model-params
+	tclsh scripts/model.tcl ptc $(MODEL)/tt.params $(MODEL)
+
+columns: model-params
+	signoff sim $(CONFIG) testlevel --corner tt --samples 30 -j 4 --out $(MODEL)/mismatch
+	tclsh scripts/model.tcl columns $(MODEL)/tt.params $(MODEL)/mismatch $(MODEL)
+
+# sequencer benches in Icarus, the self-checking one around the channel model
+seqbench: rtl model-params
+	tclsh scripts/seqbench.tcl
+
+# sequencer through the stock OpenROAD flow, slack at its slow and fast corners
+flow:
+	tclsh scripts/flow.tcl
+
 # the sequencer alone in a plain ngspice run; ngspice passes $$ROOT on as the literal
 # path $$root, so the run is made from build/ with a link of that name
 seq-alone: rtl
@@ -118,7 +141,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "(no rows)"; fi
 	tclsh tests/all.tcl
 
 clean:

@@ -167,6 +167,44 @@ reset through test rows. In the first pixel row after the wake or a test row it 
 cycle 5, once the select is up and the column has settled, so that its reset level is set as in
 every other pixel row. Such a row integrates light from cycle 5 to cycle 11.
 
+Sequencer
+---------
+
+plucol_seq is synthesisable SystemVerilog with one clock (clk) and en as its asynchronous active-low
+reset. TEST passes through a two-flop synchroniser (test_meta, test_sync) cleared by en, and
+test_sync alone decides the row type at the row's first edge, so a change of TEST at any time can
+never split a row between offset and gain. It goes through the stock OpenROAD flow for sky130hd
+(``make flow``) with a 10 MHz clock, controls settled within 5 ns of the edge, a 5 ns bound on en
+and test, and a 5 % derate at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Limit
+   * - Route violations
+     - 0
+     - 0
+   * - Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V (ns)
+     - 3.457 (slow)
+     - at least 0
+   * - Worst hold slack, both corners (ns)
+     - 0.165 (fast)
+     - at least 0
+   * - Self-checking bench around the model, failures over 22 rows
+     - 0
+     - 0
+   * - Icarus reset test, unknown outputs and mismatches
+     - 0, 0
+     - 0
+   * - Synchroniser case, split or wrong rows
+     - 0
+     - 0
+
+The figures are from the flow and seqbench benches of ``signoff run signoff/plucol.toml``.
+
 Test mode
 ---------
 
@@ -446,9 +484,13 @@ The parts are from the noise bench on the extracted OTA and stage, in the same c
 Conversion gain
 ---------------
 
-The sense node and the conversion gains are printed by the model bench at each corner, from a
-transistor run of the pixel with the bench photodiode. The model bench has not run yet, so the
-cells below are empty.
+The sense node is the bench photodiode (8.64 fF at its 1.8 V reset bias), the reset pfet's drain
+and the follower's gate. Its capacitance falls with the photodiode's reverse bias, so it is
+largest at slow_cold, where vdd is 1.62 V. The sense run holds the photodiode with a source at the
+reset level and at six levels 50 mV apart below it, and reads the capacitance and the follower's
+small-signal gain at each. The charge run injects 1.8 fC (11235 electrons) at the photodiode in
+one row of the whole channel and reads the steps of the photodiode, the column and the output
+against a dark row. Both are runs of the model bench.
 
 .. list-table::
    :header-rows: 1
@@ -459,35 +501,138 @@ cells below are empty.
      - tt
      - fast_hot
      - Source
-   * - Sense node capacitance (fF)
-     - not run
-     - not run
-     - not run
-     - schematic, model bench
+   * - Sense node at the reset level (fF)
+     - 11.67
+     - 10.20
+     - 8.67
+     - schematic, sense run
+   * - Rise of the sense node below the reset level (fF/V)
+     - 1.91
+     - 1.50
+     - 1.02
+     - schematic, sense run
+   * - Sense node over the 1.8 fC step (fF)
+     - 11.80
+     - 10.32
+     - 8.75
+     - extracted, charge run
    * - Conversion gain at the photodiode (uV/e-)
-     - not run
-     - not run
-     - not run
-     - schematic, model bench
+     - 13.58
+     - 15.52
+     - 18.30
+     - extracted, charge run
    * - Conversion gain at the column (uV/e-)
-     - not run
-     - not run
-     - not run
-     - schematic, model bench
+     - 11.66
+     - 13.53
+     - 16.09
+     - extracted, charge run
    * - Conversion gain at the output (uV/e-)
-     - not run
-     - not run
-     - not run
-     - schematic, model bench
+     - 46.38
+     - 53.77
+     - 63.85
+     - extracted, charge run
+   * - Pixel reset noise sqrt(2kT/C) at the photodiode (uV rms)
+     - 774
+     - 901
+     - 1068
+     - model, from the sense node
+
+"Extracted" marks the charge run because it holds the extracted OTA and stage behind the
+schematic pixel. The reset noise is not removed by the double sampling, because the signal level
+and the reset level come from two different resets. At tt it is 0.90 mV at the photodiode and
+3.1 mV at the output, about five times the read noise.
+
+Channel model
+-------------
+
+plucol_channel_model is a real-number SystemVerilog model of the whole channel, driven by the
+sequencer's outputs, the photocurrent and the three bench levels, for records too long for
+transistor simulation. Its held output is
+
+   out = VREF - G (Vrst - Vsig) - G Vos,   G = (Cin/Cf) / (1 + (Cin + Cf + Csum)/(A Cf))
+
+reached through the OTA's slew rate and then a first-order settling with the time constant
+1/(2 pi beta fu), beta = Cf/(Cin + Cf + Csum). The photodiode integrates its photocurrent with
+Poisson shot noise on the sense node's C(V), gets a fresh kT/C draw at each reset, and drives the
+column through the follower's gain. Each row adds the read noise at the input. Every parameter
+comes from the model bench at the corner, which simulates the blocks through the corner's models
+and netlists and prints each figure with its source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 33
+
+   * - Parameter
+     - slow_cold
+     - tt
+     - fast_hot
+     - Source
+   * - A, OTA gain over the output span (dB)
+     - 78.2
+     - 76.8
+     - 72.2
+     - OTA run, harmonic mean at 1.2, 0.8 and 0.4 V out
+   * - fu, OTA unity-gain frequency (MHz)
+     - 12.8
+     - 12.0
+     - 10.8
+     - OTA run, 2.08 pF load
+   * - OTA slew rate (V/us)
+     - 5.20
+     - 5.39
+     - 5.56
+     - OTA run, lower of rise and fall
+   * - OTA input noise at 1 MHz (nV/rtHz)
+     - 19.7
+     - 23.0
+     - 27.5
+     - OTA run
+   * - Cin, Cf, Csum (fF)
+     - 477.9, 120.2, 11.6
+     - 419.9, 105.7, 11.6
+     - 366.4, 92.3, 11.6
+     - corner's netlist of the extracted stage and OTA
+   * - Vos, offset that S1 leaves (mV)
+     - 2.08
+     - 2.75
+     - 3.60
+     - testlevel run
+   * - Read noise at the input (uV rms)
+     - 155.5
+     - 171.8
+     - 191.9
+     - noise run, estimate
+   * - Sense node, follower gain
+     - 11.67 fF, 0.865
+     - 10.20 fF, 0.875
+     - 8.67 fF, 0.881
+     - sense run
+   * - Gain against the transistors (%)
+     - 0.011
+     - 0.018
+     - 0.018
+     - model_gain row, at most 2
+   * - Output step per injected charge against the transistors (%)
+     - 0.52
+     - 0.17
+     - 0.16
+     - model_charge row, at most 2
+
+The model's gain is compared with the stage's gain from the two test levels on transistors, and
+its output step for 1.8 fC at the photodiode with the charge run's. Neither transistor figure
+enters the model.
 
 Photon transfer curve and column offsets
 ----------------------------------------
 
-Records that are too long for transistor simulation run on the real-number SystemVerilog model of
-the channel, whose parameters come from the model bench at tt. ``make ptc`` sweeps the photocurrent
-with photodiode shot noise and fits the conversion gain to the slope of variance against mean.
-``make columns`` draws the offsets of 1024 columns and compares the column fixed pattern
-noise with the temporal read noise. Neither record has run yet.
+Both records run on the model with the parameters of the model bench at tt, and are made by
+``make ptc`` and ``make columns`` outside CI.
+
+The photon transfer curve sweeps the photocurrent over nine levels from 0 to 1.6 nA, lit from the
+end of one row to the next signal sample (1.3 us), with 3000 rows a level and a fixed seed. The
+variance of the held output rises with its mean by the conversion gain at the output. Its slope
+gives q/C of the sense node once the amplifier's gain and the follower's are divided out. The
+tolerance is three standard errors of the slope plus the change of C(V) over half the swing.
 
 .. list-table::
    :header-rows: 1
@@ -497,23 +642,49 @@ noise with the temporal read noise. Neither record has run yet.
      - tt
      - Source
    * - Conversion gain at the output, from the curve's slope (uV/e-)
-     - not run
+     - 52.3
      - model, ``make ptc``
-   * - Conversion gain at the output, transistor value (uV/e-)
-     - not run
-     - schematic, model bench
-   * - Slope against transistor value (%)
-     - not run
+   * - Conversion gain at the output, charge run (uV/e-)
+     - 53.8
+     - extracted, model bench
+   * - Sense node from the slope, against the sense run (fF)
+     - 10.63, 10.20
      - model, ``make ptc``
-   * - Column offset sigma over 1024 columns (uV)
-     - not run
+   * - Difference, and its tolerance (%)
+     - 4.2, 9.3 (pass)
+     - model, ``make ptc``
+   * - Noise floor at the output, dark (mV rms)
+     - 3.33
+     - model, ``make ptc``
+
+The column record draws each of 1024 columns' offsets with a fixed seed from the sigma of the
+30-sample mismatch run of the testlevel bench at tt, runs eight offset and gain row pairs on every
+column, and computes each column's offset by the tester procedure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - tt
+     - Source
+   * - Offset sigma of the mismatch run, 30 samples (uV)
+     - 7.60
+     - extracted, testlevel bench
+   * - Column fixed pattern noise, sigma of the 1024 drawn offsets (uV)
+     - 7.47
      - model, ``make columns``
-   * - Temporal read noise (uV rms)
-     - not run
+   * - Temporal noise of one offset reading (uV rms)
+     - 174.6
      - model, ``make columns``
-   * - Column offset sigma over read noise
-     - not run
+   * - Fixed pattern noise over temporal noise
+     - 0.043
      - model, ``make columns``
+
+The fixed pattern noise is about a twentieth of the temporal noise, far below visibility. Eight
+row pairs average the temporal noise only down to about 60 uV a column, so the spread of the
+column means cannot resolve the 7.5 uV of fixed pattern by itself. The record says so, and quotes the
+drawn offsets.
 
 .. figure:: plots/ptc.png
 

@@ -54,6 +54,15 @@ Bench photodiode was 8.64 fF only near 1 V
    (benches/include/photodiode.inc). The function rows moved by less than 0.1 % of full scale
    (frame bench at tt: worst row 1.80 % against 1.89 % before).
 
+Reset pfet leaked into the photodiode when hot
+   At fast_hot the model's output step per injected charge came out 30 % above the whole
+   channel's. The small-signal run of the pixel read 8.7 fF on the sense node, while the charge run
+   read 11.7 fF. Holding the photodiode 50 mV below its reset level drew 0.40 nA, and 0.62 nA at
+   0.3 V below, through the minimum-length reset pfet (W 0.42, L 0.15) with its gate at vdd. At ff
+   and 85 C its subthreshold current cancels a quarter of a 2.4 nA photocurrent and would hold a
+   weakly lit photodiode at the reset level. With L = 0.35 the current at the same levels is the
+   junction's own 10 pA, and the model and the channel agree within 0.16 % at fast_hot.
+
 OTA and bias
 ------------
 
@@ -261,3 +270,32 @@ Gain error grew on the extraction
    drain strips (0.66 fF in S1 alone), against the 0.2 fF that the schematic estimated. That is
    0.75 % of Cf. The binding row (3 %) holds with more than 2 % of margin, and the testlevel stretch
    row (1 %) still holds at 0.92 %, so S1 was left as drawn.
+
+Channel model
+-------------
+
+Reset noise reached only half the held outputs
+   The first photon transfer curve gave a conversion gain 22 % above the charge run's, and a dark
+   output variance half of the expected reset noise. The model slept between input changes and
+   was woken by the same inputs that its reset and sample blocks acted on. Where the loop ran
+   first, it settled onto the old column level and slept through the reset's new kT/C draw, so
+   the output kept a stale target. Every block now updates the state first and then wakes the
+   loop through an event. The dark variance then matched the reset and read noise within 3 %, and the shot
+   variance of a 6500-electron row matched N times the squared conversion gain within 0.5 %.
+
+Noise streams of parallel columns overlapped
+   Each instance started its generator at the seed plus a multiple of the generator's own
+   increment, so column k drew column k+1's numbers one draw later. The starting state is now
+   mixed from the seed and the stream number.
+
+Charge comparison could not fail
+   The first model bench set the sense node's capacitance and the follower gain from the charge
+   run's own photodiode and column steps, so the model's output step per charge repeated the
+   transistor figure that it was compared with, apart from the amplifier gain. The capacitance
+   fitted from the photodiode ramp also came out with the wrong sign (-1.3 to +4.2 fF/V), because
+   a 0.17 V ramp with clock coupling on it cannot resolve a 1.5 fF/V change. The sense node and
+   follower now come from a small-signal run of the pixel with its column load, the photodiode
+   held by a source at 1.8 V and six levels 50 mV apart below it (benches/model/sense.sp). At tt
+   that gives 10.21 fF at the reset level, rising by 1.48 fF/V, where the charge run reads 10.37 fF
+   averaged over its 0.17 V step, and the model's step per charge agrees with the whole channel
+   within 0.47 %.

@@ -3,14 +3,13 @@ Design review
 
 The plan was reviewed against the specification before design, and a second reading of the plan
 added two cases. A review of the channel as built and of the plan for its layout added cases 9 to
-13. Each finding below gives the failing case, its severity, the fix and the bench or run that
-covers it. Results of entries 1 to 8, R1 and R2 are from ``signoff run signoff/plucol.toml`` on the
-schematic (tt, slow_cold and fast_hot) before the core was drawn, unless the entry names another
-run. Entries 9 to 13 are from the closing runs of ``signoff/plucol.toml`` and
-``signoff/plucol_core.toml``, in which the OTA and the stage are capacitance extractions. Cases 11
-and 12 (the photodiode capacitance and the TEST synchroniser) belong to the model and sequencer
-work and are not entered yet. The crossing runs are ``signoff sim`` runs outside CI, made once with
-``--at`` at the corner named.
+13, and the model and sequencer work added cases 14 and 15. Each finding below gives the failing case, its
+severity, the fix and the bench or run that covers it. Results of entries 1 to 8, R1 and R2 are
+from ``signoff run signoff/plucol.toml`` on the schematic (tt, slow_cold and fast_hot) before the
+core was drawn, unless the entry names another run. Entries 9 to 15 are from the closing runs of
+``signoff/plucol.toml`` and ``signoff/plucol_core.toml``, in which the OTA and the stage are
+capacitance extractions, and from the model's records where the entry says so. The crossing runs
+are ``signoff sim`` runs outside CI, made once with ``--at`` at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -133,12 +132,65 @@ work and are not entered yet. The crossing runs are ``signoff sim`` runs outside
        stage, an absent device, a missing netlist).
      - S1 found on the extraction at every corner, 62 to 81 uV of its own noise. Read noise 156 to
        192 uV.
+   * - 11
+     - The bench photodiode of 9 um2 gives 7.42 fF at its 1.8 V reset bias and 8.69 fF only near
+       1.0 V, which a hard-reset photodiode never reaches. A model that assumes 8.64 fF is 4 to 7 %
+       off in conversion gain, and one without the reset noise sqrt(2kT/C) puts the photon transfer
+       curve's floor about 4.8 times too low. The gain comparison sees none of this.
+     - serious for the model
+     - The bench junction is drawn with 10.51 um2, 8.64 fF at 1.8 V. The model bench measures the
+       sense node's C(V) and the follower gain in a small-signal pixel run and the conversion gain
+       in a charge run at every corner. The model carries C(V) and the reset noise, and is
+       compared with the transistors on the output step per injected charge.
+     - model bench at every corner (model_charge row, sense_node_ff and cg figures), ``make ptc``.
+     - The junction is 8.64 fF at 1.8 V. The sense run reads the whole sense node at 10.20 fF
+       (tt), 11.67 fF (slow_cold) and 8.67 fF (fast_hot) at the reset level, rising by 1.0 to
+       1.9 fF/V below it. The charge run gives 15.5 uV per electron at the photodiode at tt, and
+       the model's output step per charge agrees with the channel within 0.17 % (tt), 0.52 %
+       (slow_cold) and 0.16 % (fast_hot). The model's photon transfer curve gives 52.3 uV per
+       electron at the output against 53.8 from the charge run (a sense node of 10.63 fF against
+       10.20 fF, 4.2 % inside its 9.3 % tolerance), with a floor of 3.3 mV at the output, most of
+       it the reset noise.
+   * - 12
+     - TEST fed the row-type flops through different paths. A change inside the capture window of
+       a row's first edge could set gain_next while row_test stayed 0, so the next test row was a
+       gain row and the tester computed a gain of -4.
+     - minor
+     - A two-flop synchroniser (test_meta, test_sync), both cleared by en, and test_sync alone
+       decides the row type. TEST must be stable at the edge two cycles before a row starts.
+     - Icarus case tests/seq_sync_tb.sv in the seqbench bench (sequencer_sync row), and the flow's
+       5 ns bound on test.
+     - sync_failures 0 for TEST changing at 13 offsets around the row-start edge and the
+       synchroniser's two edges, each row checked cycle by cycle. The same case finds 71 misses
+       on the sequencer without the synchroniser. The flow meets the 5 ns bound on test at both
+       corners.
    * - 13
      - The R2 entry quoted frame row 7 at 1.2004 V, a figure no longer true.
      - minor
      - The entry quotes the current run, and the frame prints the spread of its offset rows.
      - frame bench at tt (offset_row_memory row).
      - See R2: 1.1891 V in rows 3, 5 and 7, within 0.7 uV of each other.
+   * - 14
+     - The first model bench took the sense node's capacitance and the follower gain from the charge
+       run that the model's step per charge was then compared with, so the comparison could only
+       see the amplifier's gain.
+     - serious for the model
+     - The sense node and follower come from a separate small-signal run of the pixel
+       (benches/model/sense.sp), the amplifier from the OTA run and the netlist's capacitors.
+     - model bench at every corner (model_charge row).
+     - With the separate sense run the comparison moved from 0.08 % to 0.47 % at tt and
+       exposed case 15 at fast_hot (30.5 %). After that fix the row holds within 0.52 % at every
+       corner.
+   * - 15
+     - At ff and 85 C the minimum-length reset pfet, gate at vdd, carries 0.4 to 0.6 nA into the
+       photodiode once it falls 50 mV below its reset level, so a quarter of a 2.4 nA photocurrent
+       and the whole of a weak one are lost.
+     - serious
+     - Reset pfet L = 0.35, which leaves the junction's own 10 pA.
+     - model bench at fast_hot (model_charge row), the sense run's photodiode levels.
+     - The model's step per charge came within 0.16 % of the channel's at fast_hot, from
+       30.5 %. The sense node reads 8.67 fF in the sense run and 8.75 fF in the charge run at
+       fast_hot, against 8.69 fF and 11.74 fF before.
 
 Crossing runs
 -------------

@@ -75,7 +75,10 @@ The project needs these on the machine:
   tcltest, and GNU make.
 - Magic 8.3 for the layout scripts, and the Netgen and KLayout that `signoff` runs for LVS and DRC.
   `make pictures` needs KLayout's Python module (`$PYTHON_EXE`).
+- OpenROAD, Yosys and the OpenROAD flow scripts under `FLOW_HOME` (default `/opt/orfs/flow`) for
+  the sequencer's flow.
 - The SKY130 kit under `PDK_ROOT` (default `/opt/pdk`, with `sky130A`).
+- gnuplot from Debian's gnuplot-nox for `make plots`, which CI does not run.
 
 ## Use
 
@@ -86,18 +89,28 @@ then prints each row's sampled column levels and held output.
 Magic in batch in a folder of its own. `make crossing` runs the shortest benches at the
 passives-against-transistors crossings, outside CI, and `make pictures` redraws the layout picture.
 
-`make test` builds everything from source, the layout included, runs `signoff run` on every
-configuration in `signoff/`, prints `signoff/pending`, and runs the Tcl tests, which end with a line
-`N passed, N failed`. `.ci/run` installs what is missing and calls `make test`. The closing run on a
-clean clone took 1 min 37 s on 8 cores.
+`make model-params` runs the model bench at typical and writes the model's parameters to
+`build/model/tt.params`, which the sequencer's bench and the long records read. The long records run
+on the model outside CI: `make ptc` (the photon transfer curve) and `make columns` (the offsets of
+1024 columns against the temporal read noise). They write `build/model/ptc.txt` and
+`build/model/columns.txt`, failures included. `make seqbench` runs the sequencer's Icarus benches
+and `make flow` takes the sequencer through the stock OpenROAD flow alone. `make plots` redraws the
+datasheet's plots in `doc/plots/` from fresh bench runs and the two records.
+
+`make test` builds everything from source, the layout and the model's parameters included, runs
+`signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the Tcl
+tests, which end with a line `N passed, N failed`. `.ci/run` installs what is missing and calls
+`make test`. CLOSING_TIME
 
 | Folder | Contents |
 |---|---|
 | cells | xschem schematics and symbols of the leaf blocks and the core, and the SPICE top level |
 | layout | Magic Tcl scripts of the drawn cells and their shared drawing procedures |
 | rtl | the row sequencer and its d_cosim wrapper |
-| benches | ngspice decks, one a bench |
-| scripts | Tcl measurement code, bench post-processing and the layout picture |
+| model | the real-number channel model and its Icarus testbenches |
+| flow | the OpenROAD flow configuration and constraints of the sequencer |
+| benches | ngspice decks, one a bench, the model bench's decks and the sequencer's self-checking bench |
+| scripts | Tcl measurement code, bench post-processing, the model bench, the flow script, plot data and the layout picture |
 | signoff | the locked limits, the configurations of the channel and the core, and the pending list |
-| tests | Tcl tests with their cases, the sequencer reset test and the planted faults |
-| doc | datasheet, design review and design notes |
+| tests | Tcl tests with their cases, the sequencer's reset test and synchroniser case, and the planted faults |
+| doc | datasheet, design review, design notes, and the plots with their gnuplot scripts |
