@@ -693,7 +693,10 @@ drawn offsets.
 
 .. figure:: plots/columns.png
 
-   Input offsets of 1024 columns, real-number model at tt, ``make columns`` and ``make plots``.
+   Input offsets of 1024 columns as the tester procedure reads them, each the mean of eight offset
+   and gain row pairs, real-number model at tt, ``make columns`` and ``make plots``. The spread of
+   about 62 uV is the temporal noise of eight readings. The drawn column offsets alone spread by
+   7.5 uV around the 2.75 mV systematic offset.
 
 Interface requirements
 ----------------------
