@@ -296,7 +296,7 @@ with ``signoff sim`` and marks each picture with the commit that it ran on.
      - extracted, testlevel bench
    * - Input offset sigma, 30 mismatch samples
      -
-     - 7.8
+     - 7.6
      -
      - at most 100
      - uV
@@ -309,8 +309,8 @@ with ``signoff sim`` and marks each picture with the commit that it ran on.
      - mV
      - extracted, testlevel bench
    * - Settling to 0.1 % of a 0.8 V step into 2 pF
-     - 497 (slow_cold)
-     - 504
+     - 496 (slow_cold)
+     - 503
      - 551 (fast_hot)
      - at most 1000
      - ns
@@ -386,22 +386,22 @@ with ``signoff sim`` and marks each picture with the commit that it ran on.
      - us
      - extracted, wake bench
    * - Whole channel, dark and full-scale rows, worst
-     - 1.51 (slow_cold)
-     - 1.56
-     - 1.78 (fast_hot)
+     - 1.43 (slow_cold)
+     - 1.51
+     - 1.79 (fast_hot)
      - at most 3
      - % FS
      - extracted, row bench
    * - Whole channel, frame of eight rows, worst
      -
-     - 1.89
+     - 1.80
      -
      - at most 3
      - % FS
      - extracted, frame bench
    * - Spread of the offset rows in the frame
      -
-     - 0.0007
+     - 0.0077
      -
      - at most 0.4
      - mV
@@ -595,7 +595,7 @@ and netlists and prints each figure with its source.
    * - Vos, offset that S1 leaves (mV)
      - 2.08
      - 2.75
-     - 3.60
+     - 3.56
      - testlevel run
    * - Read noise at the input (uV rms)
      - 155.5

@@ -3,13 +3,13 @@ Design review
 
 The plan was reviewed against the specification before design, and a second reading of the plan
 added two cases. A review of the channel as built and of the plan for its layout added cases 9 to
-13, and the model and sequencer work added cases 14 and 15. Each finding below gives the failing case, its
-severity, the fix and the bench or run that covers it. Results of entries 1 to 8, R1 and R2 are
-from ``signoff run signoff/plucol.toml`` on the schematic (tt, slow_cold and fast_hot) before the
-core was drawn, unless the entry names another run. Entries 9 to 15 are from the closing runs of
+13, and the model and sequencer work added cases 14 and 15. Each finding below gives the failing
+case, its severity, the fix and the bench or run that covers it. Results of entries 1 to 8, R1 and
+R2 are from ``signoff run signoff/plucol.toml`` on the schematic (tt, slow_cold and fast_hot) before
+the core was drawn, unless the entry names another run. Entries 9 to 15 are from the closing runs of
 ``signoff/plucol.toml`` and ``signoff/plucol_core.toml``, in which the OTA and the stage are
-capacitance extractions, and from the model's records where the entry says so. The crossing runs
-are ``signoff sim`` runs outside CI, made once with ``--at`` at the corner named.
+capacitance extractions, and from the model's records where the entry says so. The crossing runs are
+``signoff sim`` runs outside CI, made once with ``--at`` at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -104,11 +104,12 @@ are ``signoff sim`` runs outside CI, made once with ``--at`` at the corner named
      - serious
      - The first test row after enable or after any pixel row is an offset row.
      - Icarus reset test (re-entry after an odd run of test rows, and after a reset during a gain
-       row), frame bench row 7.
+       row), the self-checking sequencer bench around the model (re-entry after three test rows,
+       and en falling inside an offset row), frame bench row 7.
      - The case held for the plan. The sequencer follows the rule: the reset test shows no
        mismatch, and frame rows 3, 5 and 7 read 1.1891 V as offset rows on the extracted core
        (1.1879 V on the schematic), each a systematic offset below VREF. Row 3 follows a lit row,
-       row 5 a gain row and row 7 a lit row, and the three differ by 0.7 uV (offset_row_memory row,
+       row 5 a gain row and row 7 a lit row, and the three differ by 7.7 uV (offset_row_memory row,
        at most 0.4 mV).
    * - 9
      - With plucol_ota and plucol_sc drawn apart and joined in SPICE, the summing-node and output
@@ -169,7 +170,7 @@ are ``signoff sim`` runs outside CI, made once with ``--at`` at the corner named
      - minor
      - The entry quotes the current run, and the frame prints the spread of its offset rows.
      - frame bench at tt (offset_row_memory row).
-     - See R2: 1.1891 V in rows 3, 5 and 7, within 0.7 uV of each other.
+     - See R2: 1.1891 V in rows 3, 5 and 7, within 7.7 uV of each other.
    * - 14
      - The first model bench took the sense node's capacitance and the follower gain from the charge
        run that the model's step per charge was then compared with, so the comparison could only

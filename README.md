@@ -29,19 +29,19 @@ design in [doc/design_notes.rst](doc/design_notes.rst).
 The OTA and the double sampling stage are drawn in Magic Tcl (`layout/`), and every bench that
 uses them simulates their capacitance extractions. The pixel, column load, injector and bias stay
 schematic, with estimated wire loads. In the table, "extracted" marks a figure from such a bench,
-and "extracted core" one from the core bench on the extraction of the whole drawn plucol_core. The
-figures come from `signoff run signoff/plucol.toml` and `signoff run signoff/plucol_core.toml`, the
-runs that `make test` makes, in the closing run of `.ci/run` on a clean clone. signoff's own
-table in `build/signoff/plucol/spec/` marks the channel's rows "met on the schematic", because the
-same benches hold the schematic pixel, load, injector and bias. The real-number model does not
-exist yet.
+"extracted core" one from the core bench on the extraction of the whole drawn plucol_core, and
+"model" one from the real-number model. The figures come from `signoff run signoff/plucol.toml`
+and `signoff run signoff/plucol_core.toml`, the runs that `make test` makes, in the closing run of
+`.ci/run` on a clean clone. signoff's own table in `build/signoff/plucol/spec/` marks the channel's
+rows "met on the schematic", because the same benches hold the schematic pixel, load, injector and
+bias.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | Gain error (%) | at most 3 | 0.77 | 0.67 | 0.92 | extracted, testlevel bench |
-| Offset sigma at the column input, 30 samples (uV) | at most 100 | 7.8 | | | extracted, testlevel bench |
+| Offset sigma at the column input, 30 samples (uV) | at most 100 | 7.6 | | | extracted, testlevel bench |
 | Systematic input offset, no mismatch (mV) | | 2.75 | 2.08 | 3.56 | extracted, testlevel bench |
-| Settling to 0.1 % of a 0.8 V step into 2 pF (ns) | at most 1000 | 504 | 497 | 551 | extracted, testlevel bench |
+| Settling to 0.1 % of a 0.8 V step into 2 pF (ns) | at most 1000 | 503 | 496 | 551 | extracted, testlevel bench |
 | Core gain error (%) | at most 3 | 0.81 | 0.71 | 1.04 | extracted core, core bench |
 | Core systematic input offset (mV) | within 5 | 2.80 | 2.10 | 3.65 | extracted core, core bench |
 | Core settling (ns) | at most 1000 | 511 | 494 | 558 | extracted core, core bench |
@@ -51,19 +51,38 @@ exist yet.
 | Reset-phase margin (degrees) | at least 60 | 86.4 | 87.7 | 85.7 | extracted, stability bench |
 | Amplify-phase margin, worst of three output levels (degrees) | at least 60 | 87.9 | 87.5 | 88.1 | extracted, stability bench |
 | Power (uW) | at most 270 | 105 | | | extracted, power bench |
-| Whole-channel frame, worst of eight rows (% of full scale) | at most 3 | 1.89 | | | extracted, frame bench |
-| Offset rows of the frame, spread (mV) | at most 0.4 | 0.0007 | | | extracted, frame bench |
-| Whole-channel dark and full-scale rows, worst (% of full scale) | at most 3 | 1.56 | 1.51 | 1.78 | extracted, row bench |
+| Whole-channel frame, worst of eight rows (% of full scale) | at most 3 | 1.80 | | | extracted, frame bench |
+| Offset rows of the frame, spread (mV) | at most 0.4 | 0.0077 | | | extracted, frame bench |
+| Whole-channel dark and full-scale rows, worst (% of full scale) | at most 3 | 1.51 | 1.43 | 1.79 | extracted, row bench |
 | Bias start-up (us) | at most 2 | 0.27 | 0.28 | 0.26 | extracted, wake bench |
 | Column step over photodiode step, least | at least 0.75 | 0.866 | 0.850 | 0.876 | schematic, pixel bench |
 | Injector column step error (%) | at most 0.1 | 6e-7 | 9e-6 | 2e-6 | schematic, inject bench |
+| Model gain against the transistors (%) | at most 2 | 0.018 | 0.011 | 0.018 | model against extracted, model bench |
+| Model output step per injected charge against the transistors (%) | at most 2 | 0.17 | 0.52 | 0.16 | model against extracted, model bench |
+| OTA gain over the output span, the model's A (dB) | at least 66 | 76.8 | 78.2 | 72.2 | extracted, model bench |
+| Sense node at the reset level (fF) | | 10.20 | 11.67 | 8.67 | schematic, model bench |
+| Conversion gain at the photodiode, column and output (uV/e-) | | 15.5, 13.5, 53.8 | 13.6, 11.7, 46.4 | 18.3, 16.1, 63.8 | extracted, model bench |
+| Sequencer bench around the model, failures | at most 0 | 0 | | | seqbench bench |
+| Sequencer reset test, unknowns and mismatches | at most 0 | 0, 0 | | | seqbench bench |
+| TEST synchroniser case, split rows | at most 0 | 0 | | | seqbench bench |
+| Sequencer routed violations | at most 0 | 0 | | | flow bench |
+| Sequencer setup and hold slack, worst of slow and fast (ns) | at least 0 | 3.457, 0.165 | | | flow bench |
+
+The planted faults are each caught: cin_three_units by the gain row (25.7 % at fast_hot),
+reference_mirror_doubled by the model's OTA gain row (61.9 dB at fast_hot), thi_in_offset_row by the
+sequencer bench (17 failures) and, in the core's configuration, pair_fingers_swapped by LVS.
+
+The long records run on the model at tt outside CI and were last made by `make ptc columns` on the
+same design as the closing run. The photon transfer curve's slope gives 52.3 uV per electron at the
+output against 53.8 from the charge run, a sense node of 10.63 fF against 10.20 fF, 4.2 % inside
+its 9.3 % tolerance. Over 1024 columns the drawn offsets spread by 7.5 uV against 175 uV of
+temporal noise in one offset reading, a ratio of 0.043. The datasheet gives both records.
 
 The drawn cells measure 2648 um2 (plucol_ota), 7781 um2 (plucol_sc) and 13904 um2 (plucol_core),
 the `CELL.area_um2` figures of the core's run. `make pictures` renders the core into
 [doc/plucol_core_layout.png](doc/plucol_core_layout.png).
 
-Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which
-`make test` prints.
+`signoff/pending` holds no rows: every row of the specification is met. `make test` prints it.
 
 ## Tools
 
@@ -100,7 +119,7 @@ datasheet's plots in `doc/plots/` from fresh bench runs and the two records.
 `make test` builds everything from source, the layout and the model's parameters included, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the Tcl
 tests, which end with a line `N passed, N failed`. `.ci/run` installs what is missing and calls
-`make test`. CLOSING_TIME
+`make test`. The closing run on a clean clone took 3 min 42 s on 8 cores.
 
 | Folder | Contents |
 |---|---|
