@@ -586,7 +586,7 @@ and netlists and prints each figure with its source.
      - 19.7
      - 23.0
      - 27.5
-     - OTA run
+     - OTA run, printed only, because the model takes the read noise below
    * - Cin, Cf, Csum (fF)
      - 477.9, 120.2, 11.6
      - 419.9, 105.7, 11.6
