@@ -177,6 +177,50 @@ proc ::plucol::measure::rows {table threshold {lead 50e-9}} {
     return $found
 }
 
+# column steps (reset less signal) and held outputs of rows, in row order
+proc ::plucol::measure::row_steps {rows} {
+    set steps {}
+    set outputs {}
+    foreach row $rows {
+        lappend steps [expr {[dict get $row reset] - [dict get $row signal]}]
+        lappend outputs [dict get $row out]
+    }
+    return [list $steps $outputs]
+}
+
+# half the highest level of a logic signal, which must reach 1 V
+proc ::plucol::measure::half_peak {table name} {
+    set top [tcl::mathfunc::max {*}[column $table $name]]
+    if {$top < 1.0} {
+        error "$name never rises"
+    }
+    return [expr {$top / 2}]
+}
+
+# "name = number" figures of a bench log or parameter file, each name once, at least one
+proc ::plucol::measure::read_figures {path} {
+    if {![file readable $path]} {
+        error "no bench log or figure file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set found [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $text] {
+        if {[dict exists $found $name]} {
+            error "$path prints $name twice"
+        }
+        if {![string is double -strict $value]} {
+            error "$name in $path is not a number: $value"
+        }
+        dict set found $name $value
+    }
+    if {[dict size $found] == 0} {
+        error "$path holds no figures"
+    }
+    return $found
+}
+
 # tester arithmetic: first held output v0 from the offset row, v1 from the gain row
 proc ::plucol::measure::gain_offset {v0 v1 vtlo vthi vref nominal} {
     set span [expr {$vthi - $vtlo}]
@@ -507,5 +551,6 @@ proc ::plucol::measure::mim_sizes {args} {
 }
 
 namespace eval ::plucol::measure {
-    namespace export sense_node sigma slope_error summing_capacitors mim_sizes
+    namespace export sense_node sigma slope_error summing_capacitors mim_sizes \
+        row_steps half_peak read_figures
 }

@@ -247,27 +247,6 @@ proc bench {} {
     puts "gain_model and out_step_model_mv: model in Icarus with the row sequencer, noise off"
 }
 
-# name = number lines of a log, at least one
-proc read_figures {path} {
-    if {![file readable $path]} {
-        error "no figure file $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set found {}
-    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)\s*$} $text] {
-        if {![string is double -strict $value]} {
-            error "figure $name in $path is not a number: $value"
-        }
-        dict set found $name $value
-    }
-    if {[dict size $found] == 0} {
-        error "$path holds no figures"
-    }
-    return $found
-}
-
 proc write_result {path lines} {
     set handle [open $path w]
     puts $handle [join $lines \n]

@@ -21,28 +21,16 @@ proc write_lines {path header lines} {
     close $handle
 }
 
-proc logic_threshold {table name} {
-    set top [tcl::mathfunc::max {*}[column $table $name]]
-    if {$top < 1.0} {
-        error "$name never rises"
-    }
-    return [expr {$top / 2}]
-}
 
 # held output against the column step, the best-fit line and the deviation from it
 proc linearity {waveform out} {
     global full_scale
     set table [read_table $waveform]
-    set found [rows $table [logic_threshold $table p2]]
+    set found [rows $table [half_peak $table p2]]
     if {[llength $found] < 5} {
         error "[llength $found] rows found, five or more needed"
     }
-    set steps {}
-    set outputs {}
-    foreach row $found {
-        lappend steps [expr {[dict get $row reset] - [dict get $row signal]}]
-        lappend outputs [dict get $row out]
-    }
+    lassign [row_steps $found] steps outputs
     lassign [line_fit $steps $outputs] slope intercept
 
     set lines {}
@@ -60,7 +48,7 @@ proc settling {waveform out} {
     set table [read_table $waveform]
     set times [column $table time]
     set values [column $table out]
-    set threshold [logic_threshold $table p2]
+    set threshold [half_peak $table p2]
     set found [rows $table $threshold]
     if {[llength $found] < 2} {
         error "[llength $found] test rows found, two needed"
@@ -77,7 +65,7 @@ proc settling {waveform out} {
         error "p2 never rises in the gain row"
     }
     set stop [dict get $gain_row held]
-    set edges [crossings $times [column $table thi] [logic_threshold $table thi] rise]
+    set edges [crossings $times [column $table thi] [half_peak $table thi] rise]
     if {[llength $edges] == 0 || [lindex $edges 0] < $start || [lindex $edges 0] > $stop} {
         error "thi does not rise inside the gain row"
     }
@@ -95,27 +83,6 @@ proc settling {waveform out} {
     write_lines $out $header $lines
 }
 
-# "name = value" figures of one bench log, each name once
-proc log_figures {path} {
-    if {![file readable $path]} {
-        error "no bench log $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set figures [dict create]
-    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
-        if {[dict exists $figures $name]} {
-            error "$path prints $name twice"
-        }
-        if {![string is double -strict $value]} {
-            error "$name in $path is not a number: $value"
-        }
-        dict set figures $name $value
-    }
-    return $figures
-}
-
 # read-noise parts in uV rms, one column a corner; the parts must add up to the total
 proc noise {out pairs} {
     if {[llength $pairs] == 0 || [llength $pairs] % 2} {
@@ -131,7 +98,7 @@ proc noise {out pairs} {
     set corners {}
     foreach {corner path} $pairs {
         lappend corners $corner
-        set figures [log_figures $path]
+        set figures [read_figures $path]
         set values {}
         foreach {name label} $parts {
             if {![dict exists $figures $name]} {

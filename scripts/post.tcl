@@ -19,15 +19,6 @@ proc run_file {name} {
     return [file join $env(SIGNOFF_DIR) $name]
 }
 
-# half the highest level of a logic signal, which must reach 1 V
-proc half_peak {table name} {
-    set top [tcl::mathfunc::max {*}[column $table $name]]
-    if {$top < 1.0} {
-        error "$name never rises"
-    }
-    return [expr {$top / 2}]
-}
-
 proc threshold {table} {
     half_peak $table p2
 }
@@ -121,12 +112,7 @@ proc linearity {} {
     if {[llength $found] < 5} {
         error "[llength $found] rows found, five or more needed"
     }
-    set steps {}
-    set outputs {}
-    foreach row $found {
-        lappend steps [expr {[dict get $row reset] - [dict get $row signal]}]
-        lappend outputs [dict get $row out]
-    }
+    lassign [row_steps $found] steps outputs
     lassign [line_fit $steps $outputs] slope intercept
     figure linearity_gain [expr {-$slope}]
     figure inl_pct [inl_pct $steps $outputs $full_scale]

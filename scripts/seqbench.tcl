@@ -21,7 +21,7 @@ set benches [list \
 
 foreach {name sources arguments names} $benches {
     set image [file join $work $name]
-    if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@ stderr}]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root tests] -o $image {*}$sources 2>@ stderr}]} {
         puts stderr "$name does not compile"
         exit 1
     }

@@ -306,3 +306,18 @@ tcltest::test spread-2 {one row of the kind fails} -body {
 tcltest::test spread-3 {row count must match} -body {
     kind_spread [list [dict create out 1.1]] {offset offset} offset
 } -returnCodes error -result {1 rows found, 2 expected}
+
+tcltest::test steps-1 {column steps and outputs in row order, a fall counted positive} -body {
+    row_steps [list [dict create signal 0.9 reset 1.0 out 0.8] [dict create signal 1.0 reset 0.95 out 1.3]]
+} -result {{0.09999999999999998 -0.050000000000000044} {0.8 1.3}}
+
+tcltest::test figures-1 {figures of a log, other lines ignored} -body {
+    set path [write_case figures.log "run note\ngain = 3.97\noffset_uv = -12.5\n"]
+    read_figures $path
+} -result {gain 3.97 offset_uv -12.5}
+
+tcltest::test figures-2 {a figure printed twice, none at all or a missing file fails} -body {
+    list [catch {read_figures [write_case twice.log "gain = 3.97\ngain = 3.98\n"]} message] $message \
+        [catch {read_figures [write_case none.log "no figures here\n"]}] \
+        [catch {read_figures [file join [tcltest::temporaryDirectory] cases absent.log]}]
+} -match glob -result {1 {* prints gain twice} 1 1}

@@ -30,18 +30,7 @@ module seq_reset_tb;
     bit running = 1'b0;
     bit thi_seen = 1'b0;
 
-    function automatic logic [7:0] expected(int cycle, byte kind, bit first);
-        logic sel_x, load_x, rst_b_x, p1e_x, p1_x, p2_x, tlo_x, thi_x;
-        sel_x = kind == "p" && cycle <= 46;
-        load_x = sel_x;
-        rst_b_x = kind == "p" && (cycle < 15 || cycle > 24) && !(first && cycle < 5);
-        p1e_x = cycle <= 11;
-        p1_x = cycle <= 12;
-        p2_x = cycle >= 14 && cycle <= 46;
-        tlo_x = (kind == "o" && cycle <= 46) || (kind == "g" && cycle <= 14);
-        thi_x = kind == "g" && cycle >= 16 && cycle <= 46;
-        return {sel_x, load_x, rst_b_x, p1e_x, p1_x, p2_x, tlo_x, thi_x};
-    endfunction
+    `include "seq_rows.svh"
 
     function automatic logic [7:0] outputs();
         return {sel, load, rst_b, p1e, p1, p2, tlo, thi};
