@@ -1,7 +1,7 @@
 plucol whole channel, one dark and one full-scale pixel row from enable
 
 .param t_enable=0.95u t_row0=3u row=4.8u cycle=0.1u
-.param i_flood=5n i_full=1.6n
+.param i_flood=5 i_lit=8 full_drop=0.225 no_stop=10
 
 .include benches/include/plucol_seq.inc
 .include build/xschem/plucol_core.spice
@@ -11,10 +11,13 @@ plucol whole channel, one dark and one full-scale pixel row from enable
 vtest test_source 0 0
 rtest test_source test 1k
 
-* flood light while the channel is off, dark row 0, then light from the end of row 0 to row 1's sample
-iphoto pd vss pwl(0 {i_flood} {t_row0} {i_flood} {t_row0 + 1n} 0
-+ {t_row0 + 47.5*cycle} 0 {t_row0 + 47.5*cycle + 1n} {i_full}
-+ {t_row0 + row + 11*cycle} {i_full} {t_row0 + row + 11*cycle + 1n} 0)
+* flood light while the channel is off, dark row 0, then full-scale light from the release
+* at the end of row 0 to row 1's signal sample
+vlight light 0 pwl(0 {i_flood} {t_row0 - 1.5*cycle} {i_flood} {t_row0 - 1.5*cycle + 1n} 0
++ {t_row0 + 47.5*cycle} 0 {t_row0 + 47.5*cycle + 1n} {i_lit}
++ {t_row0 + row + 11*cycle} {i_lit} {t_row0 + row + 11*cycle + 1n} 0)
+vstop stop 0 pwl(0 {no_stop} {t_row0 + 47*cycle} {no_stop} {t_row0 + 47*cycle + 1n} {full_drop})
+.include benches/include/light.inc
 
 .tran 2n 12.6u
 

@@ -31,11 +31,11 @@ run
 let en = v(en)
 let vbn = v(vbn)
 let vbnc = v(vbnc)
-let vbp = v(vbp)
-let vbpc = v(vbpc)
+let vbp_drive = v(vdd) - v(vbp)
+let vbpc_drive = v(vdd) - v(vbpc)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wake.dat en vbn vbnc vbp vbpc
+wrdata wake.dat en vbn vbnc vbp_drive vbpc_drive
 .endc
 .end

@@ -20,7 +20,7 @@ xrstp2 rst_b rst_n rst_limit vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0
 * in about 40 ns. The reset pfet then turns off slowly and its channel charge drains to vdd,
 * which keeps the photodiode within a few mV of vdd. A fast edge left it 41 mV above vdd at
 * fast_hot, from where it leaked back through the reset pfet during the row.
-xrstsource rst_limit vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrstsource rst_limit vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrstcap vss rst_b vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * row lines, wire estimate

@@ -17,6 +17,8 @@ module plucol_seq (
     localparam logic [4:0] WAKE_CYCLES = 5'd20;
     localparam logic [5:0] LAST_CYCLE = 6'd47;
     localparam logic [5:0] FIRST_RELEASE = 6'd5;
+    localparam logic [5:0] RESET_START = 6'd15;
+    localparam logic [5:0] RESET_END = 6'd46;
 
     logic [4:0] wake;
     logic       test_meta;
@@ -84,11 +86,16 @@ module plucol_seq (
     end
 
     // registered controls, decoded from the coming cycle
+    // The reset level is read with the hard reset still on, from cycle 15 until the
+    // output has been sampled, so a photodiode lit through the row reads full scale.
+    // The photodiode is released at cycle 47 and integrates into the next row. S1
+    // closes at cycle 47 too, while the photodiode is still held and the pixel still
+    // drives the column, because a saturated output dips the column through Cin when
+    // S1 closes and a floating photodiode would keep part of that dip.
     // The photodiode stays in reset through test rows and, in the first pixel row
-    // after the wake or a test row, until cycle 5, once sel is up and the 6 pF
-    // column has settled. Its reset level is then set with the select on, as in
-    // every other pixel row, so the follower's gate coupling from the select edge
-    // and the column's rise cancel.
+    // after the wake or a test row, until cycle 5, once sel is up and the column has
+    // settled, because a floating photodiode follows the select edge and the column's
+    // rise by up to 50 mV.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             sel <= 1'b0;
@@ -100,11 +107,11 @@ module plucol_seq (
             tlo <= 1'b0;
             thi <= 1'b0;
         end else begin
-            sel <= active && !test_next && cycle_next <= 46;
-            load <= active && !test_next && cycle_next <= 46;
-            rst_b <= active && !test_next && !(cycle_next >= 15 && cycle_next <= 24)
+            sel <= active && !test_next;
+            load <= active && !test_next;
+            rst_b <= active && !test_next && !(cycle_next >= RESET_START && cycle_next <= RESET_END)
                 && !(first_pixel_next && cycle_next < FIRST_RELEASE);
-            p1e <= active && cycle_next <= 11;
+            p1e <= active && (cycle_next <= 11 || cycle_next == LAST_CYCLE);
             p1 <= active && cycle_next <= 12;
             p2 <= active && cycle_next >= 14 && cycle_next <= 46;
             tlo <= active && test_next && cycle_next <= (gain_row_next ? 14 : 46);

@@ -237,7 +237,8 @@ proc ::plucol::measure::gain_offset {v0 v1 vtlo vthi vref nominal} {
 }
 
 # held output against the ideal vref - gain * (reset - signal), in percent of full scale;
-# a row whose column step does not fit its kind scores 100
+# a row whose column step does not fit its kind scores 100, and a full-scale row must
+# step the column by at least the 0.2 V that fills the output span
 proc ::plucol::measure::function_errors {rows kinds gain full_scale} {
     if {[llength $rows] != [llength $kinds]} {
         error "[llength $rows] rows found, [llength $kinds] expected"
@@ -247,7 +248,8 @@ proc ::plucol::measure::function_errors {rows kinds gain full_scale} {
         set step [expr {[dict get $row reset] - [dict get $row signal]}]
         switch -- $kind {
             dark {set plausible [expr {abs($step) < 0.01}]}
-            lit {set plausible [expr {$step > 0.05 && $step < 0.25}]}
+            half {set plausible [expr {$step > 0.05 && $step < 0.17}]}
+            full {set plausible [expr {$step >= 0.2 && $step < 0.25}]}
             offset {set plausible [expr {abs($step) < 0.01}]}
             gain {set plausible [expr {abs($step - 0.2) < 0.02}]}
             default {error "unknown row kind $kind"}
@@ -260,6 +262,37 @@ proc ::plucol::measure::function_errors {rows kinds gain full_scale} {
         lappend errors $error_pct
     }
     return $errors
+}
+
+# held outputs of the sun rows, and how far each dark row after a sun row reads from the
+# first dark row, in percent of full scale
+proc ::plucol::measure::sun_rows {rows kinds full_scale} {
+    if {[llength $rows] != [llength $kinds]} {
+        error "[llength $rows] rows found, [llength $kinds] expected"
+    }
+    if {[lindex $kinds 0] ne "dark"} {
+        error "the first row must be dark"
+    }
+    set reference [dict get [lindex $rows 0] out]
+    set outputs {}
+    set memories {}
+    set previous {}
+    foreach row $rows kind $kinds {
+        switch -- $kind {
+            sun {lappend outputs [dict get $row out]}
+            dark {
+                if {$previous eq "sun"} {
+                    lappend memories [expr {100.0 * abs([dict get $row out] - $reference) / $full_scale}]
+                }
+            }
+            default {error "unknown row kind $kind"}
+        }
+        set previous $kind
+    }
+    if {[llength $outputs] == 0 || [llength $memories] == 0} {
+        error "no sun row followed by a dark row"
+    }
+    return [list $outputs $memories]
 }
 
 # largest difference between the held outputs of the rows of one kind
@@ -551,6 +584,6 @@ proc ::plucol::measure::mim_sizes {args} {
 }
 
 namespace eval ::plucol::measure {
-    namespace export sense_node sigma slope_error summing_capacitors mim_sizes \
+    namespace export sense_node sigma slope_error summing_capacitors mim_sizes sun_rows \
         row_steps half_peak read_figures
 }

@@ -105,6 +105,25 @@ proc function {file kinds} {
     }
 }
 
+# a sun row must hold its output at full scale, and the dark row after it must read
+# as the first dark row did
+proc eclipse {file kinds} {
+    global full_scale
+    set table [read_table [run_file $file]]
+    set found [rows $table [threshold $table]]
+    lassign [sun_rows $found $kinds $full_scale] outputs memories
+    foreach row $found kind $kinds {
+        puts [format "row %-6s signal %.4f V reset %.4f V out %.4f V" $kind \
+            [dict get $row signal] [dict get $row reset] [dict get $row out]]
+    }
+    foreach out $outputs {
+        figure sun_out_v $out
+    }
+    foreach memory $memories {
+        figure dark_memory_pct $memory
+    }
+}
+
 proc linearity {} {
     global full_scale
     set table [read_table [run_file linearity.dat]]
@@ -125,7 +144,7 @@ proc wake {} {
     if {[llength $edges] != 1} {
         error "en must rise exactly once, it rose [llength $edges] times"
     }
-    set startup [startup_time $table {vbn vbnc vbp vbpc} [lindex $edges 0] [lindex $times end] 0.01]
+    set startup [startup_time $table {vbn vbnc vbp_drive vbpc_drive} [lindex $edges 0] [lindex $times end] 0.01]
     figure startup_us [expr {1e6 * $startup}]
 }
 
@@ -175,11 +194,12 @@ switch -- $command {
     testlevel {testlevel}
     core {core}
     function {function [lindex $argv 1] [lrange $argv 2 end]}
+    eclipse {eclipse [lindex $argv 1] [lrange $argv 2 end]}
     linearity {linearity}
     wake {wake}
     noise {noise}
     default {
-        puts stderr "usage: post.tcl testlevel|core|function FILE KINDS|linearity|wake|noise"
+        puts stderr "usage: post.tcl testlevel|core|function FILE KINDS|eclipse FILE KINDS|linearity|wake|noise"
         exit 2
     }
 }

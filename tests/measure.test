@@ -149,27 +149,27 @@ proc row {signal reset out} {
 }
 
 tcltest::test function-1 {ideal rows score zero} -body {
-    lmap error [function_errors [list [row 1.0 1.0 1.2] [row 0.85 1.0 0.6]] {dark lit} 4 0.8] {
+    lmap error [function_errors [list [row 1.0 1.0 1.2] [row 0.85 1.0 0.6]] {dark half} 4 0.8] {
         near $error 0 1e-9
     }
 } -result {1 1}
 
 tcltest::test function-2 {8 mV output error is 1 % of full scale} -body {
-    set errors [function_errors [list [row 0.85 1.0 0.608] [row 1.0 1.0 1.2]] {lit dark} 4 0.8]
+    set errors [function_errors [list [row 0.85 1.0 0.608] [row 1.0 1.0 1.2]] {half dark} 4 0.8]
     list [near [lindex $errors 0] 1.0 1e-9] [lindex $errors 1]
 } -result {1 0.0}
 
-tcltest::test function-3 {a lit row that shows no column step scores 100} -body {
-    function_errors [list [row 1.0 1.0 1.2]] {lit} 4 0.8
+tcltest::test function-3 {a half-scale row that shows no column step scores 100} -body {
+    function_errors [list [row 1.0 1.0 1.2]] {half} 4 0.8
 } -result 100.0
 
 tcltest::test function-4 {a wrong sign of the output step is caught} -body {
-    set errors [function_errors [list [row 0.85 1.0 1.8]] {lit} 4 0.8]
+    set errors [function_errors [list [row 0.85 1.0 1.8]] {half} 4 0.8]
     expr {[lindex $errors 0] > 100}
 } -result 1
 
 tcltest::test function-5 {row count must match} -body {
-    function_errors [list [row 1.0 1.0 1.2]] {dark lit} 4 0.8
+    function_errors [list [row 1.0 1.0 1.2]] {dark half} 4 0.8
 } -returnCodes error -match glob -result {*rows found*}
 
 tcltest::test rows-1 {rows from p1e and p2 edges} -body {
@@ -286,6 +286,41 @@ tcltest::test readnoise-3 {S1 larger than the whole reset phase fails} -body {
 tcltest::test readnoise-4 {a garbled part fails} -body {
     read_noise 1e-8 x 0 0 300 400e-15 100e-15 525e-15
 } -returnCodes error -match glob -result {*not a positive number*}
+
+tcltest::test function-7 {a full-scale row of 0.21 V at its ideal output scores zero} -body {
+    near [lindex [function_errors [list [row 0.79 1.0 0.36]] {full} 4 0.8] 0] 0 1e-9
+} -result 1
+
+tcltest::test function-8 {a full-scale row that steps the column only 0.19 V scores 100} -body {
+    function_errors [list [row 0.81 1.0 0.44]] {full} 4 0.8
+} -result 100.0
+
+tcltest::test function-9 {an unknown row kind fails} -body {
+    function_errors [list [row 0.85 1.0 0.6]] {lit} 4 0.8
+} -returnCodes error -match glob -result {*unknown row kind*}
+
+tcltest::test sun-1 {sun outputs in row order, dark rows after them against the first dark row} -body {
+    lassign [sun_rows [list [row 1.0 1.0 1.2] [row 0.1 0.9 0.35] [row 1.0 1.0 1.208] [row 0.05 0.9 0.31] \
+        [row 1.0 1.0 1.184]] {dark sun dark sun dark} 0.8] outputs memories
+    list $outputs [lmap memory $memories {format %.3f $memory}]
+} -result {{0.35 0.31} {1.000 2.000}}
+
+tcltest::test sun-2 {a dark row not after a sun row is not judged} -body {
+    lindex [sun_rows [list [row 1.0 1.0 1.2] [row 1.0 1.0 1.3] [row 0.1 0.9 0.35] [row 1.0 1.0 1.2]] \
+        {dark dark sun dark} 0.8] 1
+} -result 0.0
+
+tcltest::test sun-3 {a run with no sun row fails} -body {
+    sun_rows [list [row 1.0 1.0 1.2] [row 1.0 1.0 1.2]] {dark dark} 0.8
+} -returnCodes error -match glob -result {no sun row*}
+
+tcltest::test sun-4 {row count must match} -body {
+    sun_rows [list [row 1.0 1.0 1.2]] {dark sun} 0.8
+} -returnCodes error -match glob -result {*rows found*}
+
+tcltest::test sun-5 {the first row must be dark} -body {
+    sun_rows [list [row 0.1 0.9 0.35] [row 1.0 1.0 1.2]] {sun dark} 0.8
+} -returnCodes error -match glob -result {the first row must be dark}
 
 tcltest::test function-6 {a dark row with a 15 mV column step scores 100} -body {
     function_errors [list [row 1.0496 1.0346 1.26]] {dark} 4 0.8
