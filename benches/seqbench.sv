@@ -85,7 +85,7 @@ module seqbench;
         real variance;
         variance = channel.read_noise_v ** 2;
         if (!is_test(kind))
-            variance += channel.reset_noise_v ** 2
+            variance += channel.release_noise_v ** 2
                 + ELECTRON * light(kind) * LIGHT_TIME / channel.sense_node_f ** 2;
         return 6.0 * channel.gain * $sqrt(variance);
     endfunction
@@ -165,7 +165,7 @@ module seqbench;
 
     initial begin
         #1;
-        if (!(channel.gain > 0.0 && channel.read_noise_v > 0.0 && channel.reset_noise_v > 0.0))
+        if (!(channel.gain > 0.0 && channel.read_noise_v > 0.0 && channel.release_noise_v > 0.0))
             $fatal(1, "the model has no gain or noise");
 
         run(first_plan, first_plan.len() - 1, first_cut);
@@ -177,8 +177,8 @@ module seqbench;
         if (pairs_judged != 5)
             miss($sformatf("%0d tester pairs judged", pairs_judged));
 
-        $display("model gain %.4f, input offset %.3f mV, read noise %.1f uV, reset noise %.1f uV",
-            channel.gain, 1e3 * channel.offset_v, 1e6 * channel.read_noise_v, 1e6 * channel.reset_noise_v);
+        $display("model gain %.4f, input offset %.3f mV, read noise %.1f uV, release noise %.1f uV",
+            channel.gain, 1e3 * channel.offset_v, 1e6 * channel.read_noise_v, 1e6 * channel.release_noise_v);
         $display("rows_judged = %0d", rows_judged);
         $display("failures = %0d", failures);
         $finish;

@@ -21,7 +21,7 @@ module plucol_channel_model #(
     real cin, cf, csum, pd_reset_v, col_reset_v, follower_gain, sense_slope;
 
     // read by testbenches
-    real gain, offset_v, read_noise_v, reset_noise_v, sense_node_f;
+    real gain, offset_v, read_noise_v, release_noise_v, sense_node_f;
 
     real open_loop, beta, tau_ns, mismatch_v;
     bit  noisy;
@@ -29,7 +29,7 @@ module plucol_channel_model #(
 
     // pixel, column and stage
     real pd, pd_start, charge, electrons_due, photo_last, photo_time;
-    real v_sig, noise_now, last_update, value_sigma;
+    real v_sig, noise_now, last_update, value_sigma, aim;
     bit  ready, settled;
     event changed;
 
@@ -137,7 +137,7 @@ module plucol_channel_model #(
         gain = (cin / cf) / (1.0 + (cin + cf + csum) / (open_loop * cf));
         beta = cf / (cin + cf + csum);
         tau_ns = 1e9 / (2.0 * PI * beta * ugf_hz);
-        reset_noise_v = $sqrt(2.0 * BOLTZMANN * (temp_c + 273.15) / sense_node_f);
+        release_noise_v = $sqrt(BOLTZMANN * (temp_c + 273.15) / sense_node_f);
 
         if (!$value$plusargs("seed=%d", seed)) begin
             seed = 1;
@@ -163,6 +163,7 @@ module plucol_channel_model #(
         photo_time = 0.0;
         col = 0.0;
         out = 0.0;
+        aim = 0.0;
         v_sig = 0.0;
         noise_now = 0.0;
         last_update = 0.0;
@@ -215,30 +216,33 @@ module plucol_channel_model #(
     endtask
 
     // amplifier: slew limit, then first-order settling
+    // The output moves over each interval toward the aim that held during it, and only
+    // then takes the aim of the new inputs, so an input edge never moves it at once.
     task automatic settle_output();
-        real target, span, move, limit;
+        real span, move, limit;
         span = $realtime - last_update;
         last_update = $realtime;
-        settled = 1'b1;
         if (en !== 1'b1) begin
             out = 0.0;
+            aim = 0.0;
+            settled = 1'b1;
             return;
         end
-        if (p1e === 1'b1 || (p1 === 1'b1 && p2 === 1'b1))
-            target = vref;
-        else if (p2 === 1'b1)
-            target = vref - gain * (col - v_sig) - gain * (offset_v + mismatch_v + noise_now);
-        else
-            return;
-        if (target - out > 1e-7 || out - target > 1e-7)
-            settled = 1'b0;
-        move = (target - out) * (1.0 - $exp(-span / tau_ns));
+        move = (aim - out) * (1.0 - $exp(-span / tau_ns));
         limit = slew_v_per_ns * span;
         if (move > limit)
             move = limit;
         else if (move < -limit)
             move = -limit;
         out = out + move;
+
+        if (p1e === 1'b1 || (p1 === 1'b1 && p2 === 1'b1))
+            aim = vref;
+        else if (p2 === 1'b1)
+            aim = vref - gain * (col - v_sig) - gain * (offset_v + mismatch_v + noise_now);
+        else
+            aim = out;
+        settled = !(aim - out > 1e-7 || out - aim > 1e-7);
     endtask
 
     task automatic advance();
@@ -274,7 +278,7 @@ module plucol_channel_model #(
     always @(posedge rst_b)
         if (ready) begin
             advance();
-            pd_start = pd_reset_v + (noisy ? reset_noise_v / $sqrt(2.0) * normal() : 0.0);
+            pd_start = pd_reset_v + (noisy ? release_noise_v * normal() : 0.0);
             charge = 0.0;
             electrons_due = 0.0;
             pd = pd_start;
