@@ -4,44 +4,44 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=Mfold_left1 L=2 W=32 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -600 0 0 {name=Mfold_left1 L=2 W=32 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l2 lab=vbp}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l3 lab=fold_left}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
 T {fold source unit, W/L 16 so 0.2 V of drop keeps 5 uA in saturation} 60 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=Mfold_right1 L=2 W=32 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=Mfold_right1 L=2 W=32 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l6 lab=vbp}
 C {devices/lab_pin.sym} 1220 -570 0 0 {name=l7 lab=fold_right}
 C {devices/lab_pin.sym} 1220 -600 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=Mfold_left2 L=2 W=32 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -600 0 0 {name=Mfold_left2 L=2 W=32 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -630 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 380 -600 0 0 {name=l10 lab=vbp}
 C {devices/lab_pin.sym} 420 -570 0 0 {name=l11 lab=fold_left}
 C {devices/lab_pin.sym} 420 -600 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=Mfold_right2 L=2 W=32 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=Mfold_right2 L=2 W=32 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -630 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l14 lab=vbp}
 C {devices/lab_pin.sym} 1620 -570 0 0 {name=l15 lab=fold_right}
 C {devices/lab_pin.sym} 1620 -600 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=Mfold_left3 L=2 W=32 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=Mfold_left3 L=2 W=32 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -630 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 780 -600 0 0 {name=l18 lab=vbp}
 C {devices/lab_pin.sym} 820 -570 0 0 {name=l19 lab=fold_left}
 C {devices/lab_pin.sym} 820 -600 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=Mfold_right3 L=2 W=32 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -600 0 0 {name=Mfold_right3 L=2 W=32 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -630 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1980 -600 0 0 {name=l22 lab=vbp}
 C {devices/lab_pin.sym} 2020 -570 0 0 {name=l23 lab=fold_right}
 C {devices/lab_pin.sym} 2020 -600 0 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mcasp_left L=0.75 W=24 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mcasp_left L=0.75 W=24 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 0 {name=l25 lab=fold_left}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l26 lab=vbpc}
 C {devices/lab_pin.sym} 20 -370 0 0 {name=l27 lab=mirror}
 C {devices/lab_pin.sym} 20 -400 0 0 {name=l28 lab=vdd}
 T {L 0.75 for intrinsic gain near 150, wide for 0.1 V saturation} 60 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=Mcasp_right L=0.75 W=24 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=Mcasp_right L=0.75 W=24 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -430 0 0 {name=l29 lab=fold_right}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l30 lab=vbpc}
 C {devices/lab_pin.sym} 1220 -370 0 0 {name=l31 lab=out}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1220 570 0 0 {name=l109 lab=tail4}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l110 lab=vbn}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 300 0 0 {name=Cout model=cap_mim_m3_1 W=15.66 L=15.66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 300 0 0 {name=Cout model=cap_mim_m3_1 W=13.6 L=18.03 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 270 0 0 {name=l132 lab=out}
 C {devices/lab_pin.sym} 2600 330 0 0 {name=l133 lab=vss}
 T {0.5 pF narrows the amplify-phase noise band, settling stays near 550 ns} 2560 360 0 0 0.2 0.2 {}
