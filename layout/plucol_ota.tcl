@@ -90,12 +90,12 @@ foreach x $pair_x role $pair_role {
     }
 }
 
-substrate_ring 2.5 1.0 18.4 7.4
+substrate_ring 2.5 1.02 18.4 7.4
 # ring metal only at the dummies, to keep vss away from inn
-rect metal1 0.82 0.84 4.3 1.16
-rect mcon 2.7 0.915 4.2 1.085
-rect metal1 16.6 0.84 18.5 1.16
-rect mcon 16.7 0.915 18.2 1.085
+rect metal1 0.82 0.86 4.3 1.18
+rect mcon 2.7 0.935 4.2 1.105
+rect metal1 16.6 0.86 18.5 1.18
+rect mcon 16.7 0.935 18.2 1.105
 stack metal1 $vss_x 1.1
 
 # sources on the left in the west half and on the right in the east half, so the sides mirror
@@ -148,7 +148,7 @@ foreach x $tail_x {
     strip_via [expr {$x - 0.395}] 13.5
 }
 
-substrate_ring 1.0 8.2 19.0 15.1
+substrate_ring 1.02 8.2 18.98 15.1
 rect metal1 0.82 8.04 19.1 8.36
 rect mcon 1.3 8.115 18.7 8.285
 stack metal1 $vss_x 8.2
@@ -287,7 +287,7 @@ foreach y $mirror_dummy_y name {Dmirror_south Dmirror_north} {
 strip [expr {$nmos_east - 0.1}] $vss_edge [expr {$mirror_right_y + 1.645}]
 strip [expr {$nmos_east - 0.1}] $vss_edge [expr {$mirror_left_y - 1.645}]
 
-substrate_ring 1.0 59.6 18.7 80.2
+substrate_ring 1.02 59.6 18.7 80.2
 rect metal1 0.82 80.04 18.86 80.36
 rect mcon 1.3 80.115 18.4 80.285
 rect metal1 18.54 59.9 18.86 80.36
