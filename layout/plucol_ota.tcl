@@ -114,8 +114,16 @@ hwire metal2 6.865 15.535 5.6
 
 # inn: one short metal2 bus under its four gates, straight down to the sum track
 hwire metal2 6.47 15.93 1.9 0.3
-rect metal2 10.97 1.64 12.06 2.16
-stack metal2 $track(inn) 1.9
+rect metal2 10.97 1.29 12.06 2.16
+stack metal2 $track(inn) 1.55
+
+# vss shields between out and inn: metal3 over the inn bus where the out track crosses it,
+# and a metal4 stub between the two tracks, whose sidewalls would otherwise couple
+# about 0.1 fF from out into inn, enough to read as 0.1 % of extra feedback capacitance
+rect metal3 12.4 0.85 17.45 2.8
+via metal1 metal3 17.2 1.6 0.28
+rect metal4 12.4 0.85 13.0 3.2
+via metal3 metal4 12.7 2.4 0.32
 
 # inp gates up to the vref track
 rect metal1 4.97 6.505 14.43 6.735
@@ -365,7 +373,7 @@ proc track_pin {name y1 y2} {
 pin vdd metal4 18.4 0 19.6 $height
 pin vss metal4 0.4 0 1.6 $height
 track_pin inp 0 7.21
-track_pin inn 0 2.16
+track_pin inn 0 1.81
 track_pin out 0 $height
 track_pin vbn 0 $height
 track_pin vbnc 0 $height
