@@ -765,7 +765,7 @@ pixel, column load, injector and bias are not drawn, so they have no area yet.
    * - Cell
      - Area (um2)
    * - plucol_ota
-     - 2648 (66.2 x 40.0 um)
+     - 1628 (20.0 x 81.4 um)
    * - plucol_sc
      - 7781 (100.4 x 77.5 um)
    * - plucol_core
