@@ -117,9 +117,9 @@ hwire metal2 6.47 15.93 1.9 0.3
 rect metal2 10.97 1.29 12.06 2.16
 stack metal2 $track(inn) 1.55
 
-# vss shields between out and inn: metal3 over the inn bus where the out track crosses it,
-# and a metal4 stub between the two tracks, whose sidewalls would otherwise couple
-# about 0.1 fF from out into inn, enough to read as 0.1 % of extra feedback capacitance
+# vss shields between out and inn, metal3 under the out track and metal4 between the tracks.
+# Without them the metal4 sidewalls couple 0.1 fF from out into inn, which adds to Cf and
+# costs 0.1 % of gain.
 rect metal3 12.4 0.85 17.45 2.8
 via metal1 metal3 17.2 1.6 0.28
 rect metal4 12.4 0.85 13.0 3.2
@@ -335,7 +335,7 @@ hwire metal2 $track(vbnc) $casn_gate_x $vbnc_y
 stack metal2 $track(vbnc) $vbnc_y
 
 # load capacitor over the fold sources, top plate on the out track
-# 13.6 x 18.03 um keeps the area and perimeter, and so the capacitance, of a 15.66 um square
+# 13.6 x 18.03 um has the area, and within 0.1 % the capacitance, of a 15.66 um square
 set cap_x 4.5
 set cap_y 18.1
 set cap_w 13.6
