@@ -7,7 +7,6 @@ E {}
 T {lvt pair passes 0.7 to 0.9 V with both halves on, under 2 kOhm at slow_cold for the 6 pF column} 60 -230 0 0 0.2 0.2 {}
 T {pfet L at the lvt minimum, W twice the nfet for balanced charge} 60 -130 0 0 0.2 0.2 {}
 T {minimum inverters give both phases with real edges} -620 -160 0 0 0.2 0.2 {}
-T {wire estimate} 700 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=Mlon L=0.15 W=4 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=vtlo}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=lo}
@@ -68,9 +67,6 @@ C {devices/lab_pin.sym} -130 -50 0 0 {name=l45 lab=hi}
 C {devices/lab_pin.sym} -170 -20 0 0 {name=l46 lab=hi_b}
 C {devices/lab_pin.sym} -130 10 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} -130 -20 0 0 {name=l48 lab=vss}
-C {devices/capa.sym} 700 -10 0 0 {name=Cw1 value=2f m=1}
-C {devices/lab_pin.sym} 700 -40 0 0 {name=l49 lab=col}
-C {devices/lab_pin.sym} 700 20 0 0 {name=l50 lab=vss}
 C {devices/iopin.sym} -800 -300 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -800 -270 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -800 -240 0 0 {name=p3 lab=col}
