@@ -33,6 +33,16 @@ vcol_c col_c 0 dc 0.9 ac 1
 cadc_c out_c 0 2p
 rdc_c sum_c out_c 100g
 
+* reset level read with the reset on: the pfet holds the photodiode, whose kT/C is frozen
+* at the release; the column sees the held node through the follower
+ibias_d vdd ibias_d 5u
+xbias_d vdd vss ibias_d high vbn_d vbnc_d vbp_d vbpc_d plucol_bias
+xphotodiode_d vss pd_d sky130_fd_pr__diode_pw2nd_05v5 area=10.51 perim=12
+vrst_d rst_d 0 dc 0 ac 1
+xpixel_d vdd vss rst_d high pd_d col_d plucol_pixel
+xload_d vdd vss col_d vbn_d vbnc_d high plucol_colload
+ccol_d col_d 0 1.5p
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -43,9 +53,15 @@ setplot noise1
 wrdata noise_reset.dat onoise_spectrum
 noise v(col_b) vpd_b dec 40 100 1g
 setplot noise3
-wrdata noise_column.dat onoise_spectrum
+wrdata noise_column.dat onoise_spectrum inoise_spectrum
 noise v(out_c) vcol_c dec 40 100 1g
 setplot noise5
 wrdata noise_amplify.dat onoise_spectrum
+noise v(pd_d) vrst_d dec 40 100 100g
+setplot noise7
+wrdata noise_release.dat onoise_spectrum
+noise v(col_d) vrst_d dec 40 100 1g
+setplot noise9
+wrdata noise_reset_on.dat onoise_spectrum
 .endc
 .end

@@ -16,10 +16,11 @@ xrstn2 rst_b rst_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 
 xrstp2 rst_b rst_n rst_limit vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * reset release edge
-* The pull-up is limited to about 1 uA from vbp and the line carries 34 fF, so rst_b rises
-* in about 40 ns. The reset pfet then turns off slowly and its channel charge drains to vdd,
-* which keeps the photodiode within a few mV of vdd. A fast edge left it 41 mV above vdd at
-* fast_hot, from where it leaked back through the reset pfet during the row.
+* The pull-up is limited to about 0.15 uA from vbp and the line carries 34 fF, so rst_b rises
+* in about 0.3 us. The reset pfet then turns off slowly and its channel charge drains to vdd,
+* which keeps the release step near 6 mV and lets the column settle before the photodiode
+* floats. A 40 ns edge left a 20 mV step at fast_hot, and a still faster one left the
+* photodiode 41 mV above vdd, from where it leaked back through the reset pfet.
 xrstsource rst_limit vbp vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrstcap vss rst_b vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -113,10 +113,13 @@ sink is off and the photodiode is held in reset.
 
 In a pixel row the column settles to the signal level while the OTA is in unity feedback (p1e and
 p1). S1 opens at cycle 12 and freezes the summing node, the Cf plate leaves vref at cycle 13 and
-joins out at cycle 14. The photodiode is then reset from cycle 15 to 24, and out settles to its
-held value while the column returns to the reset level. The ADC samples out late in cycles 25 to
-46. In a test row the pixel stays off, the column sink is off, and the injector holds the column at
-vtlo (offset row) or steps it from vtlo to vthi at cycle 16 (gain row).
+joins out at cycle 14. The photodiode is then reset from cycle 15 and held in reset until the end
+of the row, so out settles to its held value while the column carries the reset level with the
+reset on. The ADC samples out late in cycles 25 to 46. At cycle 47 p2 falls, S1 closes and rst_b
+starts its slow rise, so S1 is closed before the photodiode floats, and the pixel integrates light
+from cycle 47 into the next frame. In a test row the pixel stays off, the column sink is off, and the
+injector holds the column at vtlo (offset row) or steps it from vtlo to vthi at cycle 16 (gain
+row).
 
 .. list-table::
    :header-rows: 1
@@ -127,17 +130,17 @@ vtlo (offset row) or steps it from vtlo to vthi at cycle 16 (gain row).
      - Offset row
      - Gain row
    * - sel, load
-     - high 0 to 46
+     - high 0 to 47
      - low
      - low
    * - rst_b
-     - low 15 to 24, and low 0 to 4 in the first pixel row after the wake or a test row
+     - low 15 to 46, and low 0 to 4 in the first pixel row after the wake or a test row
      - low
      - low
    * - p1e
-     - high 0 to 11
-     - high 0 to 11
-     - high 0 to 11
+     - high 0 to 11 and 47
+     - high 0 to 11 and 47
+     - high 0 to 11 and 47
    * - p1
      - high 0 to 12
      - high 0 to 12

@@ -396,6 +396,35 @@ proc ::plucol::measure::sampled_power {frequencies densities period weight} {
     return $power
 }
 
+# noise power (V^2) of a density spectrum (V/rtHz on a rising frequency grid) over its whole
+# band, trapezoids in power; serves a node that is sampled once, such as a held photodiode
+proc ::plucol::measure::band_power {frequencies densities} {
+    if {[llength $frequencies] < 2 || [llength $frequencies] != [llength $densities]} {
+        error "a noise spectrum needs two or more equal-length points"
+    }
+    set power 0.0
+    set previous_f {}
+    set previous_s {}
+    foreach f $frequencies density $densities {
+        if {![string is double -strict $f] || ![string is double -strict $density]} {
+            error "noise point $f $density is not a pair of numbers"
+        }
+        if {$density < 0} {
+            error "a noise density cannot be negative"
+        }
+        set s [expr {$density ** 2}]
+        if {$previous_f ne ""} {
+            if {$f <= $previous_f} {
+                error "noise frequencies must rise"
+            }
+            set power [expr {$power + 0.5 * ($s + $previous_s) * ($f - $previous_f)}]
+        }
+        set previous_f $f
+        set previous_s $s
+    }
+    return $power
+}
+
 # read noise at the column input from sampled noise powers (V^2): S1's own rms noise is
 # taken out of the reset phase and replaced by the kT/C of cin and cf
 proc ::plucol::measure::read_noise {reset_power s1_rms column_power amplify_power kelvin cin cf csum} {
@@ -585,5 +614,5 @@ proc ::plucol::measure::mim_sizes {args} {
 
 namespace eval ::plucol::measure {
     namespace export sense_node sigma slope_error summing_capacitors mim_sizes sun_rows \
-        row_steps half_peak read_figures
+        row_steps half_peak read_figures band_power
 }

@@ -165,6 +165,7 @@ proc noise {} {
 
     foreach {name file weight} {reset noise_reset.dat 2 column noise_column.dat 4 amplify noise_amplify.dat 2} {
         set table [read_table [run_file $file]]
+        set spectrum($name) $table
         set power($name) [sampled_power [column $table frequency] [column $table onoise_spectrum] \
             $sample_period $weight]
     }
@@ -187,6 +188,24 @@ proc noise {} {
     }
     puts "read noise is an estimate from .noise and the sampled kT/C, not a transient noise run"
     figure read_noise_uv [expr {1e6 * [dict get $parts total]}]
+
+    # pixel reset noise of the read with the reset on: the release freezes the photodiode's
+    # whole band into the next signal level, and the held reset level adds what passes the
+    # follower on top of the column's own noise
+    set release [read_table [run_file noise_release.dat]]
+    set frozen [band_power [column $release frequency] [column $release onoise_spectrum]]
+    set reset_on [read_table [run_file noise_reset_on.dat]]
+    set held [expr {[band_power [column $reset_on frequency] [column $reset_on onoise_spectrum]] \
+        - [band_power [column $spectrum(column) frequency] [column $spectrum(column) onoise_spectrum]]}]
+    if {$held < 0} {
+        error "the held photodiode leaves less noise on the column than the column alone"
+    }
+    set follower [expr {[lindex [column $spectrum(column) onoise_spectrum] 0] \
+        / [lindex [column $spectrum(column) inoise_spectrum] 0]}]
+    figure release_ktc_uv [expr {1e6 * sqrt($frozen)}]
+    figure reset_on_column_uv [expr {1e6 * sqrt($held)}]
+    figure follower_gain $follower
+    figure pixel_reset_noise_uv [expr {1e6 * sqrt($frozen + $held / $follower ** 2)}]
 }
 
 set command [lindex $argv 0]

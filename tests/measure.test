@@ -257,6 +257,31 @@ tcltest::test sampled-4 {falling frequencies fail} -body {
     sampled_power {1e3 1e2} {1e-9 1e-9} 1e-6 4
 } -returnCodes error -match glob -result {*must rise*}
 
+tcltest::test band-1 {a white density gives density squared times the band} -body {
+    set frequencies [log_grid 1e2 1e11 40]
+    set densities [lmap f $frequencies {expr {30e-9}}]
+    near [band_power $frequencies $densities] [expr {9e-16 * (1e11 - 1e2)}] 1e-8
+} -result 1
+
+tcltest::test band-2 {a single pole gives (pi/2) density squared times the pole} -body {
+    set frequencies [log_grid 1 1e12 40]
+    set densities [lmap f $frequencies {expr {10e-9 / sqrt(1 + ($f / 1e6) ** 2)}}]
+    set expected [expr {acos(-1) / 2 * 1e-16 * 1e6}]
+    near [band_power $frequencies $densities] $expected [expr {0.02 * $expected}]
+} -result 1
+
+tcltest::test band-3 {unequal lengths fail} -body {
+    band_power {1e2 1e3 1e4} {1e-9 1e-9}
+} -returnCodes error -match glob -result {*equal-length*}
+
+tcltest::test band-4 {a garbled density fails} -body {
+    band_power {1e2 1e3} {1e-9 nan-ish}
+} -returnCodes error -match glob -result {*not a pair*}
+
+tcltest::test band-5 {falling frequencies fail} -body {
+    band_power {1e3 1e2} {1e-9 1e-9}
+} -returnCodes error -match glob -result {*must rise*}
+
 tcltest::test sampled-5 {negative density fails} -body {
     sampled_power {1e2 1e3} {1e-9 -1e-9} 1e-6 4
 } -returnCodes error -match glob -result {*negative*}
