@@ -12,7 +12,8 @@ all: frame
 
 build: netlist rtl layout model-params
 
-netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice) $(BUILD)/xschem/plucol_core.spice $(BUILD)/xschem/plucol_core_lvs.spice
+netlist: $(LEAVES:%=$(BUILD)/xschem/%.spice) $(BUILD)/xschem/plucol_core.spice $(BUILD)/xschem/plucol_core_lvs.spice \
+	$(BUILD)/xschem/plucol_column_lvs.spice $(BUILD)/xschem/plucol_column_pair_lvs.spice
 
 # leaf netlists; xschem needs its own folder under HOME
 $(BUILD)/xschem/%.spice: cells/%.sch cells/%.sym
@@ -34,6 +35,14 @@ $(BUILD)/xschem/plucol_core_lvs.spice: cells/plucol_core.sch cells/plucol_core.s
 	$(XSCHEM) -o $(BUILD)/xschem/tmp_core_lvs $<
 	grep -v '^\*\*' $(BUILD)/xschem/tmp_core_lvs/plucol_core.spice | grep -v '^\.end$$' > $@
 	rm -r $(BUILD)/xschem/tmp_core_lvs
+
+# the strip and the pair with every leaf, the schematics that their layouts are compared with
+$(BUILD)/xschem/plucol_column_lvs.spice: cells/plucol_column.spice $(BUILD)/xschem/plucol_core_lvs.spice \
+		$(BUILD)/xschem/plucol_inject.spice $(BUILD)/xschem/plucol_colload.spice $(BUILD)/xschem/plucol_bias.spice
+	cat $(filter-out cells/%,$^) $< | grep -v '^\*\*' | grep -v '^\.end$$' > $@
+
+$(BUILD)/xschem/plucol_column_pair_lvs.spice: cells/plucol_column_pair.spice $(BUILD)/xschem/plucol_column_lvs.spice
+	cat $(BUILD)/xschem/plucol_column_lvs.spice $< > $@
 
 # drawn cells, GDS in build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

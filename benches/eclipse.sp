@@ -5,6 +5,7 @@ plucol sun on the pixel, light on through whole rows at 6 nA and 600 nA, each fo
 
 .include benches/include/plucol_seq.inc
 .include build/xschem/plucol_core.spice
+.include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
 

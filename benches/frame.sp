@@ -5,6 +5,7 @@ plucol whole channel frame from enable, pixel and test rows mixed
 
 .include benches/include/plucol_seq.inc
 .include build/xschem/plucol_core.spice
+.include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
 

@@ -5,6 +5,7 @@ plucol channel supply power over a pixel row at typical
 
 .include benches/include/plucol_seq.inc
 .include build/xschem/plucol_core.spice
+.include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
 

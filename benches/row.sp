@@ -5,6 +5,7 @@ plucol whole channel, one dark and one full-scale pixel row from enable
 
 .include benches/include/plucol_seq.inc
 .include build/xschem/plucol_core.spice
+.include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
 
@@ -28,9 +29,10 @@ let p2 = v(xchannel.p2)
 let col = v(col)
 let out = v(out)
 let vref = v(vref)
+let rst_b = v(xchannel.rst_b)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata row.dat p1e p2 col out vref
+wrdata row.dat p1e p2 col out vref rst_b
 .endc
 .end

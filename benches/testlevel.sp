@@ -4,6 +4,7 @@ plucol test mode, offset row then gain row through the injector
 
 .include benches/include/plucol_seq.inc
 .include build/xschem/plucol_core.spice
+.include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
 

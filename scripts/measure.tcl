@@ -326,6 +326,23 @@ proc ::plucol::measure::quadrature {parts} {
     return [expr {sqrt($sum)}]
 }
 
+# largest minus smallest sample of a waveform within a window
+proc ::plucol::measure::excursion {times values start stop} {
+    if {$stop <= $start} {
+        error "the window must end after it starts"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "[llength $times] times for [llength $values] values"
+    }
+    set inside [list [value_at $times $values $start] [value_at $times $values $stop]]
+    foreach t $times v $values {
+        if {$t > $start && $t < $stop} {
+            lappend inside $v
+        }
+    }
+    return [expr {[tcl::mathfunc::max {*}$inside] - [tcl::mathfunc::min {*}$inside]}]
+}
+
 # slowest of several signals to settle within a fraction of their own final values
 proc ::plucol::measure::startup_time {table names start stop fraction} {
     if {[llength $names] == 0} {
@@ -614,5 +631,5 @@ proc ::plucol::measure::mim_sizes {args} {
 
 namespace eval ::plucol::measure {
     namespace export sense_node sigma slope_error summing_capacitors mim_sizes sun_rows \
-        row_steps half_peak read_figures band_power
+        row_steps half_peak read_figures band_power excursion
 }

@@ -58,6 +58,59 @@ proc testlevel {} {
     figure settle_ns [expr {1e9 * $settle}]
 }
 
+# the strip from enable: test rows 0 and 1 as the tester reads them, pixel rows 2 (dark) and
+# 3 (full scale), the bias lines' start-up before row 0 and their excursions over the pixel rows
+proc strip {} {
+    global nominal_gain settle_band full_scale
+    set table [read_table [run_file column.dat]]
+    set times [column $table time]
+    set level [threshold $table]
+    set found [rows $table $level]
+    if {[llength $found] != 4} {
+        error "[llength $found] rows found, four expected"
+    }
+    lassign $found offset_row gain_row dark_row full_row
+
+    set held [dict get $offset_row held]
+    set result [gain_offset [dict get $offset_row out] [dict get $gain_row out] \
+        [value_at $times [column $table vtlo] $held] [value_at $times [column $table vthi] $held] \
+        [dict get $offset_row vref] $nominal_gain]
+    set edges [crossings $times [column $table thi] $level rise]
+    if {[llength $edges] != 1} {
+        error "thi rose [llength $edges] times, once expected"
+    }
+    set settle [settle_time $times [column $table out] [lindex $edges 0] [dict get $gain_row held] $settle_band]
+    figure gain_error_pct [dict get $result gain_error_pct]
+    figure offset_uv [expr {1e6 * [dict get $result offset]}]
+    figure settle_ns [expr {1e9 * $settle}]
+
+    set errors [function_errors [list $dark_row $full_row] {dark full} $nominal_gain $full_scale]
+    foreach row [list $dark_row $full_row] kind {dark full} error $errors {
+        puts [format "row %-6s signal %.4f V reset %.4f V out %.4f V error %.3f %%" $kind \
+            [dict get $row signal] [dict get $row reset] [dict get $row out] $error]
+        figure function_error_pct $error
+    }
+
+    set enable [crossings $times [column $table en] [half_peak $table en] rise]
+    set starts [crossings $times [column $table p1e] $level rise]
+    if {[llength $enable] != 1 || [llength $starts] == 0} {
+        error "en must rise once and p1e at least once"
+    }
+    set lines {vbn vbnc vbp_drive vbpc_drive}
+    figure startup_us [expr {1e6 * [startup_time $table $lines [lindex $enable 0] [lindex $starts 0] 0.01]}]
+
+    # the first pixel row after a test row switches the column sink on, a pixel row after a
+    # pixel row switches nothing on the column
+    set entry [dict get $gain_row held]
+    set middle [dict get $dark_row held]
+    set end [dict get $full_row held]
+    foreach name $lines {
+        figure ${name}_entry_excursion_mv [expr {1e3 * [excursion $times [column $table $name] $entry $middle]}]
+        figure ${name}_excursion_mv [expr {1e3 * [excursion $times [column $table $name] $middle $end]}]
+    }
+    figure bias_entry_settle_ns [expr {1e9 * [startup_time $table $lines $entry [dict get $dark_row sampled] 0.01]}]
+}
+
 # the core alone: gain and input offset from the held output before and after the column
 # step, and the settling from the step
 proc core {} {
@@ -212,13 +265,14 @@ set command [lindex $argv 0]
 switch -- $command {
     testlevel {testlevel}
     core {core}
+    column {strip}
     function {function [lindex $argv 1] [lrange $argv 2 end]}
     eclipse {eclipse [lindex $argv 1] [lrange $argv 2 end]}
     linearity {linearity}
     wake {wake}
     noise {noise}
     default {
-        puts stderr "usage: post.tcl testlevel|core|function FILE KINDS|eclipse FILE KINDS|linearity|wake|noise"
+        puts stderr "usage: post.tcl testlevel|core|column|function FILE KINDS|eclipse FILE KINDS|linearity|wake|noise"
         exit 2
     }
 }

@@ -257,6 +257,24 @@ tcltest::test sampled-4 {falling frequencies fail} -body {
     sampled_power {1e3 1e2} {1e-9 1e-9} 1e-6 4
 } -returnCodes error -match glob -result {*must rise*}
 
+tcltest::test excursion-1 {a dip inside the window counts, one outside does not} -body {
+    set times {0 1 2 3 4 5 6 7}
+    set values {0.50 0.30 0.50 0.52 0.47 0.50 0.50 0.90}
+    near [excursion $times $values 2 6] 0.05 1e-12
+} -result 1
+
+tcltest::test excursion-2 {the window edges are interpolated} -body {
+    near [excursion {0 1 2} {0.0 1.0 0.0} 0.25 0.5] 0.25 1e-12
+} -result 1
+
+tcltest::test excursion-3 {a window that ends before it starts fails} -body {
+    excursion {0 1 2} {0 1 0} 1.5 0.5
+} -returnCodes error -match glob -result {*must end after*}
+
+tcltest::test excursion-4 {a window outside the waveform fails} -body {
+    excursion {0 1 2} {0 1 0} 1.0 3.0
+} -returnCodes error -match glob -result {*outside the waveform*}
+
 tcltest::test band-1 {a white density gives density squared times the band} -body {
     set frequencies [log_grid 1e2 1e11 40]
     set densities [lmap f $frequencies {expr {30e-9}}]

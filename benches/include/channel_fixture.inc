@@ -9,4 +9,7 @@
 ccol col 0 1.5p
 cadc out 0 2p
 
-xchannel vdd vss ibias vref vtlo vthi clk en test col pd out plucol_channel
+* row driver bias, a copy of the chip's row bias current
+irowbias row_bias 0 0.15u
+
+xchannel vdd vss ibias row_bias vref vtlo vthi clk en test col pd out plucol_channel
