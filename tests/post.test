@@ -49,3 +49,91 @@ tcltest::test core-3 {a column that never steps fails} -body {
     lassign [run_post core] status output
     list $status [lindex [split $output \n] 0]
 } -result {1 {the column never steps}}
+
+tcltest::makeDirectory column_run
+
+# column bench waveform: offset, gain, dark and full-scale rows from 3 us, 48 cycles of 0.1 us,
+# with a 2 mV input offset, a gain of four, the bias lines starting with tau = 50 ns and vbnc
+# dipping 100 mV at the start of the first pixel row and 5 mV in the next one
+proc write_column_run {{rows 4}} {
+    set path [file join [tcltest::temporaryDirectory] column_run column.dat]
+    set handle [open $path w]
+    puts $handle " time p1e p2 thi col out vref vtlo vthi en vbn vbnc vbp_drive vbpc_drive"
+    set offset_out [expr {1.2 - 4 * 0.002}]
+    for {set i 0} {$i <= 2220} {incr i} {
+        set t [expr {$i * 10e-9}]
+        set en [expr {$t > 0.95e-6 ? 1.8 : 0.0}]
+        set rise [expr {$t > 0.95e-6 ? 1 - exp(-($t - 0.95e-6) / 50e-9) : 0.0}]
+        set row [expr {int(floor(($t - 3e-6) / 4.8e-6 + 1e-9))}]
+        set cycle [expr {($t - 3e-6 - $row * 4.8e-6) / 0.1e-6}]
+        set p1e 0.0; set p2 0.0; set thi 0.0; set col 0.7; set out $offset_out
+        set vbnc [expr {0.91 * $rise}]
+        if {$t >= 3e-6 && $row < $rows} {
+            set p1e [expr {$cycle < 12 || $cycle >= 47 ? 1.8 : 0.0}]
+            set p2 [expr {$cycle >= 14 && $cycle < 47 ? 1.8 : 0.0}]
+            switch $row {
+                1 {
+                    if {$cycle >= 16 && $cycle < 47} {
+                        set thi 1.8
+                        set col 0.9
+                        set out [expr {$offset_out - 0.8 * (1 - exp(-($cycle - 16) * 0.1e-6 / 100e-9))}]
+                    }
+                }
+                2 {
+                    set col 1.0
+                    if {$cycle < 1} {
+                        set vbnc [expr {$vbnc - 0.1}]
+                    }
+                }
+                3 {
+                    set col [expr {$cycle < 15 ? 0.78 : 1.0}]
+                    if {$cycle >= 14} {
+                        set out [expr {$offset_out - 4 * 0.22}]
+                    }
+                    if {$cycle >= 3 && $cycle < 4} {
+                        set vbnc [expr {$vbnc - 0.005}]
+                    }
+                }
+            }
+        }
+        puts $handle [list $t $p1e $p2 $thi $col $out 1.2 0.7 0.9 $en [expr {0.78 * $rise}] $vbnc \
+            [expr {1.1 * $rise}] [expr {1.28 * $rise}]]
+    }
+    close $handle
+}
+
+proc run_column_post {} {
+    set ::env(SIGNOFF_DIR) [file join [tcltest::temporaryDirectory] column_run]
+    set status [catch {exec tclsh $::post_script column 2>@1} output]
+    unset ::env(SIGNOFF_DIR)
+    set figures [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict lappend figures $name $value
+    }
+    return [list $status $figures $output]
+}
+
+tcltest::test column-1 {gain four, 2 mV offset, tau ln(1000) settling, 1 % function errors} -body {
+    write_column_run
+    lassign [run_column_post] status figures
+    list $status [near [dict get $figures gain_error_pct] 0 1e-3] \
+        [near [dict get $figures offset_uv] 2000 1] \
+        [near [dict get $figures settle_ns] 690.8 10] \
+        [lmap error [dict get $figures function_error_pct] {near $error 1.0 1e-3}]
+} -result {0 1 1 1 {1 1}}
+
+tcltest::test column-2 {start-up in tau ln(100), entry dip and the next row's dip told apart} -body {
+    write_column_run
+    lassign [run_column_post] status figures
+    list $status [near [dict get $figures startup_us] 0.230 0.011] \
+        [near [dict get $figures vbnc_entry_excursion_mv] 100 0.5] \
+        [near [dict get $figures vbnc_excursion_mv] 5 0.5] \
+        [near [dict get $figures vbn_excursion_mv] 0 0.01] \
+        [expr {[dict get $figures bias_entry_settle_ns] > 200 && [dict get $figures bias_entry_settle_ns] < 260}]
+} -result {0 1 1 1 1 1}
+
+tcltest::test column-3 {a run with three rows fails} -body {
+    write_column_run 3
+    lassign [run_column_post] status figures output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {3 rows found, four expected}}
