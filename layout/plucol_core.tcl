@@ -35,64 +35,42 @@ proc put {cell name x y} {
     identify $name
 }
 
-# the stage at the origin, the OTA east of it with inn level with sum
-lassign [size plucol_sc] stage_width stage_height
-lassign [size plucol_ota] - ota_height
-set gap 4.0
-set ota_x [expr {$stage_width + $gap}]
-set ota_y [expr {[lindex [port_centre plucol_sc sum] 1] - [lindex [port_centre plucol_ota inn] 1]}]
-if {$ota_y < 0} {
-    error "the OTA would sit below the stage"
+# the stage at the origin, the OTA on top of it in the same strip
+lassign [size plucol_sc] width stage_height
+lassign [size plucol_ota] ota_width ota_height
+if {$width != 20.0 || $ota_width != 20.0} {
+    error "the leaves are not 20 um wide"
 }
+set height [expr {$stage_height + $ota_height}]
 put plucol_sc xsc 0 0
-put plucol_ota xota $ota_x $ota_y
+put plucol_ota xota 0 $stage_height
 
-# sum and out straight across the gap on metal2, 0.5 um wide
-foreach {stage_port ota_port} {sum inn out out} {
-    set y [lindex [port_centre plucol_sc $stage_port] 1]
-    if {abs($ota_y + [lindex [port_centre plucol_ota $ota_port] 1] - $y) > 0.001} {
-        error "plucol_ota $ota_port is not level with plucol_sc $stage_port"
-    }
-    rect metal2 [expr {$stage_width - 0.5}] [expr {$y - 0.25}] [expr {$ota_x + 0.5}] [expr {$y + 0.25}]
+# the tracks that meet at the seam overlap it, so the join does not rest on abutment alone;
+# the vss shield between sum and out is closed up to the OTA's own shield at y 0.85
+set seam $stage_height
+foreach {x1 x2} {7.0 7.6 11.5 12.1 13.3 13.9} {
+    rect metal4 $x1 [expr {$seam - 0.5}] $x2 [expr {$seam + 0.5}]
 }
+rect metal4 12.4 [expr {$seam - 0.5}] 13.0 [expr {$seam + 1.2}]
 
-# supplies joined by one metal1 strap a net in the gap, clear of sum and out
-set strap_x1 [expr {$stage_width + 1.25}]
-set strap_x2 [expr {$stage_width + 2.75}]
-rect metal1 [expr {$stage_width - 0.5}] 0 $strap_x2 1.5
-rect metal1 $strap_x1 0 $strap_x2 [expr {$ota_y + 1.5}]
-rect metal1 $strap_x1 $ota_y [expr {$ota_x + 0.5}] [expr {$ota_y + 1.5}]
-set ota_top [expr {$ota_y + $ota_height}]
-rect metal1 [expr {$stage_width - 0.5}] [expr {$stage_height - 1.5}] $strap_x2 $stage_height
-rect metal1 $strap_x1 [expr {$ota_top - 1.5}] $strap_x2 $stage_height
-rect metal1 $strap_x1 [expr {$ota_top - 1.5}] [expr {$ota_x + 0.5}] $ota_top
-
-# bottom ports: every stub extended below the cells, vref joined on metal3 under them
-set bottom -4.0
-set joiner_y -2.5
-foreach port {col vref p1e p1 p2} {
-    set x [lindex [port_centre plucol_sc $port] 0]
-    set stub($port) $x
-    rect metal2 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] 0.5
+# vbn and vbnc pass over the stage to the bottom edge
+foreach x1 {2.2 3.4} {
+    rect metal4 $x1 0 [expr {$x1 + 0.6}] [expr {$seam + 0.5}]
 }
-foreach port {inp vbn vbnc vbp vbpc} {
-    set x [expr {$ota_x + [lindex [port_centre plucol_ota $port] 0]}]
-    set stub($port) $x
-    rect metal2 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] [expr {$ota_y + 0.5}]
-}
-via metal2 metal3 $stub(vref) $joiner_y 0.3
-via metal2 metal3 $stub(inp) $joiner_y 0.3
-rect metal3 $stub(vref) [expr {$joiner_y - 0.25}] $stub(inp) [expr {$joiner_y + 0.25}]
 
 # ports in the schematic's order
-pin vdd metal1 $strap_x1 [expr {$stage_height - 1.5}] $strap_x2 $stage_height
-pin vss metal1 $strap_x1 0 $strap_x2 1.5
-pin col metal2 [expr {$stub(col) - 0.25}] $bottom [expr {$stub(col) + 0.25}] [expr {$bottom + 1}]
-set out_y [lindex [port_centre plucol_sc out] 1]
-pin out metal2 [expr {$stage_width + 0.5}] [expr {$out_y - 0.25}] [expr {$ota_x - 0.5}] [expr {$out_y + 0.25}]
-foreach port {vref p1e p1 p2 vbn vbnc vbp vbpc} {
-    pin $port metal2 [expr {$stub($port) - 0.25}] $bottom [expr {$stub($port) + 0.25}] [expr {$bottom + 1}]
+pin vdd metal4 18.4 0 19.6 $height
+pin vss metal4 0.4 0 1.6 $height
+pin col metal4 9.7 0 10.3 1.0
+pin out metal4 13.3 [expr {$height - 1.0}] 13.9 $height
+foreach port {vref p1e p1 p2} {
+    set y [lindex [port_centre plucol_sc $port] 1]
+    pin $port metal5 0 [expr {$y - 0.8}] $width [expr {$y + 0.8}]
 }
+pin vbn metal4 2.2 0 2.8 1.0
+pin vbnc metal4 3.4 0 4.0 1.0
+pin vbp metal4 4.6 [expr {$height - 1.0}] 5.2 $height
+pin vbpc metal4 5.8 [expr {$height - 1.0}] 6.4 $height
 
 finish
 quit -noprompt

@@ -5,328 +5,397 @@ start plucol_sc
 # a kit device, flattened into the cell. Alone, its gate pad is under the
 # metal1 minimum area, and Magic would count that in the subcell even where
 # a wire of this cell covers it.
-proc device {args} {
-    set name [place {*}$args]
-    select cell $name
-    flatten -doinplace $name
-    select clear
+proc device {device name x y args} {
+    device_turned $device $name 0 $x $y {*}$args
 }
 
-# the same, turned a quarter clockwise about its origin
-proc device_turned {device name x y args} {
+proc device_turned {device name angle x y args} {
     set definition [magic::gencell_makecell sky130::$device {*}$args]
     load $::top
     box 0 0 0 0
-    getcell $definition 90 child 0 0 parent [um $x] [um $y]
+    if {$angle == 0} {
+        getcell $definition child 0 0 parent [um $x] [um $y]
+    } else {
+        getcell $definition $angle child 0 0 parent [um $x] [um $y]
+    }
     identify $name
     select cell $name
     flatten -doinplace $name
     select clear
 }
 
-# one MIM unit with its capm corner at x y. A tab of the bottom plate reaches
-# into the gap at that corner and carries the plate's via, clear of the capm.
-# The metal3 margin is 0.35 because a 0.2 margin fails met3.1 where the tab joins.
-proc mim {x y size {tab 0}} {
-    rect metal3 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + $size + 0.35}] [expr {$y + $size + 0.35}]
-    if {$tab > 0} {
-        rect metal3 [expr {$x - $tab}] [expr {$y - $tab}] $x $y
+proc hwire {layer x1 x2 y {wide 0.2}} {
+    set half [expr {$wide / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {wide 0.2}} {
+    set half [expr {$wide / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# contact stack between two routing layers, each cut at its own size with a
+# 0.1 margin of metal; via4 gets no margin, so that it fits inside a strap
+array set cut_size {metal1 0.26 metal2 0.28 metal3 0.32 metal4 1.18}
+proc stack {from to x y} {
+    set first [lsearch $::routing $from]
+    set last [lsearch $::routing $to]
+    if {$first > $last} {
+        lassign [list $first $last] last first
     }
-    rect metal4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $size - 0.195}] [expr {$y + $size - 0.195}]
-    rect mimcap $x $y [expr {$x + $size}] [expr {$y + $size}]
-    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $size - 0.2}] [expr {$y + $size - 0.2}]
+    for {set index $first} {$index < $last} {incr index} {
+        set lower [lindex $::routing $index]
+        set upper [lindex $::routing [expr {$index + 1}]]
+        set half [expr {$::cut_size($lower) / 2.0}]
+        set outer [expr {$lower eq "metal4" ? $half : $half + 0.1}]
+        rect $lower [expr {$x - $outer}] [expr {$y - $outer}] [expr {$x + $outer}] [expr {$y + $outer}]
+        rect $upper [expr {$x - $outer}] [expr {$y - $outer}] [expr {$x + $outer}] [expr {$y + $outer}]
+        rect $::cut($lower:$upper) [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
 }
 
 # outline
-set width 100.4
-set height 77.5
-set vdd_line {10.675 11.2}
+set width 20.0
+set height 261.2
 
-# supply rails and west straps
-rect metal1 0 [expr {$height - 1.5}] $width $height
-rect metal1 0 0 $width 1.5
-rect metal1 0 [lindex $vdd_line 0] 77.0 [lindex $vdd_line 1]
-rect metal1 0 [lindex $vdd_line 0] 0.8 $height
+# supply straps and the column's met4 track, as the strip expects them
+rect metal4 0.4 0 1.6 $height
+rect metal4 18.4 0 19.6 $height
 
-# clock channel, one metal3 line a net
-set channel {p1e_b 11.7 p1e_buf 12.5 p1_b 13.3 p1_buf 14.1 p2_b 14.9 p2_buf 15.7}
-array set track $channel
-proc tap_channel {net x} {
-    set y $::track($net)
-    via metal2 metal3 $x $y 0.3
-    return $y
+# reset-phase load: one long MIM with its capm plate on vss. The capm contact
+# runs under the vss strap, so vbn, vbnc and col pass over vss, never over
+# reset_load.
+set load_x1 1.1
+set load_x2 18.1
+set load_y1 1.1
+set load_y2 175.95
+rect metal3 [expr {$load_x1 - 0.3}] [expr {$load_y1 - 0.3}] [expr {$load_x2 + 0.3}] 177.0
+rect mimcap $load_x1 $load_y1 $load_x2 $load_y2
+rect mimcc 1.18 [expr {$load_y1 + 0.08}] 1.55 [expr {$load_y2 - 0.08}]
+
+# col enters on its track and moves west, clear of the drops of the control lines
+set col_x 4.6
+set col_bar_y 193.3
+rect metal4 9.7 0 10.3 1.6
+rect metal4 [expr {$col_x - 0.3}] 1.0 10.3 1.6
+rect metal4 [expr {$col_x - 0.3}] 1.0 [expr {$col_x + 0.3}] [expr {$col_bar_y + 0.3}]
+
+# control and supply lines
+set line_y {vss 178.6 p2 181.8 p1 185.0 p1e 188.2 vref 191.4 vdd 194.6}
+foreach {net y} $line_y {
+    rect metal5 0 [expr {$y - 0.8}] $width [expr {$y + 0.8}]
+    set line($net) $y
 }
-
-# clock inverters, nfet below and pfet above sharing one column
-set nfet_y 2.35
-set pfet_y 9.135
-set input_y 5.0
-proc inverter {name x} {
-    device sky130_fd_pr__nfet_01v8 ${name}n $x $::nfet_y w 1 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagb 100
-    device sky130_fd_pr__pfet_01v8 ${name}p $x $::pfet_y w 2 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viagt 100
-    # sources to the rings
-    rect metal1 [expr {$x - 0.335}] 1.3 [expr {$x - 0.105}] 1.75
-    rect metal1 [expr {$x - 0.335}] 10.2 [expr {$x - 0.105}] 10.7
-    # gate and drain
-    rect metal1 [expr {$x - 0.145}] 2.855 [expr {$x + 0.145}] 8.0
-    rect metal1 [expr {$x + 0.29}] 1.8 [expr {$x + 0.57}] 8.8
-    via metal1 metal2 [expr {$x - 0.32}] $::input_y 0.26
-    via metal1 metal2 [expr {$x + 0.53}] [expr {$::pfet_y + 0.18}] 0.26
-}
-
-set long_x 10.5
-set long_y 9.925
-set column {18.33 20.6 23.0 25.4 27.8 30.2}
-
-# p1e first stage, a long slow pull-up over its nfet
-device sky130_fd_pr__pfet_01v8 Mp1e1p $long_x $long_y w 0.42 l 16 nf 1 m 1 guard 1 topc 0 botc 1 viagt 100
-set x [lindex $column 0]
-device sky130_fd_pr__nfet_01v8 Mp1e1n $x $nfet_y w 1 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagb 100
-rect metal1 [expr {$x - 0.335}] 1.3 [expr {$x - 0.105}] 1.75
-rect metal1 [expr {$long_x - 8.26}] 10.2 [expr {$long_x - 8.03}] 10.7
-rect metal1 [expr {$x - 0.145}] 2.855 [expr {$x + 0.145}] 9.6
-rect metal1 [expr {$x + 0.29}] 1.8 [expr {$x + 0.57}] 10.3
-via metal1 metal2 [expr {$x - 0.32}] $input_y 0.26
-via metal1 metal2 [expr {$x + 0.57}] 10.105 0.26
-
-foreach {name index} {Mp1e2 1 Mp11 2 Mp12 3 Mp21 4 Mp22 5} {
-    inverter $name [lindex $column $index]
-}
-
-# wells of the inverter row
-rect nwell 1.52 8.795 31.255 11.055
-rect nwell 19.545 7.215 31.255 11.055
-rect pwell 17.275 0.955 31.255 3.745
-
-# inverter inputs, outputs and the channel
-set x0 [lindex $column 0]
-rect metal2 [expr {$x0 - 0.57}] 0 [expr {$x0 - 0.07}] $input_y
-foreach index {2 4} {
-    set x [lindex $column $index]
-    rect metal2 [expr {$x - 0.57}] 0 [expr {$x - 0.07}] $input_y
-}
-foreach {net index out_x out_y} [list \
-        p1e_b 0 [expr {$x0 + 0.57}] 10.105 \
-        p1e_buf 1 [expr {[lindex $column 1] + 0.53}] [expr {$pfet_y + 0.18}] \
-        p1_b 2 [expr {[lindex $column 2] + 0.53}] [expr {$pfet_y + 0.18}] \
-        p1_buf 3 [expr {[lindex $column 3] + 0.53}] [expr {$pfet_y + 0.18}] \
-        p2_b 4 [expr {[lindex $column 4] + 0.53}] [expr {$pfet_y + 0.18}] \
-        p2_buf 5 [expr {[lindex $column 5] + 0.53}] [expr {$pfet_y + 0.18}]] {
-    set y [tap_channel $net $out_x]
-    rect metal2 [expr {$out_x - 0.15}] $out_y [expr {$out_x + 0.15}] $y
-    set ::track_start($net) $out_x
-    if {$index % 2 == 0} {
-        set next_x [expr {[lindex $column [expr {$index + 1}]] - 0.32}]
-        rect metal2 [expr {$out_x - 0.15}] 5.85 [expr {$out_x + 0.15}] $out_y
-        rect metal2 [expr {$out_x - 0.15}] 5.85 [expr {$next_x + 0.15}] 6.15
-        rect metal2 [expr {$next_x - 0.15}] $input_y [expr {$next_x + 0.15}] 6.15
-    }
-}
-
-# clock line from its inverter to the last gate it drives
-proc channel_line {net x_end} {
-    set y $::track($net)
-    rect metal3 $::track_start($net) [expr {$y - 0.2}] $x_end [expr {$y + 0.2}]
-}
-
-# gate drop from the channel down to a via at x y
-proc gate_drop {net x y} {
-    tap_channel $net $x
-    via metal1 metal2 $x $y 0.26
-    rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $::track($net)
-}
+rect via4 0.41 [expr {$line(vss) - 0.59}] 1.59 [expr {$line(vss) + 0.59}]
+rect via4 18.41 [expr {$line(vdd) - 0.59}] 19.59 [expr {$line(vdd) + 0.59}]
 
 # reset-phase switch, turned so that its 16 um width lies along the row
-set msx_x 44.0
-set msx_y 10.0
-device_turned sky130_fd_pr__pfet_01v8 Msx $msx_x $msx_y w 16 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagl 100
-rect nwell 35.08 8.945 52.92 11.055
-gate_drop p1_b [expr {$msx_x + 8.3}] $msx_y
-rect metal1 [expr {$msx_x + 8.0}] [expr {$msx_y - 0.145}] [expr {$msx_x + 8.3}] [expr {$msx_y + 0.145}]
-via metal1 metal2 50.0 10.29 0.26
-via metal1 metal3 40.0 9.635 0.32
-
-# Cf plate switches, each nfet below its pfet with the two risers between them
-set pair_a 69.72
-set pair_b 74.12
-device sky130_fd_pr__nfet_01v8 Mrefn $pair_a 2.5 w 1 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viagb 100
-device sky130_fd_pr__pfet_01v8 Mrefp $pair_a 8.135 w 4 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagt 100
-device sky130_fd_pr__nfet_01v8_lvt Moutn $pair_b 3.0 w 2 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viagb 100
-device sky130_fd_pr__pfet_01v8_lvt Moutp $pair_b 8.135 w 4 l 0.35 nf 1 m 1 guard 1 topc 1 botc 0 viagt 100
-foreach x [list $pair_a $pair_b] {
-    rect metal1 [expr {$x - 0.335}] 2.3 [expr {$x - 0.105}] 9.9
-    rect metal1 [expr {$x + 0.105}] 2.3 [expr {$x + 0.335}] 9.9
+set msx_x 10.0
+set msx_y 178.6
+device_turned sky130_fd_pr__pfet_01v8 Msx 270 $msx_x $msx_y w 16 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagl 100
+foreach x {6.0 14.0} {
+    stack metal1 metal2 $x [expr {$msx_y - 0.3}]
+    vwire metal2 $x [expr {$msx_y - 0.3}] 176.6
+    stack metal2 metal3 $x 176.6
 }
-rect metal1 [expr {$pair_b - 0.435}] 2.3 [expr {$pair_b - 0.105}] 9.9
-rect metal1 [expr {$pair_b + 0.105}] 2.3 [expr {$pair_b + 0.435}] 9.9
+set out_x 16.85
+stack metal1 metal2 $out_x [expr {$msx_y + 0.27}]
+rect metal1 [expr {$msx_x - 8.6}] [expr {$msx_y - 0.145}] [expr {$msx_x - 8.025}] [expr {$msx_y + 0.145}]
+stack metal1 metal2 [expr {$msx_x - 8.4}] $msx_y
 
-# switch gates: nfets leave below, pfets above, each to its own side
-rect metal1 [expr {$pair_a - 1.3}] 1.765 $pair_a 1.995
-gate_drop p1_buf [expr {$pair_a - 1.3}] 1.88
-rect metal1 $pair_a 10.16 [expr {$pair_a + 1.3}] 10.39
-gate_drop p1_b [expr {$pair_a + 1.3}] 10.25
-rect metal1 $pair_b 1.765 [expr {$pair_b + 1.3}] 1.995
-gate_drop p2_buf [expr {$pair_b + 1.3}] 1.88
-rect metal1 [expr {$pair_b - 1.3}] 10.16 $pair_b 10.39
-gate_drop p2_b [expr {$pair_b - 1.3}] 10.25
+# p1e pull-up limiter, a long pfet with its gate on vss
+set long_y 181.0
+device sky130_fd_pr__pfet_01v8 Mp1e1l $msx_x $long_y w 0.42 l 16 nf 1 m 1 guard 1 topc 0 botc 1 viagt 100
+rect metal1 [expr {$msx_x - 8.26}] [expr {$long_y + 0.39}] [expr {$msx_x - 8.03}] [expr {$long_y + 0.75}]
+rect metal1 1.0 [expr {$long_y - 0.465}] [expr {$msx_x - 7.98}] [expr {$long_y - 0.235}]
+stack metal1 metal4 1.2 [expr {$long_y - 0.35}]
 
-# plate between the pairs, vref to its port
-rect metal1 [expr {$pair_a + 0.105}] 4.2 [expr {$pair_b - 0.105}] 4.5
-via metal1 metal2 71.92 4.35 0.26
-via metal1 metal2 [expr {$pair_a - 0.45}] 4.35 0.26
-rect metal2 [expr {$pair_a - 0.7}] 0 [expr {$pair_a - 0.2}] 4.35
+# vdd band of the pfet rows, joined to the Msx ring and the strap
+set band_y 181.75
+rect metal1 18.7 [expr {$msx_y - 0.905}] 19.15 [expr {$band_y + 0.23}]
+rect metal1 [expr {$msx_x + 8.6}] [expr {$msx_y - 0.905}] 19.15 [expr {$msx_y - 0.675}]
+rect metal1 [expr {$msx_x + 8.6}] $band_y 19.15 [expr {$band_y + 0.23}]
+stack metal1 metal4 18.9 179.4
 
-# out along the row on metal3, from Msx past Moutp to the east column
-via metal1 metal3 [expr {$pair_b + 0.55}] 9.635 0.32
-rect metal3 39.74 9.435 97.92 9.835
+# inverter and switch columns: pfets on the vdd band, nfets under the vss rail
+set rail_y 191.67
+rect metal1 0.85 $rail_y 19.15 [expr {$rail_y + 0.43}]
+stack metal1 metal4 1.2 [expr {$rail_y + 0.21}]
+set column {1.95 4.15 6.35 8.55 10.75 12.95 15.15 17.35}
 
-# S1 and its out-side dummy at the east edge
-set s1_x 96.62
-set s1_y 30.98
-set dummy_x 98.82
-set sum_y 34.58
-set out_y [expr {$sum_y - 8.0}]
+# pfet w 0.84 or 2 with its gate on top, nfet w 0.42 or 1 with its gate below
+array set pfet_size {0.84 {1.19 0.6 0.24 0.445 0.675} 2 {1.77 1.18 0.82 1.025 1.255}}
+array set nfet_size {0.42 {0.955 0.055 0.365 0.445 0.215} 1 {1.245 0.345 0.655 0.735 0.505}}
+proc inverter {name x pfet_w nfet_w output_y {pullup vdd}} {
+    lassign $::pfet_size($pfet_w) ring strip_low strip_high gate_low gate_high
+    set pfet_y [expr {$::band_y + $ring}]
+    device sky130_fd_pr__pfet_01v8 ${name}p $x $pfet_y w $pfet_w l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagb 100
+    set pfet_gate [expr {$pfet_y + $gate_low}]
+    set pfet_strip_low [expr {$pfet_y - $strip_low}]
+    set pfet_strip_high [expr {$pfet_y + $strip_high}]
+    lassign $::nfet_size($nfet_w) ring strip_low strip_high gate_low gate_high
+    set nfet_y [expr {$::rail_y + 0.23 - $ring}]
+    device sky130_fd_pr__nfet_01v8 ${name}n $x $nfet_y w $nfet_w l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viagt 100
+    set nfet_gate [expr {$nfet_y - $gate_low}]
+    set nfet_strip_low [expr {$nfet_y - $strip_low}]
+    set nfet_strip_high [expr {$nfet_y + $strip_high}]
+
+    # gate, drain, and the sources to their supplies
+    rect metal1 [expr {$x - 0.145}] $pfet_gate [expr {$x + 0.145}] $nfet_gate
+    rect metal1 [expr {$x + 0.29}] $pfet_strip_low [expr {$x + 0.57}] $nfet_strip_high
+    rect metal1 [expr {$x - 0.335}] $nfet_strip_high [expr {$x - 0.105}] $::rail_y
+    if {$pullup eq "vdd"} {
+        rect metal1 [expr {$x - 0.335}] [expr {$::band_y + 0.23}] [expr {$x - 0.105}] $pfet_strip_low
+    }
+    stack metal1 metal2 [expr {$x + 0.53}] $output_y
+}
+
+# switch pair: pfet on the band with its gate below, nfet under the rail with
+# its gate on top; each gate leaves sideways to a via at gate_x
+proc switch_pair {name x pfet_model nfet_model pfet_args nfet_args pfet_ring nfet_ring pfet_strip nfet_strip gate_x} {
+    set pfet_y [expr {$::band_y + $pfet_ring}]
+    device sky130_fd_pr__$pfet_model ${name}p $x $pfet_y {*}$pfet_args nf 1 m 1 guard 1 topc 0 botc 1 viagb 100
+    set nfet_y [expr {$::rail_y + 0.23 - $nfet_ring}]
+    device sky130_fd_pr__$nfet_model ${name}n $x $nfet_y {*}$nfet_args nf 1 m 1 guard 1 topc 1 botc 0 viagt 100
+    set low [expr {$pfet_y + 2.18}]
+    set high [expr {$nfet_y - $nfet_strip}]
+    rect metal1 [expr {$x - 0.435}] $low [expr {$x - 0.105}] $high
+    rect metal1 [expr {$x + 0.105}] $low [expr {$x + 0.435}] $high
+    set pfet_gate [expr {$pfet_y - 2.14}]
+    set nfet_gate [expr {$nfet_y + $nfet_ring - 0.625}]
+    foreach y [list $pfet_gate $nfet_gate] {
+        rect metal1 [expr {min($x, $gate_x)}] [expr {$y - 0.115}] [expr {max($x, $gate_x)}] [expr {$y + 0.115}]
+        stack metal1 metal2 $gate_x $y
+    }
+    return [list $pfet_gate $nfet_gate]
+}
+
+lassign $column c0 c1 c2 c3 c4 c5 c6 c7
+set first_out 187.0
+set second_out 188.8
+inverter Mp12 $c1 2 1 $second_out
+inverter Mp11 $c2 0.84 0.42 $first_out
+inverter Mp21 $c3 0.84 0.42 $first_out
+inverter Mp1e1 $c4 0.84 0.42 $first_out pullup
+inverter Mp1e2 $c5 2 1 $second_out
+inverter Mp22 $c6 2 1 $second_out
+lassign [switch_pair Mref $c0 pfet_01v8 nfet_01v8 {w 4 l 0.15} {w 1 l 0.15} 2.77 1.245 2.18 0.655 3.25] ref_p_gate ref_n_gate
+lassign [switch_pair Mout $c7 pfet_01v8_lvt nfet_01v8_lvt {w 4 l 0.35} {w 2 l 0.15} 2.77 1.745 2.18 1.155 16.35] out_p_gate out_n_gate
+
+# one n-well for the pfet rows, Msx and the limiter
+rect nwell 0.9 [expr {$msx_y - 1.055}] 19.1 [expr {$band_y + 2.77 + 2.92}]
+
+# control drops from the met5 lines
+proc drop {net x {to metal1}} {
+    stack $to metal5 $x $::line($net)
+}
+drop p1 [expr {$c2 - 0.32}]
+drop p1e [expr {$c4 - 0.32}]
+set input_y 186.0
+drop p2 [expr {$c3 - 0.32}] metal2
+vwire metal2 [expr {$c3 - 0.32}] $line(p2) $input_y
+stack metal1 metal2 [expr {$c3 - 0.32}] $input_y
+foreach x [list $c1 $c5 $c6] {
+    stack metal1 metal2 [expr {$x - 0.32}] $input_y
+}
+
+# p1 side: p1_b to the second inverter, Mrefp and Msx; p1_buf to Mrefn
+set gate_x 3.25
+hwire metal2 $gate_x [expr {$c2 + 0.53}] $first_out
+vwire metal2 [expr {$c1 - 0.32}] $input_y $first_out
+vwire metal2 $gate_x [expr {$msx_y}] $first_out
+hwire metal2 [expr {$msx_x - 8.4}] $gate_x $msx_y
+hwire metal2 $gate_x [expr {$c1 + 0.53}] $second_out
+vwire metal2 $gate_x $second_out $ref_n_gate
+
+# p2 side: p2_b to the second inverter and Moutp; p2_buf to Moutn
+set p2_track 183.4
+vwire metal2 [expr {$c3 + 0.53}] $p2_track $first_out
+hwire metal2 [expr {$c3 + 0.53}] 16.35 $p2_track
+vwire metal2 [expr {$c6 - 0.32}] $p2_track $input_y
+vwire metal2 16.35 $out_p_gate $p2_track
+hwire metal2 [expr {$c6 + 0.53}] 16.35 $second_out
+vwire metal2 16.35 $second_out $out_n_gate
+
+# p1e side: p1e_b to the second inverter and S1; p1e_pu to the limiter on metal3
+hwire metal2 [expr {$c4 + 0.53}] [expr {$c5 - 0.32}] $first_out
+vwire metal2 [expr {$c5 - 0.32}] $input_y $first_out
+set pullup_y 182.45
+stack metal1 metal3 [expr {$c4 - 0.5}] $pullup_y
+hwire metal3 [expr {$c4 - 0.5}] [expr {$msx_x + 8.145}] $pullup_y 0.4
+vwire metal3 [expr {$msx_x + 8.145}] [expr {$long_y + 0.18}] $pullup_y 0.4
+stack metal1 metal3 [expr {$msx_x + 8.145}] [expr {$long_y + 0.18}]
+
+# vref: Mref's west strips, its met5 line and the track
+set vref_x 7.3
+set vref_y 188.0
+stack metal1 metal2 [expr {$c0 - 0.5}] $vref_y
+hwire metal2 [expr {$c0 - 0.5}] $vref_x $vref_y
+drop vref $vref_x metal2
+
+# plate: Mref and Mout east strips on one metal3 bar, up on both sides
+set plate_y 186.6
+set plate_west 5.2
+set plate_east 17.7
+set plate_step 190.5
+stack metal1 metal3 [expr {$c0 + 0.5}] $plate_y
+stack metal1 metal3 [expr {$c7 + 0.6}] $plate_y
+hwire metal3 [expr {$c0 + 0.5}] [expr {$c7 + 0.6}] $plate_y 0.4
+foreach x [list $plate_west $plate_east] {
+    vwire metal3 $x $plate_y $plate_step 0.4
+    stack metal2 metal3 $x $plate_step
+}
+
+# out: Msx, Mout's west strips, S1 and the line up to the track
+stack metal1 metal2 $out_x 190.0
+
+# S1 and its out-side dummy, under the array, on p1e_b and p1e_buf
+set s1_x [expr {$c4 + 0.53}]
+set s1_y 195.6
+set dummy_x [expr {$s1_x + 2.2}]
+set sum_y [expr {$s1_y + 3.6}]
+set gate_y 192.6
 device sky130_fd_pr__pfet_01v8 Ms1 $s1_x $s1_y w 4 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1
 device sky130_fd_pr__pfet_01v8 Ms1out $dummy_x $s1_y w 2 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viagr 100
-rect nwell 95.565 28.06 99.875 33.9
-rect locali 97.4 31.3 98.05 31.8
-rect metal1 99.5 29.3 100.0 [expr {$height - 1.0}]
+rect nwell [expr {$s1_x - 1.055}] [expr {$s1_y - 2.92}] [expr {$dummy_x + 1.055}] [expr {$s1_y + 2.92}]
+rect locali [expr {$s1_x + 0.78}] [expr {$s1_y + 0.32}] [expr {$s1_x + 1.43}] [expr {$s1_y + 0.82}]
+rect metal1 [expr {$s1_x + 0.105}] [expr {$s1_y - 0.63}] [expr {$dummy_x - 0.105}] [expr {$s1_y - 0.33}]
+rect metal1 [expr {$dummy_x - 0.335}] [expr {$s1_y + 1.12}] [expr {$dummy_x + 0.335}] [expr {$s1_y + 1.42}]
+rect metal1 [expr {$s1_x - 0.145}] $gate_y [expr {$s1_x + 0.145}] [expr {$s1_y - 2.03}]
+rect metal1 [expr {$dummy_x - 0.145}] $gate_y [expr {$dummy_x + 0.145}] [expr {$s1_y - 1.03}]
+foreach x [list $s1_x $dummy_x] {
+    stack metal1 metal2 $x $gate_y
+}
+vwire metal2 $s1_x $first_out $gate_y
+vwire metal2 $dummy_x $second_out $gate_y
 
-# sum leaves the drain upwards, out downwards
-rect metal1 [expr {$s1_x - 0.335}] 33.0 [expr {$s1_x - 0.105}] $sum_y
-via metal1 metal4 [expr {$s1_x - 0.22}] $sum_y 0.5
-rect metal2 [expr {$s1_x - 0.57}] [expr {$sum_y - 0.25}] $width [expr {$sum_y + 0.25}]
-rect metal1 [expr {$s1_x + 0.29}] [expr {$out_y - 0.23}] [expr {$s1_x + 0.57}] 29.4
-via metal1 metal2 [expr {$s1_x + 0.7}] $out_y 0.26
-rect metal2 [expr {$s1_x + 0.47}] [expr {$out_y - 0.25}] $width [expr {$out_y + 0.25}]
-rect metal1 [expr {$s1_x + 0.105}] 30.35 [expr {$dummy_x - 0.105}] 30.65
-rect metal1 [expr {$dummy_x - 0.335}] 32.1 [expr {$dummy_x + 0.335}] 32.4
-via metal2 metal3 97.72 9.635 0.3
-rect metal2 97.52 9.635 97.92 $out_y
+# well tie of S1 and its dummy, up to the vdd line
+set tie_x 15.0
+rect metal1 [expr {$dummy_x + 0.675}] [expr {$line(vdd) - 0.23}] [expr {$tie_x + 0.23}] [expr {$line(vdd) + 0.23}]
+stack metal1 metal5 $tie_x $line(vdd)
 
-# S1 gates come up the east column from the channel
-rect metal1 [expr {$s1_x - 0.145}] 25.4 [expr {$s1_x + 0.145}] 28.8
-gate_drop p1e_b $s1_x 25.6
-rect metal1 [expr {$dummy_x - 0.145}] 25.3 [expr {$dummy_x + 0.145}] 29.8
-gate_drop p1e_buf $dummy_x 25.5
+# sum leaves the west strip upwards, out the east strip to the out line
+rect metal1 [expr {$s1_x - 0.335}] [expr {$s1_y + 2.0}] [expr {$s1_x - 0.105}] $sum_y
+stack metal1 metal4 [expr {$s1_x - 0.22}] $sum_y
+set out_y 196.5
+stack metal1 metal2 [expr {$s1_x + 0.5}] $out_y
+hwire metal2 [expr {$s1_x + 0.5}] $out_x $out_y
 
-foreach {net x_end} {p1e_b 96.62 p1e_buf 98.82 p1_b 71.02 p1_buf 68.42 p2_b 72.82 p2_buf 75.42} {
-    channel_line $net [expr {$x_end + 0.25}]
+# summing-node array: two columns of 50 fF units, 9 rows
+set unit 4.85
+set margin 0.3
+set pitch 6.55
+set array_y 201.0
+set array_x {5.55 12.6}
+set rows 9
+# bottom-plate lines beside the array, in the order vss col plate away from it
+array set side {
+    0,vss 3.9 0,col 4.55 0,plate 5.2
+    1,vss 18.9 1,col 18.3 1,plate 17.7
+}
+# the pattern by row from the bottom, west and east: Cf in the middle row,
+# Cin around it, the later Cf2 and the dummies at the ends
+set pattern {
+    {d d} {f2 d} {in in} {in in} {f f} {in in} {in in} {f2 f2} {d d}
+}
+set sum_west 10.9
+set sum_east 12.1
+
+proc unit {side_index x y kind} {
+    set unit $::unit
+    set margin $::margin
+    rect metal3 [expr {$x - $margin}] [expr {$y - $margin}] [expr {$x + $unit + $margin}] [expr {$y + $unit + $margin}]
+    rect mimcap $x $y [expr {$x + $unit}] [expr {$y + $unit}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
+    rect metal4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $unit - 0.195}] [expr {$y + $unit - 0.195}]
+    set middle [expr {$y + $unit / 2.0}]
+    set net [dict get {in col f plate f2 vss d vss} $kind]
+    set line_x $::side($side_index,$net)
+
+    # bottom plate: a tab out to its line
+    if {$side_index == 0} {
+        set edge $x
+        set inward 1
+    } else {
+        set edge [expr {$x + $unit}]
+        set inward -1
+    }
+    rect metal3 [expr {min($edge, $line_x)}] [expr {$middle - 0.24}] [expr {max($edge, $line_x)}] [expr {$middle + 0.24}]
+    stack metal2 metal3 $line_x $middle
+
+    if {$net eq "vss"} {
+        # dummy: capm plate to its bottom plate on the tab
+        set contact_x [expr {$edge - $inward * 0.3}]
+        rect via3 [expr {$contact_x - 0.16}] [expr {$middle - 0.16}] [expr {$contact_x + 0.16}] [expr {$middle + 0.16}]
+        if {$side_index == 0} {
+            rect metal4 [expr {$contact_x - 0.21}] [expr {$middle - 0.21}] [expr {$x + 0.4}] [expr {$middle + 0.21}]
+        } else {
+            rect metal4 [expr {$x + $unit - 0.4}] [expr {$middle - 0.21}] [expr {$contact_x + 0.21}] [expr {$middle + 0.21}]
+        }
+    } else {
+        # active: a stub from the capm plate to the sum strap
+        if {$side_index == 0} {
+            rect metal4 [expr {$x + $unit - 0.195}] [expr {$middle - 0.5}] $::sum_west [expr {$middle + 0.5}]
+        } else {
+            rect metal4 $::sum_east [expr {$middle - 0.5}] [expr {$x + 0.195}] [expr {$middle + 0.5}]
+        }
+    }
+    return $middle
 }
 
-# 3 x 3 unit array: Cf in the centre, Cin on the sides, dummies at the corners
-set unit 6.92
-set pitch 10.92
-set gap [expr {$pitch - $unit}]
-set array_x 63.0
-set array_y 20.2
-set span [expr {2 * $pitch + $unit}]
-for {set column_index 0} {$column_index < 3} {incr column_index} {
-    for {set row_index 0} {$row_index < 3} {incr row_index} {
-        mim [expr {$array_x + $column_index * $pitch}] [expr {$array_y + $row_index * $pitch}] $unit 2.4
+array set reach {}
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$array_y + $row * $pitch}]
+    foreach side_index {0 1} kind [lindex $pattern $row] x $array_x {
+        set middle [unit $side_index $x $y $kind]
+        set net [dict get {in col f plate f2 vss d vss} $kind]
+        set key $side_index,$net
+        if {![info exists reach($key)] || $middle > $reach($key)} {
+            set reach($key) $middle
+        }
     }
 }
-proc gap_x {index} { return [expr {$::array_x + $index * $::pitch - $::gap / 2.0}] }
-proc gap_y {index} { return [expr {$::array_y + $index * $::pitch - $::gap / 2.0}] }
+set array_top [expr {$array_y + ($rows - 1) * $pitch + $unit}]
 
-# sum on the top plates, one metal4 cross out to S1
-set centre_x [expr {$array_x + $pitch + $unit / 2.0}]
-rect metal4 [expr {$centre_x - 0.5}] [expr {$array_y + 3.0}] [expr {$centre_x + 0.5}] [expr {$array_y + 2 * $pitch + 3.9}]
-rect metal4 [expr {$array_x + 3.0}] [expr {$sum_y - 0.5}] [expr {$s1_x + 0.13}] [expr {$sum_y + 0.5}]
-
-# every active unit gets the same four metal4 arms over its plate edges, so
-# that Cf and each Cin see the same strap-to-bottom-plate fringe
-foreach {column_index row_index} {1 1 1 0 0 1 2 1 1 2} {
-    set middle_x [expr {$array_x + $column_index * $pitch + $unit / 2.0}]
-    set middle_y [expr {$array_y + $row_index * $pitch + $unit / 2.0}]
-    set reach [expr {$unit / 2.0 + 1.5}]
-    rect metal4 [expr {$middle_x - 0.5}] [expr {$middle_y - $reach}] [expr {$middle_x + 0.5}] [expr {$middle_y + $reach}]
-    rect metal4 [expr {$middle_x - $reach}] [expr {$middle_y - 0.5}] [expr {$middle_x + $reach}] [expr {$middle_y + 0.5}]
+# the lines from the switches up to their last unit
+foreach side_index {0 1} {
+    vwire metal2 $side($side_index,vss) [expr {$rail_y + 0.21}] $reach($side_index,vss)
+    stack metal1 metal2 $side($side_index,vss) [expr {$rail_y + 0.21}]
+    vwire metal2 $side($side_index,col) $col_bar_y $reach($side_index,col)
+    stack metal2 metal3 $side($side_index,col) $col_bar_y
+    vwire metal2 $side($side_index,plate) $plate_step $reach($side_index,plate)
 }
 
-# vss ring around the array, joined to the Cx plate on the west
-set ring_west [expr {$array_x - 3.8}]
-set ring_east [expr {$array_x + $span + 3.8}]
-set ring_south [expr {$array_y - 3.8}]
-set ring_north [expr {$array_y + $span + 3.8}]
-rect metal3 $ring_west $ring_south [expr {$ring_west + 0.8}] $ring_north
-rect metal3 [expr {$ring_east - 0.8}] $ring_south $ring_east $ring_north
-rect metal3 $ring_west $ring_south $ring_east [expr {$ring_south + 0.8}]
-rect metal3 $ring_west [expr {$ring_north - 0.8}] $ring_east $ring_north
+# col bar under S1, fed by the col track
+hwire metal3 $side(0,col) $side(1,col) $col_bar_y 0.4
+stack metal3 metal4 $col_x $col_bar_y
 
-# dummies: top plate to bottom plate on the tab, tab to the ring
-foreach {column_index row_index} {0 0 2 0 0 2 2 2} {
-    set x [expr {$array_x + $column_index * $pitch}]
-    set y [expr {$array_y + $row_index * $pitch}]
-    via metal3 metal4 [expr {$x - 1.2}] [expr {$y - 1.2}] 0.5
-    rect metal4 [expr {$x - 1.55}] [expr {$y - 1.55}] [expr {$x + 1.0}] [expr {$y - 0.85}]
-    rect metal4 [expr {$x + 0.3}] [expr {$y - 1.55}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-}
-rect metal3 [expr {$array_x - 3.2}] [expr {$array_y - 2.4}] [expr {$array_x - 2.2}] [expr {$array_y - 1.6}]
-rect metal3 [expr {$array_x - 3.2}] [expr {[gap_y 2] - 0.4}] [expr {$array_x - 2.2}] [expr {[gap_y 2] + 0.4}]
-rect metal3 [expr {[gap_x 2] - 0.4}] [expr {$array_y - 3.2}] [expr {[gap_x 2] + 0.4}] [expr {$array_y - 2.2}]
-rect metal3 [gap_x 2] [expr {[gap_y 2] - 0.4}] [expr {$ring_east - 0.6}] [expr {[gap_y 2] + 0.4}]
+# sum strap between the columns, down to S1 and up to the track
+rect metal4 $sum_west [expr {$sum_y - 0.35}] $sum_east [expr {$array_top - 1.0}]
+rect metal4 11.5 [expr {$array_top - 1.0}] 12.1 $height
 
-# col: the four Cin tabs to one metal2 tree under the array, down to its port
-foreach {column_index row_index} {0 1 1 0 2 1 1 2} {
-    via metal2 metal3 [gap_x $column_index] [gap_y $row_index] 0.5
-}
-set col_x [gap_x 0]
-set trunk_y [expr {[gap_y 1] + 1.0}]
-rect metal2 [expr {$col_x - 0.25}] 0 [expr {$col_x + 0.25}] [expr {$trunk_y + 0.25}]
-rect metal2 $col_x [expr {[gap_y 0] - 0.25}] [gap_x 1] [expr {[gap_y 0] + 0.25}]
-rect metal2 [expr {$col_x - 0.25}] [expr {$trunk_y - 0.25}] [expr {[gap_x 2] + 0.25}] [expr {$trunk_y + 0.25}]
-rect metal2 [expr {[gap_x 2] - 0.25}] [gap_y 1] [expr {[gap_x 2] + 0.25}] $trunk_y
-rect metal2 [expr {[gap_x 1] - 0.25}] $trunk_y [expr {[gap_x 1] + 0.25}] [gap_y 2]
+# vss shield between the sum and out tracks, on the capm plate of the top east dummy
+rect metal4 12.4 [expr {$array_top - 1.0}] 13.0 $height
 
-# plate: Cf tab down on metal1 under the array, metal2 into the switch pairs
-set plate_x [gap_x 1]
-via metal1 metal3 $plate_x [gap_y 1] 0.5
-rect metal1 [expr {$plate_x - 0.15}] 11.6 [expr {$plate_x + 0.15}] [gap_y 1]
-via metal1 metal2 $plate_x 11.6 0.26
-rect metal2 [expr {$plate_x - 0.15}] 4.35 [expr {$plate_x + 0.15}] 11.6
-
-# reset-phase load: four large units on one vss metal3 plate
-set load_x 2.0
-set load_y 18.4
-set load_unit 27.24
-set load_pitch 29.24
-rect metal3 [expr {$load_x - 1.0}] [expr {$load_y - 1.0}] [expr {$load_x + $load_pitch + $load_unit + 1.0}] [expr {$load_y + $load_pitch + $load_unit + 1.0}]
-for {set column_index 0} {$column_index < 2} {incr column_index} {
-    for {set row_index 0} {$row_index < 2} {incr row_index} {
-        mim [expr {$load_x + $column_index * $load_pitch}] [expr {$load_y + $row_index * $load_pitch}] $load_unit
-    }
-}
-foreach row_index {0 1} {
-    set y [expr {$load_y + $row_index * $load_pitch + 10.0}]
-    rect metal4 [expr {$load_x + $load_unit - 0.5}] $y [expr {$load_x + $load_pitch + 0.5}] [expr {$y + 7.0}]
-}
-foreach column_index {0 1} {
-    set x [expr {$load_x + $column_index * $load_pitch + 10.0}]
-    rect metal4 $x [expr {$load_y + $load_unit - 0.5}] [expr {$x + 7.0}] [expr {$load_y + $load_pitch + 0.5}]
-}
-rect metal4 49.65 16.2 50.35 [expr {$load_y + 1.0}]
-via metal2 metal4 50.0 16.55 0.5
-rect metal2 49.85 10.29 50.15 16.55
-
-# vss up the west edge to the load plate
-via metal1 metal2 1.15 0.75 0.26
-rect metal2 0.9 0.5 1.4 18.0
-via metal2 metal3 1.15 17.75 0.3
+# vref and out under the array, up to their tracks above it
+set track_y [expr {$array_top + 1.75}]
+vwire metal2 $vref_x $vref_y $track_y
+stack metal2 metal4 $vref_x $track_y
+rect metal4 7.0 [expr {$track_y - 0.26}] 7.6 $height
+vwire metal2 $out_x [expr {$msx_y + 0.27}] $track_y
+hwire metal2 13.6 $out_x $track_y
+stack metal2 metal4 13.6 $track_y
+rect metal4 13.3 [expr {$track_y - 0.26}] 13.9 $height
 
 # ports in the schematic's order
-pin vdd metal1 0 [expr {$height - 1.5}] $width $height
-pin vss metal1 0 0 $width 1.5
-pin col metal2 [expr {$col_x - 0.25}] 0 [expr {$col_x + 0.25}] 2.0
-pin sum metal2 [expr {$width - 1.5}] [expr {$sum_y - 0.25}] $width [expr {$sum_y + 0.25}]
-pin out metal2 [expr {$width - 1.5}] [expr {$out_y - 0.25}] $width [expr {$out_y + 0.25}]
-pin vref metal2 [expr {$pair_a - 0.7}] 0 [expr {$pair_a - 0.2}] 2.0
-set x [lindex $column 0]
-pin p1e metal2 [expr {$x - 0.57}] 0 [expr {$x - 0.07}] 2.0
-set x [lindex $column 2]
-pin p1 metal2 [expr {$x - 0.57}] 0 [expr {$x - 0.07}] 2.0
-set x [lindex $column 4]
-pin p2 metal2 [expr {$x - 0.57}] 0 [expr {$x - 0.07}] 2.0
+pin vdd metal4 18.4 0 19.6 $height
+pin vss metal4 0.4 0 1.6 $height
+pin col metal4 9.7 0 10.3 1.0
+pin sum metal4 11.5 [expr {$height - 1.0}] 12.1 $height
+pin out metal4 13.3 [expr {$height - 1.0}] 13.9 $height
+foreach net {vref p1e p1 p2} {
+    pin $net metal5 0 [expr {$line($net) - 0.8}] $width [expr {$line($net) + 0.8}]
+}
 
 finish
 quit -noprompt
