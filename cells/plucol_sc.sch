@@ -7,6 +7,7 @@ E {}
 T {minimum first inverter on every control line, so a sequencer line carries a few fF a column} -700 -200 0 0 0.2 0.2 {}
 T {p1e_b pulls up through the L 16 limiter, so S1 opens over about 30 ns while the loop still takes its channel charge} -700 -230 0 0 0.2 0.2 {}
 T {the limiter's gate sits on vss, so p1e sees only the minimum gates} -700 -260 0 0 0.2 0.2 {}
+T {limiter on the p1e_b side: on the vdd side its channel charge would lift p1e_b to 1.3 V as soon as p1e falls} -700 -290 0 0 0.2 0.2 {}
 T {standard pfet at L 0.15, 3.5 kOhm at slow_cold, under the 4.7 kOhm that reset-phase margin allows} 0 -420 0 0 0.2 0.2 {}
 T {the lvt pfet needs L 0.35 and has twice the Vt mismatch, so its charge spread is twice as large} 0 -400 0 0 0.2 0.2 {}
 T {half-width dummy on the out side only, a sum-side dummy would add its own charge spread} 0 -380 0 0 0.2 0.2 {}
@@ -25,14 +26,14 @@ C {devices/ipin.sym} -900 -320 0 0 {name=p7 lab=p1e}
 C {devices/ipin.sym} -900 -290 0 0 {name=p8 lab=p1}
 C {devices/ipin.sym} -900 -260 0 0 {name=p9 lab=p2}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -120 0 0 {name=Mp1e1p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -680 -150 0 0 {name=l1 lab=p1e_pu}
+C {devices/lab_pin.sym} -680 -150 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -720 -120 0 0 {name=l2 lab=p1e}
-C {devices/lab_pin.sym} -680 -90 0 0 {name=l3 lab=p1e_b}
+C {devices/lab_pin.sym} -680 -90 0 0 {name=l3 lab=p1e_pu}
 C {devices/lab_pin.sym} -680 -120 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} -840 -120 0 0 {name=Mp1e1l L=16 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -820 -150 0 0 {name=l200 lab=vdd}
+C {devices/lab_pin.sym} -820 -150 0 0 {name=l200 lab=p1e_pu}
 C {devices/lab_pin.sym} -860 -120 0 0 {name=l201 lab=vss}
-C {devices/lab_pin.sym} -820 -90 0 0 {name=l202 lab=p1e_pu}
+C {devices/lab_pin.sym} -820 -90 0 0 {name=l202 lab=p1e_b}
 C {devices/lab_pin.sym} -820 -120 0 0 {name=l203 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -700 -20 0 0 {name=Mp1e1n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -680 -50 0 0 {name=l5 lab=p1e_b}

@@ -103,12 +103,17 @@ stack metal1 metal2 $out_x [expr {$msx_y + 0.27}]
 rect metal1 [expr {$msx_x - 8.6}] [expr {$msx_y - 0.145}] [expr {$msx_x - 8.025}] [expr {$msx_y + 0.145}]
 stack metal1 metal2 [expr {$msx_x - 8.4}] $msx_y
 
-# p1e pull-up limiter, a long pfet with its gate on vss
+# p1e pull-up limiter, a long pfet with its gate on vss. Its west end leaves over
+# the ring on metal1 and rises on metal2 to p1e_b; the via is cut at its minimum,
+# because the gate bar and the ring leave no room for a wider one.
 set long_y 181.0
 device sky130_fd_pr__pfet_01v8 Mp1e1l $msx_x $long_y w 0.42 l 16 nf 1 m 1 guard 1 topc 0 botc 1 viagt 100
-rect metal1 [expr {$msx_x - 8.26}] [expr {$long_y + 0.39}] [expr {$msx_x - 8.03}] [expr {$long_y + 0.75}]
 rect metal1 1.0 [expr {$long_y - 0.465}] [expr {$msx_x - 7.98}] [expr {$long_y - 0.235}]
 stack metal1 metal4 1.2 [expr {$long_y - 0.35}]
+set limiter_x 1.1
+set limiter_y [expr {$long_y + 0.35}]
+rect metal1 [expr {$limiter_x - 0.215}] [expr {$long_y + 0.06}] [expr {$msx_x - 8.03}] [expr {$limiter_y + 0.215}]
+rect via1 [expr {$limiter_x - 0.13}] [expr {$limiter_y - 0.13}] [expr {$limiter_x + 0.13}] [expr {$limiter_y + 0.13}]
 
 # vdd band of the pfet rows, joined to the Msx ring and the strap
 set band_y 181.75
@@ -126,7 +131,7 @@ set column {1.95 4.15 6.35 8.55 10.75 12.95 15.15 17.35}
 # pfet w 0.84 or 2 with its gate on top, nfet w 0.42 or 1 with its gate below
 array set pfet_size {0.84 {1.19 0.6 0.24 0.445 0.675} 2 {1.77 1.18 0.82 1.025 1.255}}
 array set nfet_size {0.42 {0.955 0.055 0.365 0.445 0.215} 1 {1.245 0.345 0.655 0.735 0.505}}
-proc inverter {name x pfet_w nfet_w output_y {pullup vdd}} {
+proc inverter {name x pfet_w nfet_w output_y {limited 0}} {
     lassign $::pfet_size($pfet_w) ring strip_low strip_high gate_low gate_high
     set pfet_y [expr {$::band_y + $ring}]
     device sky130_fd_pr__pfet_01v8 ${name}p $x $pfet_y w $pfet_w l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagb 100
@@ -140,13 +145,16 @@ proc inverter {name x pfet_w nfet_w output_y {pullup vdd}} {
     set nfet_strip_low [expr {$nfet_y - $strip_low}]
     set nfet_strip_high [expr {$nfet_y + $strip_high}]
 
-    # gate, drain, and the sources to their supplies
+    # gate, drain, and the sources to their supplies; a limited pfet keeps its drain apart
     rect metal1 [expr {$x - 0.145}] $pfet_gate [expr {$x + 0.145}] $nfet_gate
-    rect metal1 [expr {$x + 0.29}] $pfet_strip_low [expr {$x + 0.57}] $nfet_strip_high
-    rect metal1 [expr {$x - 0.335}] $nfet_strip_high [expr {$x - 0.105}] $::rail_y
-    if {$pullup eq "vdd"} {
-        rect metal1 [expr {$x - 0.335}] [expr {$::band_y + 0.23}] [expr {$x - 0.105}] $pfet_strip_low
+    if {$limited} {
+        rect metal1 [expr {$x + 0.29}] $pfet_strip_low [expr {$x + 0.57}] $pfet_strip_high
+        rect metal1 [expr {$x + 0.29}] [expr {$output_y - 0.23}] [expr {$x + 0.57}] $nfet_strip_high
+    } else {
+        rect metal1 [expr {$x + 0.29}] $pfet_strip_low [expr {$x + 0.57}] $nfet_strip_high
     }
+    rect metal1 [expr {$x - 0.335}] $nfet_strip_high [expr {$x - 0.105}] $::rail_y
+    rect metal1 [expr {$x - 0.335}] [expr {$::band_y + 0.23}] [expr {$x - 0.105}] $pfet_strip_low
     stack metal1 metal2 [expr {$x + 0.53}] $output_y
 }
 
@@ -176,7 +184,7 @@ set second_out 188.8
 inverter Mp12 $c1 2 1 $second_out
 inverter Mp11 $c2 0.84 0.42 $first_out
 inverter Mp21 $c3 0.84 0.42 $first_out
-inverter Mp1e1 $c4 0.84 0.42 $first_out pullup
+inverter Mp1e1 $c4 0.84 0.42 $first_out 1
 inverter Mp1e2 $c5 2 1 $second_out
 inverter Mp22 $c6 2 1 $second_out
 lassign [switch_pair Mref $c0 pfet_01v8 nfet_01v8 {w 4 l 0.15} {w 1 l 0.15} 2.77 1.245 2.18 0.655 3.25] ref_p_gate ref_n_gate
@@ -221,10 +229,16 @@ vwire metal2 16.35 $second_out $out_n_gate
 hwire metal2 [expr {$c4 + 0.53}] [expr {$c5 - 0.32}] $first_out
 vwire metal2 [expr {$c5 - 0.32}] $input_y $first_out
 set pullup_y 182.45
-stack metal1 metal3 [expr {$c4 - 0.5}] $pullup_y
-hwire metal3 [expr {$c4 - 0.5}] [expr {$msx_x + 8.145}] $pullup_y 0.4
+stack metal1 metal3 [expr {$c4 + 0.5}] $pullup_y
+hwire metal3 [expr {$c4 + 0.5}] [expr {$msx_x + 8.145}] $pullup_y 0.4
 vwire metal3 [expr {$msx_x + 8.145}] [expr {$long_y + 0.18}] $pullup_y 0.4
 stack metal1 metal3 [expr {$msx_x + 8.145}] [expr {$long_y + 0.18}]
+set limited_y 184.0
+rect metal2 [expr {$limiter_x - 0.185}] [expr {$limiter_y - 0.215}] [expr {$limiter_x + 0.185}] $limited_y
+stack metal2 metal3 $limiter_x $limited_y
+hwire metal3 $limiter_x [expr {$c4 + 0.53}] $limited_y 0.4
+stack metal2 metal3 [expr {$c4 + 0.53}] $limited_y
+vwire metal2 [expr {$c4 + 0.53}] $limited_y $first_out
 
 # vref: Mref's west strips, its met5 line and the track
 set vref_x 7.3
