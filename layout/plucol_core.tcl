@@ -45,12 +45,13 @@ set height [expr {$stage_height + $ota_height}]
 put plucol_sc xsc 0 0
 put plucol_ota xota 0 $stage_height
 
-# the tracks that meet at the seam overlap it, so the join does not rest on abutment alone;
-# the vss shield between sum and out is closed up to the OTA's own shield at y 0.85
+# the tracks that meet at the seam overlap it, so the join does not rest on abutment alone
 set seam $stage_height
 foreach {x1 x2} {7.0 7.6 11.5 12.1 13.3 13.9} {
     rect metal4 $x1 [expr {$seam - 0.5}] $x2 [expr {$seam + 0.5}]
 }
+
+# the vss shield between sum and out, closed up to the OTA's own shield at y 0.85
 rect metal4 12.4 [expr {$seam - 0.5}] 13.0 [expr {$seam + 1.2}]
 
 # vbn and vbnc pass over the stage to the bottom edge

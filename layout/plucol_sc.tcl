@@ -104,8 +104,8 @@ rect metal1 [expr {$msx_x - 8.6}] [expr {$msx_y - 0.145}] [expr {$msx_x - 8.025}
 stack metal1 metal2 [expr {$msx_x - 8.4}] $msx_y
 
 # p1e pull-up limiter, a long pfet with its gate on vss. Its west end leaves over
-# the ring on metal1 and rises on metal2 to p1e_b; the via is cut at its minimum,
-# because the gate bar and the ring leave no room for a wider one.
+# the ring on metal1 and rises on metal2 to p1e_b. The via is cut at its minimum
+# size, because the gate bar and the ring leave no room for the usual stack.
 set long_y 181.0
 device sky130_fd_pr__pfet_01v8 Mp1e1l $msx_x $long_y w 0.42 l 16 nf 1 m 1 guard 1 topc 0 botc 1 viagt 100
 rect metal1 1.0 [expr {$long_y - 0.465}] [expr {$msx_x - 7.98}] [expr {$long_y - 0.235}]
@@ -145,9 +145,10 @@ proc inverter {name x pfet_w nfet_w output_y {limited 0}} {
     set nfet_strip_low [expr {$nfet_y - $strip_low}]
     set nfet_strip_high [expr {$nfet_y + $strip_high}]
 
-    # gate, drain, and the sources to their supplies; a limited pfet keeps its drain apart
+    # gate, drain, and the sources to their supplies
     rect metal1 [expr {$x - 0.145}] $pfet_gate [expr {$x + 0.145}] $nfet_gate
     if {$limited} {
+        # the pfet drain feeds the limiter, not the output
         rect metal1 [expr {$x + 0.29}] $pfet_strip_low [expr {$x + 0.57}] $pfet_strip_high
         rect metal1 [expr {$x + 0.29}] [expr {$output_y - 0.23}] [expr {$x + 0.57}] $nfet_strip_high
     } else {
@@ -269,7 +270,9 @@ set s1_y 195.6
 set dummy_x [expr {$s1_x + 2.2}]
 set sum_y [expr {$s1_y + 3.6}]
 set gate_y 192.6
-device sky130_fd_pr__pfet_01v8 Ms1 $s1_x $s1_y w 4 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1
+# metal1 covers S1's strips only where they are joined, sum at the top and out in
+# the middle, because full strips put 0.35 fF more between sum and out, across Cf
+device sky130_fd_pr__pfet_01v8 Ms1 $s1_x $s1_y w 4 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viasrc 50 viadrn -25
 device sky130_fd_pr__pfet_01v8 Ms1out $dummy_x $s1_y w 2 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viagr 100
 rect nwell [expr {$s1_x - 1.055}] [expr {$s1_y - 2.92}] [expr {$dummy_x + 1.055}] [expr {$s1_y + 2.92}]
 rect locali [expr {$s1_x + 0.78}] [expr {$s1_y + 0.32}] [expr {$s1_x + 1.43}] [expr {$s1_y + 0.82}]
