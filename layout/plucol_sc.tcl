@@ -317,6 +317,7 @@ set pattern {
 }
 set sum_west 10.9
 set sum_east 12.1
+set bottom_net {in col f plate f2 vss d vss}
 
 proc unit {side_index x y kind} {
     set unit $::unit
@@ -326,7 +327,7 @@ proc unit {side_index x y kind} {
     rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
     rect metal4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $unit - 0.195}] [expr {$y + $unit - 0.195}]
     set middle [expr {$y + $unit / 2.0}]
-    set net [dict get {in col f plate f2 vss d vss} $kind]
+    set net [dict get $::bottom_net $kind]
     set line_x $::side($side_index,$net)
 
     # bottom plate: a tab out to its line
@@ -340,7 +341,7 @@ proc unit {side_index x y kind} {
     rect metal3 [expr {min($edge, $line_x)}] [expr {$middle - 0.24}] [expr {max($edge, $line_x)}] [expr {$middle + 0.24}]
     stack metal2 metal3 $line_x $middle
 
-    if {$net eq "vss"} {
+    if {$kind in {d f2}} {
         # dummy: capm plate to its bottom plate on the tab
         set contact_x [expr {$edge - $inward * 0.3}]
         rect via3 [expr {$contact_x - 0.16}] [expr {$middle - 0.16}] [expr {$contact_x + 0.16}] [expr {$middle + 0.16}]
@@ -365,7 +366,7 @@ for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$array_y + $row * $pitch}]
     foreach side_index {0 1} kind [lindex $pattern $row] x $array_x {
         set middle [unit $side_index $x $y $kind]
-        set net [dict get {in col f plate f2 vss d vss} $kind]
+        set net [dict get $::bottom_net $kind]
         set key $side_index,$net
         if {![info exists reach($key)] || $middle > $reach($key)} {
             set reach($key) $middle
