@@ -73,12 +73,14 @@ rect metal3 [expr {$load_x1 - 0.3}] [expr {$load_y1 - 0.3}] [expr {$load_x2 + 0.
 rect mimcap $load_x1 $load_y1 $load_x2 $load_y2
 rect mimcc 1.18 [expr {$load_y1 + 0.08}] 1.55 [expr {$load_y2 - 0.08}]
 
-# col enters on its track and moves west, clear of the drops of the control lines
-set col_x 4.6
+# col runs up its track over the load, then steps east, clear of the drops of the
+# control lines and 9 um from the vbnc pass-through, which took 21 fF from col at 0.3 um
+set col_x 13.6
 set col_bar_y 193.3
-rect metal4 9.7 0 10.3 1.6
-rect metal4 [expr {$col_x - 0.3}] 1.0 10.3 1.6
-rect metal4 [expr {$col_x - 0.3}] 1.0 [expr {$col_x + 0.3}] [expr {$col_bar_y + 0.3}]
+set col_step_y 176.8
+rect metal4 9.7 0 10.3 [expr {$col_step_y + 0.3}]
+rect metal4 9.7 [expr {$col_step_y - 0.3}] [expr {$col_x + 0.3}] [expr {$col_step_y + 0.3}]
+rect metal4 [expr {$col_x - 0.3}] [expr {$col_step_y - 0.3}] [expr {$col_x + 0.3}] [expr {$col_bar_y + 0.3}]
 
 # control and supply lines
 set line_y {vss 178.6 p2 181.8 p1 185.0 p1e 188.2 vref 191.4 vdd 194.6}
