@@ -47,8 +47,9 @@ $(BUILD)/xschem/plucol_column_pair_lvs.spice: cells/plucol_column_pair.spice $(B
 # drawn cells, GDS in build/layout
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := plucol_ota plucol_sc
+STRIP := plucol_inject plucol_colload plucol_core plucol_bias
 
-layout: $(BUILD)/layout/plucol_core.gds
+layout: $(BUILD)/layout/plucol_column_pair.gds $(BUILD)/layout/plucol_pixel.gds
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	rm -rf $(BUILD)/layout/$* $@
@@ -57,8 +58,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl
 	@grep 'drc errors' $(BUILD)/layout/$*.log
 	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
-# the assembly reads its leaves' GDS, so a leaf's change redraws it
+# an assembly reads its parts' GDS, so a part's change redraws it; the strip writes its LEF
 $(BUILD)/layout/plucol_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds)
+$(BUILD)/layout/plucol_column.gds: $(STRIP:%=$(BUILD)/layout/%.gds)
+$(BUILD)/layout/plucol_column_pair.gds: $(BUILD)/layout/plucol_column.gds
 
 # datasheet picture of the drawn core, committed; KLayout renders it headless
 PYTHON_EXE ?= python3

@@ -13,11 +13,12 @@ vtest test_source 0 0
 rtest test_source test 1k
 
 * rows: 0 dark, 1 sun, 2 dark, 3 sun a hundred times stronger, 4 dark
-* each sun row is lit from the previous row's reset read to just before its own release
-iphoto pd vss pwl(0 0 {t_row0 + 46.6*cycle} 0 {t_row0 + 46.6*cycle + 1n} {i_sun}
-+ {t_row0 + row + 46.5*cycle} {i_sun} {t_row0 + row + 46.5*cycle + 1n} 0
-+ {t_row0 + 2*row + 46.6*cycle} 0 {t_row0 + 2*row + 46.6*cycle + 1n} {i_eclipse}
-+ {t_row0 + 3*row + 46.5*cycle} {i_eclipse} {t_row0 + 3*row + 46.5*cycle + 1n} 0)
+* each sun row is lit from the previous row's reset read to just before its own release, with
+* 20 ns edges, since a 1 ns step of 600 nA onto a floating photodiode stalls the time step
+iphoto pd vss pwl(0 0 {t_row0 + 46.4*cycle} 0 {t_row0 + 46.6*cycle} {i_sun}
++ {t_row0 + row + 46.3*cycle} {i_sun} {t_row0 + row + 46.5*cycle} 0
++ {t_row0 + 2*row + 46.4*cycle} 0 {t_row0 + 2*row + 46.6*cycle} {i_eclipse}
++ {t_row0 + 3*row + 46.3*cycle} {i_eclipse} {t_row0 + 3*row + 46.5*cycle} 0)
 
 .tran 2n 27.2u
 

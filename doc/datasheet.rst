@@ -734,13 +734,16 @@ The figures above hold for the sources and loads of the benches.
      - kit diode sky130_fd_pr__diode_pw2nd_05v5 of 10.51 um2 and 12 um perimeter (8.64 fF at the
        1.8 V reset bias of tt) in parallel with the photocurrent
    * - rst_b
-     - internal row line that rises in about 40 ns
+     - internal row line that rises in about 0.3 us, its pull-up a copy of a 0.15 uA row bias
+       current
 
 A reference with more than 200 ohm of source impedance has not been simulated. The reset line's
-slow rise is deliberate. The row driver limits its pull-up to about 1 uA, so the reset pfet turns
-off slowly and its channel charge drains to vdd. A fast edge left the photodiode 41 mV above vdd
-at fast_hot, from where it leaked back through the reset pfet during the row. A shared row driver
-in an array must keep the rise at about 40 ns or slower.
+slow rise is deliberate. The row driver limits its pull-up to about 0.15 uA, so the reset pfet
+turns off slowly and its channel charge drains to vdd, which keeps the release step near 6 mV. A
+40 ns edge left a 20 mV step at fast_hot, and a 1 ns edge left the photodiode 41 mV above vdd,
+from where it leaked back through the reset pfet during the row. A shared row driver in an array
+must keep the rise at about 0.3 us. The row driver takes its bias from the chip, not from a
+column strip.
 
 Layout and area
 ---------------

@@ -76,3 +76,33 @@ proc finish {} {
     puts "drc errors $::top: [drc listall count total]"
     gds write ../$::top.gds
 }
+
+# centre of a leaf's port label, in um of the leaf
+proc port_centre {cell name} {
+    load $cell
+    box -1 -1 -1 -1
+    set unmoved [box values]
+    findlabel $name
+    set found [box values]
+    load $::top
+    if {$found eq $unmoved} {
+        error "no port $name in $cell"
+    }
+    lassign $found x1 y1 x2 y2
+    return [list [expr {[magic::i2u [expr {$x1 + $x2}]] / 2.0}] [expr {[magic::i2u [expr {$y1 + $y2}]] / 2.0}]]
+}
+
+proc size {cell} {
+    load $cell
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load $::top
+    return [list [magic::i2u [expr {$x2 - $x1}]] [magic::i2u [expr {$y2 - $y1}]]]
+}
+
+proc put {cell name x y} {
+    load $::top
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+}
