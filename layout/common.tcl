@@ -67,12 +67,14 @@ proc start {name} {
     load $name -force
 }
 
-# full rules, the count on stdout for the make log, and the GDS beside the cell's folder
+# the GDS beside the cell's folder, then full rules with the count on stdout for the make log.
+# The GDS is written first because after a full check Magic leaves the RPM implant of
+# poly resistors out of the next GDS it writes.
 proc finish {} {
     load $::top
     select top cell
+    gds write ../$::top.gds
     drc check
     drc catchup
     puts "drc errors $::top: [drc listall count total]"
-    gds write ../$::top.gds
 }
