@@ -20,13 +20,13 @@ C {devices/lab_pin.sym} -300 -30 0 0 {name=l9 lab=ibias}
 C {devices/lab_pin.sym} -300 30 0 0 {name=l10 lab=vbn}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l11 lab=vss}
 T {about 10 kOhm, filters vbn} -260 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=Mvbp L=2 W=32 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -500 0 0 {name=Mvbp L=2 W=32 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -530 0 0 {name=l12 lab=vdd}
 C {devices/lab_pin.sym} 580 -500 0 0 {name=l13 lab=vbp}
 C {devices/lab_pin.sym} 620 -470 0 0 {name=l14 lab=vbp_source}
 C {devices/lab_pin.sym} 620 -500 0 0 {name=l15 lab=vdd}
 T {copies of the OTA fold source unit and cascode} 660 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=Mvbp_cas L=0.75 W=24 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -300 0 0 {name=Mvbp_cas L=0.75 W=24 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l16 lab=vbp_source}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l17 lab=vbpc}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l18 lab=vbp}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 1200 -580 0 0 {name=l28 lab=vdd}
 C {devices/lab_pin.sym} 1200 -520 0 0 {name=l29 lab=vbpc_source}
 C {devices/lab_pin.sym} 1180 -550 0 0 {name=l30 lab=vss}
 T {about 43 kOhm, 0.2 V across each fold source} 1240 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=Mvbpc L=0.75 W=24 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=Mvbpc L=0.75 W=24 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -330 0 0 {name=l31 lab=vbpc}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l32 lab=vbpc}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l33 lab=vbpc_source}
@@ -62,12 +62,12 @@ C {devices/lab_pin.sym} 1220 70 0 0 {name=l39 lab=vbpc_sink}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l40 lab=vbn}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l42 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -500 0 0 {name=Mvbnc_source L=2 W=32 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -500 0 0 {name=Mvbnc_source L=2 W=32 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -530 0 0 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 1780 -500 0 0 {name=l44 lab=vbp}
 C {devices/lab_pin.sym} 1820 -470 0 0 {name=l45 lab=vbnc_source}
 C {devices/lab_pin.sym} 1820 -500 0 0 {name=l46 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=Mvbnc_cas L=0.75 W=24 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 0 {name=Mvbnc_cas L=0.75 W=24 nf=2 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -330 0 0 {name=l47 lab=vbnc_source}
 C {devices/lab_pin.sym} 1780 -300 0 0 {name=l48 lab=vbpc}
 C {devices/lab_pin.sym} 1820 -270 0 0 {name=l49 lab=vbnc}
@@ -115,19 +115,6 @@ C {devices/lab_pin.sym} 2420 470 0 0 {name=l78 lab=vdd}
 C {devices/lab_pin.sym} 2380 500 0 0 {name=l79 lab=en}
 C {devices/lab_pin.sym} 2420 530 0 0 {name=l80 lab=vbpc}
 C {devices/lab_pin.sym} 2420 500 0 0 {name=l81 lab=vdd}
-C {devices/capa.sym} 3000 0 0 0 {name=Cw1 value=5f m=1}
-C {devices/lab_pin.sym} 3000 -30 0 0 {name=l82 lab=vbn}
-C {devices/lab_pin.sym} 3000 30 0 0 {name=l83 lab=vss}
-C {devices/capa.sym} 3150 0 0 0 {name=Cw2 value=5f m=1}
-C {devices/lab_pin.sym} 3150 -30 0 0 {name=l84 lab=vbnc}
-C {devices/lab_pin.sym} 3150 30 0 0 {name=l85 lab=vss}
-C {devices/capa.sym} 3300 0 0 0 {name=Cw3 value=5f m=1}
-C {devices/lab_pin.sym} 3300 -30 0 0 {name=l86 lab=vbp}
-C {devices/lab_pin.sym} 3300 30 0 0 {name=l87 lab=vss}
-C {devices/capa.sym} 3450 0 0 0 {name=Cw4 value=5f m=1}
-C {devices/lab_pin.sym} 3450 -30 0 0 {name=l88 lab=vbpc}
-C {devices/lab_pin.sym} 3450 30 0 0 {name=l89 lab=vss}
-T {wire estimate} 3000 -80 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -700 -600 0 0 {name=p90 lab=vdd}
 C {devices/iopin.sym} -700 -570 0 0 {name=p91 lab=vss}
 C {devices/ipin.sym} -700 -540 0 0 {name=p92 lab=ibias}
