@@ -331,19 +331,21 @@ foreach name $devices {
 }
 select clear
 
-# straps, tracks and supply lines. The ibias port is the metal5 line: the OTA's load
-# capacitor plate covers the ibias track below this cell, so the track here only joins
-# the nmos band to the filter resistor and the line.
+# straps, tracks and supply lines. ibias enters at the far edge of the strip on its own
+# track, never on a metal5 line, which would join the neighbouring strip's reference.
 rect metal4 0.4 0 1.6 $height
 rect metal4 18.4 0 19.6 $height
-rect metal4 16.6 0 17.2 39.82
+rect metal4 16.6 0 17.2 $height
+
+# the off switch reaches the ibias track on a metal5 stub that stops short of the cell edges
+rect metal5 4.2 33.95 17.8 35.55
+rect via4 16.31 34.16 17.49 35.34
 proc supply_line {x y} {
     rect metal5 0 [expr {$y - 0.8}] $::width [expr {$y + 0.8}]
     rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
 }
 supply_line 1.0 4.0
 supply_line 19.0 20.0
-rect via4 16.31 34.16 17.49 35.34
 
 # ports in schematic order
 proc track_pin {name top} {
@@ -352,7 +354,7 @@ proc track_pin {name top} {
 }
 pin vdd metal4 18.4 0 19.6 $height
 pin vss metal4 0.4 0 1.6 $height
-pin ibias metal5 0 33.95 $width 35.55
+pin ibias metal4 16.6 [expr {$height - 1.0}] 17.2 $height
 pin en metal5 0 30.75 $width 32.35
 track_pin vbn 39.82
 track_pin vbnc 36.16
