@@ -30,23 +30,26 @@ proc strip_via {x y} {
 set size 10.0
 
 # row lines on metal3, column lines on metal2
-set vdd_y 1.0
-set rst_y 2.6
+set rst_y 0.5
+set vdd_y 2.6
 set sel_y 6.2
 set vss_x 0.7
 set col_x 2.5
 
 # reset device in the row well, tap to its west
 set reset_x 8.2
-set reset_y 1.2
+set reset_y 1.5
 rect nwell 0 0.45 $size 2.15
-device sky130_fd_pr__pfet_01v8 Mrst $reset_x $reset_y w 0.42 l 0.35 nf 1 topc 1 botc 0
-tap nsd nsc 7.0 $vdd_y
-rect metal1 7.0 0.85 [expr {$reset_x - 0.205}] 1.15
+device sky130_fd_pr__pfet_01v8 Mrst $reset_x $reset_y w 0.42 l 0.35 nf 1 topc 0 botc 1
+set tap_y 1.68
+tap nsd nsc 7.0 $tap_y
+rect metal1 7.0 [expr {$tap_y - 0.15}] [expr {$reset_x - 0.205}] [expr {$tap_y + 0.15}]
+rect metal1 6.855 $tap_y 7.145 $vdd_y
 via metal1 metal3 7.0 $vdd_y 0.32
 
-# reset gate up to rst_b
-rect metal1 [expr {$reset_x - 0.115}] 1.5 [expr {$reset_x + 0.115}] $rst_y
+# reset gate down to rst_b, which runs along the bottom edge so that the release edge
+# stays away from pd
+rect metal1 [expr {$reset_x - 0.115}] $rst_y [expr {$reset_x + 0.115}] 1.1
 via metal1 metal3 $reset_x $rst_y 0.32
 
 # follower, gate contact below, facing the reset drain
@@ -56,7 +59,8 @@ device sky130_fd_pr__nfet_01v8_lvt Msf $follower_x $follower_y w 1 l 0.5 nf 1 to
 
 # pd: reset drain east and up to the window edge, branch to the follower gate
 set pd_x 9.435
-rect metal1 [expr {$reset_x + 0.205}] 0.81 [expr {$pd_x + 0.115}] 1.04
+set pd_y 1.66
+rect metal1 [expr {$reset_x + 0.205}] $pd_y [expr {$pd_x + 0.115}] [expr {$pd_y + 0.23}]
 rect metal1 [expr {$follower_x - 0.23}] 3.765 [expr {$pd_x + 0.115}] 3.995
 
 # follower drain to vdd on metal2 east of the reset gate stack
@@ -102,7 +106,7 @@ pin vdd metal3 0 [expr {$vdd_y - 0.25}] $size [expr {$vdd_y + 0.25}]
 pin vss metal2 [expr {$vss_x - 0.2}] 0 [expr {$vss_x + 0.2}] $size
 pin rst_b metal3 0 [expr {$rst_y - 0.25}] $size [expr {$rst_y + 0.25}]
 pin sel metal3 0 [expr {$sel_y - 0.25}] $size [expr {$sel_y + 0.25}]
-pin pd metal1 [expr {$pd_x - 0.115}] 0.81 [expr {$pd_x + 0.115}] 6.6
+pin pd metal1 [expr {$pd_x - 0.115}] $pd_y [expr {$pd_x + 0.115}] 6.6
 pin col metal2 [expr {$col_x - 0.2}] 0 [expr {$col_x + 0.2}] $size
 
 finish
