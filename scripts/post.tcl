@@ -59,17 +59,18 @@ proc testlevel {} {
 }
 
 # the strip from enable: test rows 0 and 1 as the tester reads them, pixel rows 2 (dark) and
-# 3 (full scale), the bias lines' start-up before row 0 and their excursions over the pixel rows
+# 3 (full scale), the offset row 4 against row 0, the bias lines' start-up before row 0 and
+# their excursions over the pixel rows
 proc strip {} {
     global nominal_gain settle_band full_scale
     set table [read_table [run_file column.dat]]
     set times [column $table time]
     set level [threshold $table]
     set found [rows $table $level]
-    if {[llength $found] != 4} {
-        error "[llength $found] rows found, four expected"
+    if {[llength $found] != 5} {
+        error "[llength $found] rows found, five expected"
     }
-    lassign $found offset_row gain_row dark_row full_row
+    lassign $found offset_row gain_row dark_row full_row last_offset_row
 
     set held [dict get $offset_row held]
     set result [gain_offset [dict get $offset_row out] [dict get $gain_row out] \
@@ -83,6 +84,7 @@ proc strip {} {
     figure gain_error_pct [dict get $result gain_error_pct]
     figure offset_uv [expr {1e6 * [dict get $result offset]}]
     figure settle_ns [expr {1e9 * $settle}]
+    figure offset_memory_mv [expr {1e3 * abs([dict get $last_offset_row out] - [dict get $offset_row out])}]
 
     set errors [function_errors [list $dark_row $full_row] {dark full} $nominal_gain $full_scale]
     foreach row [list $dark_row $full_row] kind {dark full} error $errors {

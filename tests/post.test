@@ -52,15 +52,15 @@ tcltest::test core-3 {a column that never steps fails} -body {
 
 tcltest::makeDirectory column_run
 
-# column bench waveform: offset, gain, dark and full-scale rows from 3 us, 48 cycles of 0.1 us,
+# column bench waveform: offset, gain, dark, full-scale and offset rows from 3 us, 48 cycles of 0.1 us,
 # with a 2 mV input offset, a gain of four, the bias lines starting with tau = 50 ns and vbnc
 # dipping 100 mV at the start of the first pixel row and 5 mV in the next one
-proc write_column_run {{rows 4}} {
+proc write_column_run {{rows 5}} {
     set path [file join [tcltest::temporaryDirectory] column_run column.dat]
     set handle [open $path w]
     puts $handle " time p1e p2 thi col out vref vtlo vthi en vbn vbnc vbp_drive vbpc_drive"
     set offset_out [expr {1.2 - 4 * 0.002}]
-    for {set i 0} {$i <= 2220} {incr i} {
+    for {set i 0} {$i <= 2700} {incr i} {
         set t [expr {$i * 10e-9}]
         set en [expr {$t > 0.95e-6 ? 1.8 : 0.0}]
         set rise [expr {$t > 0.95e-6 ? 1 - exp(-($t - 0.95e-6) / 50e-9) : 0.0}]
@@ -84,6 +84,9 @@ proc write_column_run {{rows 4}} {
                     if {$cycle < 1} {
                         set vbnc [expr {$vbnc - 0.1}]
                     }
+                }
+                4 {
+                    set out [expr {$offset_out + 0.0005}]
                 }
                 3 {
                     set col [expr {$cycle < 15 ? 0.78 : 1.0}]
@@ -119,8 +122,9 @@ tcltest::test column-1 {gain four, 2 mV offset, tau ln(1000) settling, 1 % funct
     list $status [near [dict get $figures gain_error_pct] 0 1e-3] \
         [near [dict get $figures offset_uv] 2000 1] \
         [near [dict get $figures settle_ns] 690.8 10] \
+        [near [dict get $figures offset_memory_mv] 0.5 1e-3] \
         [lmap error [dict get $figures function_error_pct] {near $error 1.0 1e-3}]
-} -result {0 1 1 1 {1 1}}
+} -result {0 1 1 1 1 {1 1}}
 
 tcltest::test column-2 {start-up in tau ln(100), entry dip and the next row's dip told apart} -body {
     write_column_run
@@ -132,8 +136,8 @@ tcltest::test column-2 {start-up in tau ln(100), entry dip and the next row's di
         [expr {[dict get $figures bias_entry_settle_ns] > 200 && [dict get $figures bias_entry_settle_ns] < 260}]
 } -result {0 1 1 1 1 1}
 
-tcltest::test column-3 {a run with three rows fails} -body {
-    write_column_run 3
+tcltest::test column-3 {a run with four rows fails} -body {
+    write_column_run 4
     lassign [run_column_post] status figures output
     list $status [lindex [split $output \n] 0]
-} -result {1 {3 rows found, four expected}}
+} -result {1 {4 rows found, five expected}}
