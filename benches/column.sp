@@ -47,8 +47,8 @@ wrdata column.dat p1e p2 thi col out vref vtlo vthi en vbn vbnc vbp_drive vbpc_d
 
 * charge per strip from the shared levels: vthi over the gain row (7.8 to 12.6 us), vref over
 * a pixel row (17.4 to 22.2 us), the charge that the column returns into vtlo over the offset
-* row after a pixel row (22.2 to 27 us), and
-* the supply current over the same pixel row; the times follow t_row0 and row above
+* row after a pixel row (22.2 to 27 us), and the supply current over the same pixel row; the
+* times follow t_row0 and row above
 let vthi_pa = -1e12 * i(vvthi)
 let vref_pa = -1e12 * i(vvref)
 let vtlo_back_pa = 1e12 * i(vvtlo)
