@@ -63,13 +63,19 @@ $(BUILD)/layout/plucol_core.gds: $(DRAWN:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/plucol_column.gds: $(STRIP:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/plucol_column_pair.gds: $(BUILD)/layout/plucol_column.gds
 
-# datasheet picture of the drawn core, committed; KLayout renders it headless
+# datasheet pictures of the drawn strip and pixel, committed; KLayout renders them headless
 PYTHON_EXE ?= python3
 
-pictures: doc/plucol_core_layout.png
+LAYER_PROPERTIES := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-doc/plucol_core_layout.png: $(BUILD)/layout/plucol_core.gds scripts/layout_picture.py
-	$(PYTHON_EXE) scripts/layout_picture.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
+pictures: doc/plucol_column_layout.png doc/plucol_pixel_layout.png
+
+# the strip is 27 times taller than wide, so its picture is drawn tall
+doc/plucol_column_layout.png: $(BUILD)/layout/plucol_column.gds scripts/layout_picture.py
+	$(PYTHON_EXE) scripts/layout_picture.py $< $(LAYER_PROPERTIES) $@ 120 1400
+
+doc/plucol_pixel_layout.png: $(BUILD)/layout/plucol_pixel.gds scripts/layout_picture.py
+	$(PYTHON_EXE) scripts/layout_picture.py $< $(LAYER_PROPERTIES) $@ 400 400
 
 # datasheet plots, outside CI; the model's two plots read the records of make ptc and make columns
 PLOTS := $(BUILD)/plots

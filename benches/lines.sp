@@ -42,36 +42,50 @@ alter @vline_en[acmag] = 1
 ac lin 1 1meg 1meg
 let en_ff = -1e15 * imag(i(vline_en)) / (2 * pi * 1e6)
 print en_ff
+let control_line_ff = en_ff
+print control_line_ff
 alter @vline_en[acmag] = 0
 alter @vline_load[acmag] = 1
 ac lin 1 1meg 1meg
 let load_ff = -1e15 * imag(i(vline_load)) / (2 * pi * 1e6)
 print load_ff
+let control_line_ff = load_ff
+print control_line_ff
 alter @vline_load[acmag] = 0
 alter @vline_p1e[acmag] = 1
 ac lin 1 1meg 1meg
 let p1e_ff = -1e15 * imag(i(vline_p1e)) / (2 * pi * 1e6)
 print p1e_ff
+let control_line_ff = p1e_ff
+print control_line_ff
 alter @vline_p1e[acmag] = 0
 alter @vline_p1[acmag] = 1
 ac lin 1 1meg 1meg
 let p1_ff = -1e15 * imag(i(vline_p1)) / (2 * pi * 1e6)
 print p1_ff
+let control_line_ff = p1_ff
+print control_line_ff
 alter @vline_p1[acmag] = 0
 alter @vline_p2[acmag] = 1
 ac lin 1 1meg 1meg
 let p2_ff = -1e15 * imag(i(vline_p2)) / (2 * pi * 1e6)
 print p2_ff
+let control_line_ff = p2_ff
+print control_line_ff
 alter @vline_p2[acmag] = 0
 alter @vline_tlo[acmag] = 1
 ac lin 1 1meg 1meg
 let tlo_ff = -1e15 * imag(i(vline_tlo)) / (2 * pi * 1e6)
 print tlo_ff
+let control_line_ff = tlo_ff
+print control_line_ff
 alter @vline_tlo[acmag] = 0
 alter @vline_thi[acmag] = 1
 ac lin 1 1meg 1meg
 let thi_ff = -1e15 * imag(i(vline_thi)) / (2 * pi * 1e6)
 print thi_ff
+let control_line_ff = thi_ff
+print control_line_ff
 alter @vline_thi[acmag] = 0
 .endc
 .end
