@@ -7,13 +7,14 @@ namespace import ::plucol::measure::* ::plucol::netlist::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set electron 1.602176634e-19
 
-# known charge of the charge deck: light from cycle 0.5 to cycle 8 of row 2, after the select
-# edge and early enough for the 6 pF column to settle before the signal sample at cycle 12.
-# Row 1 is the dark reference, because the first row after the wake keeps the photodiode in
-# reset until cycle 5 and so misses the select edges' kick that every later row gets.
-set charge_current 2.4e-9
-set light_on 12.65e-6
-set light_off 13.4e-6
+# known charge of the charge deck: light from cycle 5 to cycle 7 of row 2, once the reset
+# released at cycle 47 of row 1 is fully off, and early enough for the 6 pF column to settle
+# before the signal sample at cycle 12. Light during the release would partly flow back
+# through the reset pfet. Row 1 is the dark reference, because the first row after the wake
+# keeps the photodiode in reset until cycle 5.
+set charge_current 9.0e-9
+set light_on 13.1e-6
+set light_off 13.3e-6
 
 set figures {}
 

@@ -4,6 +4,7 @@ plucol whole channel, two dark rows and a row with a known charge at the photodi
 
 .include benches/include/plucol_seq.inc
 .include build/xschem/plucol_core.spice
+.include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
 
