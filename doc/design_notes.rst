@@ -32,11 +32,13 @@ Reset release left the photodiode above vdd
    reset pfet's channel charge, released by a 1 ns edge, lifted the photodiode 41 mV above vdd,
    and at 85 C the photodiode then leaked back towards vdd through the reset pfet during the row,
    so the signal level, read after 0.7 us, stood higher than the reset level, read after 2.1 us.
-   The row driver's pull-up is now limited to about 1 uA from vbp, and the reset line carries a
-   34 fF MOS capacitor, so rst_b rises in about 40 ns and the channel charge drains to vdd. The
-   photodiode now ends within 4 mV of vdd, and that row read 1.2075 V before the systematic offset
-   described under the switched-capacitor stage. A weak long-L pull-up did
-   the same but its channel charge pulled the line to -0.57 V when it turned on.
+   The row driver's pull-up was then limited to about 1 uA, and the reset line carries a 34 fF
+   MOS capacitor, so rst_b rose in about 40 ns and the channel charge drained to vdd. The
+   photodiode then ended within 4 mV of vdd, and that row read 1.2075 V before the systematic
+   offset described under the switched-capacitor stage. A weak long-L pull-up did the same but
+   its channel charge pulled the line to -0.57 V when it turned on. Once the reset level was read
+   with the reset on, the 40 ns edge still left a 20 mV release step at fast_hot, so the pull-up
+   is now about 0.15 uA and rst_b rises in about 0.3 us, which leaves about 6 mV.
 
 Bench light overlapped the reset-level read
    The first row bench turned the light on at the reset release (cycle 25), so the column kept falling
@@ -62,6 +64,54 @@ Reset pfet leaked into the photodiode when hot
    and 85 C its subthreshold current cancels a quarter of a 2.4 nA photocurrent and would hold a
    weakly lit photodiode at the reset level. With L = 0.35 the current at the same levels is the
    junction's own 10 pA, and the model and the channel agree within 0.16 % at fast_hot.
+
+A pixel lit through the reset phase read dark
+   With the reset released at cycle 25, a pixel under continuous light drooped again before the
+   ADC sampled at cycle 46, so the reset level fell toward the signal level. At tt 6 nA gave a
+   held output of 1.79 V, above the 1.20 V dark level. RST_B now stays low from cycle 15 to cycle
+   46, so the reset level is read with the hard reset on, and every light from full scale up reads
+   full scale. The eclipse bench lights the pixel through whole rows at 6 nA and 600 nA.
+
+Select edge kicked a floating photodiode
+   The first timing with the long reset dropped sel and load at cycle 47, where the photodiode had
+   just been released, and raised them again at cycle 0. The select edge of the next row reached
+   the floating photodiode through the follower, and a dark row after a dark row carried a 28 mV
+   pedestal at tt. sel and load now stay high through all 48 cycles of a pixel row. In an array,
+   each pixel's own select edge still falls on its floating photodiode once a frame.
+
+A saturated output's dip stayed on the summing node
+   With S1 open across the row boundary, the column's moves at the release and the next select
+   reached the summing node through Cin while the OTA sat at its low rail after a sun row, and the
+   charge that the saturated OTA could not take back stayed into the next row. p1e now also rises
+   at cycle 47, so S1 closes while the photodiode is still held and the OTA is back in unity
+   feedback before the column moves.
+
+Full-scale rows fell short of full scale
+   With a fixed bench light, the lit rows stepped the column by only 0.13 V at slow_cold and
+   0.15 V at tt, because the photodiode's capacitance and the follower's gain change with the
+   corner. The bench light now ends at an exposure stop 0.225 V below vdd (a B source in
+   benches/include/light.inc), as an exposure control would, and a full-scale row steps the column
+   by 0.21 V at every corner.
+
+Release step grew on the drawn pixel
+   The first drawn pixel put 0.138 fF of wire between rst_b and pd, most of it where the reset
+   gate's riser and via met the rst_b line next to the pd wire. The release edge then lifted the
+   photodiode by about 13 mV, and the dark row of the column bench read a column step of -11.2 mV
+   against -4.8 mV on the schematic, outside the dark row's 10 mV window. rst_b now runs along the
+   bottom edge of the pixel, the reset gate contact sits below the device, and pd leaves the drain
+   at the top, so pd crosses only the vdd line. That leaves 0.039 fF and a dark step of -6.4 mV.
+
+Row driver lost its bias in the strip
+   When the bias generator moved into the column strip, the row driver's pull-up limiter kept its
+   gate on a vbp net that no longer existed, so rst_b never rose and the full-scale row read the
+   dark level. The row driver now mirrors its own 0.15 uA row bias current, since an array's row
+   driver cannot take its bias from one column.
+
+First full-scale row after test rows fell short
+   On the drawn pixel the frame's full-scale row after the test rows stepped the column by only
+   0.189 V. That row integrates from cycle 5 alone, and with 1.5 fF more on pd its photodiode
+   reached the exposure stop late, leaving the band-limited column too little time. The bench
+   lights that row at 16 nA, twice the other full-scale rows, so it reaches the stop earlier.
 
 OTA and bias
 ------------
@@ -183,6 +233,18 @@ A test plan hid a missing reset
    without reset still gave zero unknowns. The plan now starts with a test row, and that slip gives
    48 unknown samples.
 
+Measurements ran the transient twice
+   .meas lines in a deck whose control block also runs the transient made ngspice run it again,
+   and the second run found the sequencer already finished ("This VVP simulation has already run
+   and can not be reused"), which voided the column bench. The column bench's measurements sit in
+   its control block after run.
+
+A step of light onto a floating photodiode stalled the time step
+   Under the planted early-release fault, 600 nA switched on in 1 ns onto a floating photodiode
+   stopped ngspice with "timestep too small" at pd. The eclipse bench's light has 20 ns edges, and
+   the bench uses Gear integration, because trapezoidal steps stalled on the photodiode's forward
+   junction at 600 nA and 85 C.
+
 Read noise
 ----------
 
@@ -271,6 +333,60 @@ Gain error grew on the extraction
    0.75 % of Cf. The binding row (3 %) holds with more than 2 % of margin, and the testlevel stretch
    row (1 %) still holds at 0.92 %, so S1 was left as drawn.
 
+Column strip
+~~~~~~~~~~~~
+
+OTA out coupled into inn along the strip
+   Redrawn 20 um wide, the OTA ran its out and inn tracks side by side on metal4, and their
+   sidewalls coupled 0.1 fF from out into inn. That adds to Cf and costs about 0.1 % of gain.
+   vss shields on metal3 under the out track and on metal4 between the tracks leave 0.061 fF.
+
+S1 opened at once after the limiter moved
+   With the L 16 limiter of p1e's slow pull-up on the vdd side of the minimum pfet, its channel
+   charge lifted p1e_b to about 1.3 V as soon as p1e fell, so S1 opened almost at once and the
+   extracted offset grew from 2.9 to 4.1 mV. The limiter now sits on the p1e_b side of the
+   minimum pfet, and p1e_b rises over about 30 ns again.
+
+S1's own metal1 strips coupled sum to out
+   The stage's first cut at the strip width had 0.87 fF between sum and out, 0.68 fF of it in S1's
+   full-length source and drain strips. Metal1 now covers the strips only at their joins, and a
+   vss metal4 shield runs between the sum and out tracks. That leaves 0.52 fF, and the gain error
+   at tt fell from 0.95 % to 0.62 % on the extracted core.
+
+col picked up 21 fF from vbnc
+   col's metal4 ran 0.3 um from the vbnc pass-through for 190 um over the stage. col now keeps its
+   own track up to the stage's switches and then steps east, which leaves 3.1 fF.
+
+No room for a via at the limiter's end
+   The gate bar and the tap ring left no room for a via stack at the west end of the L 16 limiter.
+   That end leaves westward over the ring on metal1, through a minimum via1, and rises on metal2
+   and metal3.
+
+Bias resistors lost their implant
+   After a full drc check, Magic left the high-resistance poly marker (RPM) out of the next gds
+   write, so the bias generator's resistors were extracted as generic poly and LVS failed.
+   Reloading the GDS output style did not help. Every cell script now writes its GDS before the
+   DRC count.
+
+Notches in the bias generator
+   Three via pads next to another shape of the same net left gaps narrower than the metal1 and
+   metal2 spacing (met1.2, met2.2): the small pfets' gate tabs, the diode bridge of Mvbpc and the
+   link from Moff_vbpc to the vbpc gate bus. Each gap is filled with one rectangle.
+
+ibias on a metal5 line would have joined the neighbours
+   The first bias cell took ibias on a metal5 line across the whole width, like the shared lines,
+   so abutted strips would have shorted their reference currents together. ibias now enters at
+   the far edge of the strip on its own metal4 track, and the off switch reaches that track on a
+   metal5 stub that stops short of the cell edges. The track cannot come from the array edge,
+   because the OTA's output capacitor covers it.
+
+Sequencer lines carry about 10 fF a strip
+   Each control line crosses the strip on metal5 at the layer's minimum width and spacing and
+   meets the straps, the tracks and its two neighbours, so its wire alone is 7 to 8 fF, and the
+   local inverter's gate adds about 2 fF. The line capacitance bench reads 8.5 to 9.9 fF at tt,
+   against the 5 fF that the plan estimated. Doubling the spacing would save about 1.2 fF, so the
+   lines stay at the minimum pitch. A line across 512 strips carries about 5 pF.
+
 Channel model
 -------------
 
@@ -299,3 +415,16 @@ Charge comparison could not fail
    that gives 10.21 fF at the reset level, rising by 1.48 fF/V, where the charge run reads 10.37 fF
    averaged over its 0.17 V step, and the model's step per charge agrees with the whole channel
    within 0.47 %.
+
+Model held a stale output when two edges coincided
+   Once p1e rose at cycle 47 on the same clock edge as p2 fell, the model took the new inputs'
+   target before it moved the output over the interval just ended, so the output it held at the
+   p2 edge was not the one the amplify phase had settled to. The output now settles toward the
+   target that held during each interval, and only then takes the new one.
+
+Charge run's light overlapped the slow release
+   With the reset released at cycle 47 over about 0.3 us, the charge run's light, which started at
+   cycle 0.5 of the next row, met a reset pfet that was not yet off, and part of the charge flowed
+   back from vdd. The charge run then read 11.54 fF against the sense run's 10.92 fF, and the
+   model's step per charge disagreed by 5.1 % at tt. The light now runs from cycle 5 to cycle 7
+   at 9 nA, the same 1.8 fC, and the disagreement is 0.69 % at tt.
