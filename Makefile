@@ -148,11 +148,14 @@ frame: build
 	@cat $(BUILD)/signoff/plucol.sim.frame/spec/frame/tt/post.log
 
 # shortest benches at the passives-against-transistors crossings, outside CI
-CROSSING_BENCHES := testlevel row stability noise wake linearity inject pixel
+CROSSING_BENCHES := testlevel row eclipse stability noise wake linearity inject pixel
+STRIP_CROSSING_BENCHES := column sink bias_wake
 
 crossing: build
 	signoff sim signoff/crossing/plucol_crossing.toml $(CROSSING_BENCHES) \
 		--corner ss_lowrc_cold,ff_highrc_hot --samples 0 -j 4
+	signoff sim signoff/crossing/plucol_column_crossing.toml $(STRIP_CROSSING_BENCHES) \
+		--corner ss_lowrc_cold,ff_highrc_hot -j 4
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -13,9 +13,13 @@ offset that is common to all columns. A test mode switches the column to two ref
 so that a production tester can read the gain and offset of each column without light. A
 SystemVerilog sequencer runs the row timing.
 
-The 3T pixel's reset kTC noise is not removed. The reset level is read after the signal level and
-comes from a new reset, so the two resets are uncorrelated and the read carries sqrt(2kT/C) of
-the sense node (see Greig, Development of CMOS Active Pixel Sensors, section 3.5.6).
+The 3T pixel's reset kTC noise is not removed. The reset level is read after the signal level
+with the hard reset still on, so it carries almost none of the photodiode's kT/C, while the signal
+level carries the kT/C that the previous release froze on the photodiode. The read therefore
+carries about sqrt(kT/C) of the sense node in place of the sqrt(2kT/C) of a read that takes its
+reset level from a new, released reset (see Greig, Development of CMOS Active Pixel Sensors,
+section 3.5.6). Because the reset is on while the reset level is read, every light from full
+scale up, the sun included, reads full scale.
 
 ::
 
@@ -39,31 +43,36 @@ Blocks
    * - Cell
      - Contents
    * - plucol_pixel
-     - pfet_01v8 hard reset, nfet_01v8_lvt follower (W/L 2), nfet_01v8_lvt row select (W/L 67)
+     - pfet_01v8 hard reset, nfet_01v8_lvt follower (W/L 2), nfet_01v8_lvt row select (W/L 67),
+       drawn at a 10 um pitch with a 3 x 3 um photodiode window
    * - plucol_colload
-     - cascoded nfet_01v8 sink of 5 uA (W 5.35, L 8) switched off by load, and 4.5 pF of MIM that
-       band-limits the column
+     - cascoded nfet_01v8 sink of 5 uA (W 5.35, L 8) switched at the cascode's drain by load, and
+       4.5 pF of MIM that band-limits the column
    * - plucol_inject
      - two lvt transmission gates (nfet W 4, pfet W 8) that connect the column to vtlo or vthi
    * - plucol_ota
      - folded cascode with an lvt NMOS input pair, 20 uA tail, 2 x 15 uA fold, 0.5 pF on out
    * - plucol_sc
-     - 4 Cin and 1 Cf units of cap_mim_m3_1 with 4 dummy units, S1 (opening over about 30 ns, with
-       a half-size dummy on the out side), Cf plate switches, a 6 pF load switched onto out during
-       p1, and local clock inverters
+     - 8 Cin and 2 Cf units of 50 fF cap_mim_m3_1, 3 units kept for a low-gain Cf2 (tied as
+       dummies) and end dummies, S1 (opening over about 30 ns, with a half-size dummy on the out
+       side), Cf plate switches, a 6 pF load switched onto out during p1, and a minimum input
+       inverter on every clock line
    * - plucol_core
-     - plucol_ota and plucol_sc, drawn as one block with the wires between them
+     - plucol_sc with plucol_ota on top of it, drawn as one block with the wires between them
    * - plucol_bias
-     - wide-swing cascode bias from the bench current, off while en is low
+     - wide-swing cascode bias from the strip's own 5 uA reference, off while en is low
+   * - plucol_column
+     - the column strip: plucol_inject, plucol_colload, plucol_core and plucol_bias stacked in a
+       20 um wide strip that abuts its neighbours
    * - plucol_channel
-     - all of the above, the row drivers and the sequencer (SPICE top level)
+     - plucol_pixel, plucol_column, the row drivers and the sequencer (SPICE top level)
    * - plucol_seq
      - row sequencer (SystemVerilog)
 
 Ports
 -----
 
-The ports are those of plucol_channel.
+The ports are those of plucol_channel. The ports of the strip are given under Layout and area.
 
 .. list-table::
    :header-rows: 1
@@ -465,24 +474,69 @@ noise of the electrical characteristics. The pixel reset kTC is not in them.
      - 113.8
      - 124.3
    * - OTA noise frozen on the summing node when S1 opens
-     - 74.6
-     - 83.7
-     - 95.3
+     - 73.3
+     - 82.6
+     - 94.5
    * - Column line, sampled twice
      - 70.2
-     - 77.7
-     - 87.7
+     - 77.2
+     - 87.2
    * - OTA noise in the amplify phase
-     - 52.6
-     - 59.4
-     - 67.6
+     - 51.8
+     - 58.5
+     - 66.8
 
-The parts are from the noise bench on the extracted OTA and stage, in the same closing run.
+The parts are from the noise bench on the extracted leaves, in the same closing run.
 
 .. figure:: plots/noise.png
 
    Read-noise parts and total at the three corners. Noise bench estimate on the extracted OTA and
    stage, ``make plots``.
+
+Pixel reset noise
+-----------------
+
+The reset level is read with the hard reset on, so the photodiode is held at vdd through the
+reset pfet while the column carries it. The kT/C that the pfet leaves on the photodiode when it
+turns off at cycle 47 is frozen into the next signal level, and it is the pixel's only reset noise
+of any size in the read. The noise bench gives two figures for it, and the model takes a third.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Figure
+     - slow_cold
+     - tt
+     - fast_hot
+     - Source
+   * - Photodiode noise with the reset fully on, whole band (uV rms)
+     - 457
+     - 524
+     - 610
+     - extracted, noise bench
+   * - sqrt(kT/C) of the sense node at the reset level (uV rms)
+     - 531
+     - 616
+     - 726
+     - model, from the sense node
+   * - Noise that the held reset level adds at the column (uV rms)
+     - 16.3
+     - 19.1
+     - 21.1
+     - extracted, noise bench
+
+The first row is the .noise output at the photodiode with the reset pfet fully on, integrated up
+to 100 GHz. It is the noise frozen by a sudden release. Above the follower's bandwidth the follower
+no longer bootstraps its gate capacitance, so the node is larger there than at low frequency and
+its kT/C smaller. The reset line rises over about 0.3 us, so the pfet's band closes slowly and the
+frozen noise moves toward the second row, sqrt(kT/C) of the low-frequency sense node, which the
+model draws at each release. No transient noise run was made, so the frozen figure is known to lie
+between the two rows and no closer. The third row is the column's noise with the reset on less
+its noise with the photodiode held by an ideal source, the part of the held reset level that the
+double sampling does not share with the signal level. At tt the pixel's reset noise is thus
+0.52 to 0.62 mV at the photodiode and 1.8 to 2.1 mV at the output, up to about three times the read
+noise there. A read that took its reset level from a new release would carry sqrt(2) times as much.
 
 Conversion gain
 ---------------
@@ -505,45 +559,39 @@ against a dark row. Both are runs of the model bench.
      - fast_hot
      - Source
    * - Sense node at the reset level (fF)
-     - 11.67
-     - 10.20
-     - 8.67
-     - schematic, sense run
+     - 12.39
+     - 10.92
+     - 9.39
+     - extracted, sense run
    * - Rise of the sense node below the reset level (fF/V)
      - 1.91
-     - 1.50
-     - 1.02
-     - schematic, sense run
+     - 1.52
+     - 1.03
+     - extracted, sense run
    * - Sense node over the 1.8 fC step (fF)
-     - 11.80
-     - 10.32
-     - 8.75
+     - 12.52
+     - 11.04
+     - 9.48
      - extracted, charge run
    * - Conversion gain at the photodiode (uV/e-)
-     - 13.58
-     - 15.52
-     - 18.30
+     - 12.80
+     - 14.51
+     - 16.89
      - extracted, charge run
    * - Conversion gain at the column (uV/e-)
-     - 11.66
-     - 13.53
-     - 16.09
+     - 10.76
+     - 12.53
+     - 14.78
      - extracted, charge run
    * - Conversion gain at the output (uV/e-)
-     - 46.38
-     - 53.77
-     - 63.85
+     - 42.87
+     - 49.89
+     - 58.78
      - extracted, charge run
-   * - Pixel reset noise sqrt(2kT/C) at the photodiode (uV rms)
-     - 774
-     - 901
-     - 1068
-     - model, from the sense node
 
-"Extracted" marks the charge run because it holds the extracted OTA and stage behind the
-schematic pixel. The reset noise is not removed by the double sampling, because the signal level
-and the reset level come from two different resets. At tt it is 0.90 mV at the photodiode and
-3.1 mV at the output, about five times the read noise.
+Every leaf of the sense and charge runs is a capacitance extraction, so the drawn pixel's wires
+(about 1.5 fF on pd) are in the sense node. The charge run lights the photodiode from cycle 5 to
+cycle 7 of its row, once the reset released at cycle 47 of the row before is fully off.
 
 Channel model
 -------------

@@ -3,12 +3,16 @@ Design review
 
 The plan was reviewed against the specification before design, and a second reading of the plan
 added two cases. A review of the channel as built and of the plan for its layout added cases 9 to
-13, and the model and sequencer work added cases 14 and 15. Each finding below gives the failing
+13, and the model and sequencer work added cases 14 and 15. A third review, of the signed-off
+channel and of the plan for the column strip, sun protection and the low gain, added cases 16 to
+20. Each finding below gives the failing
 case, its severity, the fix and the bench or run that covers it. Results of entries 1 to 8, R1 and
 R2 are from ``signoff run signoff/plucol.toml`` on the schematic (tt, slow_cold and fast_hot) before
 the core was drawn, unless the entry names another run. Entries 9 to 15 are from the closing runs of
 ``signoff/plucol.toml`` and ``signoff/plucol_core.toml``, in which the OTA and the stage are
-capacitance extractions, and from the model's records where the entry says so. The crossing runs are
+capacitance extractions, and from the model's records where the entry says so. Entries 16 to 18
+are from ``signoff run`` of ``signoff/plucol.toml``, in which every leaf is a capacitance
+extraction, and of ``signoff/plucol_column.toml``, which holds the extracted strip. The crossing runs are
 ``signoff sim`` runs outside CI, made once with ``--at`` at the corner named.
 
 .. list-table::
@@ -193,6 +197,59 @@ capacitance extractions, and from the model's records where the entry says so. T
        30.5 %. The sense node reads 8.67 fF in the sense run and 8.75 fF in the charge run at
        fast_hot, against 8.69 fF and 11.74 fF before.
 
+   * - 16
+     - A pixel lit through the reset phase droops again after the reset, and the output follows
+       the column until the sample at cycle 46. A continuous 6 nA read 1.79 V at tt, above the
+       1.20 V dark level, so the sun reads blacker than black.
+     - serious
+     - RST_B stays low from cycle 15 to cycle 46, so the reset level is read with the hard reset
+       on. sel and load stay high for the whole pixel row, and S1 closes at cycle 47.
+     - eclipse bench at every corner (eclipse_full_scale and eclipse_next_dark rows), with 6 nA
+       and 600 nA through whole rows, and the planted fault reset_released_early.
+     - The sun rows hold 31 uV or less at every corner, and the dark row after each reads within
+       0.44 to 1.01 % FS of the first dark row. With the reset released at cycle 24 again, the
+       sun rows read 1.23 to 1.91 V and the fault is caught at every corner.
+   * - 17
+     - A bias generator shared by a row of strips must slew about 2 nF of fold-source gates from one
+       5 uA branch, about 280 us against a 2 us wake, and LOAD would charge and dump a shared
+       cascode gate every row.
+     - serious
+     - Every strip holds its own bias generator on its own 5 uA reference, the sink is switched at
+       the cascode's drain, and every control input enters through a local minimum inverter.
+     - column bench on the extracted strip (column_startup row, bias line excursions printed), bias
+       start-up alone (drawn_bias_startup row), line capacitance bench (control_line_load row).
+     - Start-up 0.29 us or less at every corner. Within a pixel row after a pixel row the bias lines
+       move by at most 2.5 mV (vbn), 11.8 mV (vbnc) and 24.8 mV (vdd - vbpc). Where a pixel row
+       follows a test row and the sink is switched on, vbnc moves by up to 151 mV at cycle 0 and
+       every line is back within 1 % in 0.28 us, long before the signal sample. Each control line
+       carries 8.5 to 10.0 fF a strip.
+   * - 18
+     - A clamp 100 mV under the lowest reset level leaks 0.15 to 0.6 uA in every normal row, so each
+       reset level reads 2 to 7 mV high with a spread of 130 to 650 uV that the offset rows cannot
+       see.
+     - serious
+     - No clamp. The reset level is read with the reset on (case 16).
+     - offset rows of the frame (offset_row_memory row), the column bench's offset row after a pixel
+       row, and the dark rows of the row and frame benches.
+     - The frame's three offset rows agree within 0.2 uV at the output, and the column bench's
+       offset row after a pixel row reads within 0.6 uV of its first offset row at every corner.
+       The dark rows read within 1.02 to 1.81 % FS.
+   * - 19
+     - With Cf2 on the summing node the read noise reaches about 240 uV in low gain against 250 uV.
+     - moderate
+     - 50 fF units (8 Cin, 2 Cf, 3 Cf2), and Cf2's plate left open in high-gain rows.
+     - not built yet: the three Cf2 units are drawn as dummies, and the low gain with the noise
+       row in each mode stands in signoff/pending.
+     - The array holds the three units, so the low gain needs no new drawing of the array.
+   * - 20
+     - A two-bit mode input can start a row in a mode that was never asked for, or pair an offset
+       row of one gain with a gain row of the other.
+     - moderate
+     - A new mode is taken only when two successive synchronised words agree, and a change of
+       mode restarts the offset and gain alternation.
+     - not built yet: the Icarus cases come with the mode input, which stands in signoff/pending.
+     - None yet.
+
 Crossing runs
 -------------
 
@@ -246,9 +303,29 @@ on the schematic.
      - gain error 0.68 %, offset 2.88 mV, settling 573 ns, function error 1.12 and 1.45 %, margins
        86.4 and 88.0 degrees or more, read noise 183 uV, start-up 0.27 us, nonlinearity 0.003 %,
        injector step error 2e-6 %, step ratio 0.876 at the least
+   * - testlevel, row, eclipse, stability, noise, wake, linearity, inject and pixel at ss
+       transistors with low resistors and capacitors, 1.62 V, -20 C, with every leaf extracted and
+       the reset level read with the reset on
+     - gain error 0.67 %, offset 2.72 mV, settling 480 ns, function error 0.64 and 1.34 %, sun rows
+       29 uV or less and the dark rows after them within 0.67 % FS, margins 86.1 and 87.5 degrees or
+       more, read noise 162 uV, start-up 0.25 us, nonlinearity 0.004 %, injector step error 8e-6 %,
+       step ratio 0.825 at the least
+   * - the same benches at ff transistors with high resistors and capacitors, 1.98 V, 85 C, with
+       every leaf extracted
+     - gain error 0.50 %, offset 2.96 mV, settling 591 ns, function error 0.89 and 1.44 %, sun rows
+       18 uV or less and the dark rows after them within 0.85 % FS, margins 85.9 and 87.9 degrees or
+       more, read noise 182 uV, start-up 0.27 us, nonlinearity 0.005 %, injector step error 3e-6 %,
+       step ratio 0.876 at the least
+   * - column, sink and bias_wake on the extracted strip at both crossings
+     - ss, low RC, cold: column gain error 0.67 %, settling 482 ns, function error 0.61 and 1.32 %,
+       start-up 0.27 us, sink 5.42 uA with 99 MOhm, bias alone 0.063 us. ff, high RC, hot: 0.50 %,
+       592 ns, 0.87 and 1.42 %, 0.31 us, 4.46 uA with 81 MOhm, 0.078 us. The offset row after a
+       pixel row returns 0.61 pC to vtlo at the first crossing and 3.91 pC at the second.
 
-The passives-against-transistors runs are ``make crossing``, whose configuration
-``signoff/crossing/plucol_crossing.toml`` adds the two corners to ``signoff/plucol.toml``. The
-first two of these rows are from the schematic as it stood before the core was drawn, with its
-estimated wire loads, and the last two from the same runs once the OTA and the stage were drawn.
-Every row held at both crossings, so no project row was added for them.
+The passives-against-transistors runs are ``make crossing``, whose configurations
+``signoff/crossing/plucol_crossing.toml`` and ``signoff/crossing/plucol_column_crossing.toml`` add
+the two corners to ``signoff/plucol.toml`` and ``signoff/plucol_column.toml``. The first two of
+these rows are from the schematic as it stood before the core was drawn, with its estimated wire
+loads, the next two from the same runs once the OTA and the stage were drawn, and the last three
+from the design with every leaf drawn and the strip assembled. Every row held at both crossings,
+so no project row was added for them.
