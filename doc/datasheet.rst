@@ -267,12 +267,13 @@ at tt alone.
      - low
 
 In the source column, "extracted" marks a bench that simulates the capacitance extractions of
-plucol_ota and plucol_sc, with the pixel, column load, injector and bias from their schematics
-and estimated wire loads. "Extracted core" marks the core bench on the extraction of the whole
-plucol_core, wires between the two cells included. The figures come from ``signoff run
-signoff/plucol.toml`` and ``signoff run signoff/plucol_core.toml`` in the closing run of
-``.ci/run`` on a clean clone. The plots are drawn by ``make plots``, which runs the benches again
-with ``signoff sim`` and marks each picture with the commit that it ran on.
+every leaf: plucol_pixel, plucol_colload, plucol_inject, plucol_ota, plucol_sc and plucol_bias.
+"Extracted core" marks the core bench on the extraction of the whole plucol_core, wires between
+the two cells included, and "extracted strip" a bench on the extraction of the whole
+plucol_column. The figures come from ``signoff run`` of ``signoff/plucol.toml``,
+``signoff/plucol_core.toml`` and ``signoff/plucol_column.toml`` in the closing run of ``.ci/run``
+on a clean clone. The plots are drawn by ``make plots``, which runs the benches again with
+``signoff sim`` and marks each picture with the commit that it ran on.
 
 .. list-table::
    :header-rows: 1
@@ -286,161 +287,236 @@ with ``signoff sim`` and marks each picture with the commit that it ran on.
      - Unit
      - Source
    * - Gain from the test levels
-     - 3.963 (fast_hot)
-     - 3.969
-     - 3.973 (slow_cold)
+     - 3.973 (fast_hot)
+     - 3.977
+     - 3.980 (slow_cold)
      -
      - V/V
      - extracted, testlevel bench
    * - Gain error against 4
-     - 0.67 (slow_cold)
-     - 0.77
-     - 0.92 (fast_hot)
+     - 0.50 (slow_cold)
+     - 0.57
+     - 0.68 (fast_hot)
      - at most 3
      - %
      - extracted, testlevel bench
    * - Gain error, worst of 30 mismatch samples
      -
-     - 0.92
+     - 0.71
      -
      - at most 3
      - %
      - extracted, testlevel bench
    * - Input offset sigma, 30 mismatch samples
      -
-     - 7.6
+     - 7.0
      -
      - at most 100
      - uV
      - extracted, testlevel bench
    * - Systematic input offset Vos
-     - 2.08 (slow_cold)
-     - 2.75
-     - 3.56 (fast_hot)
+     - 2.14 (slow_cold)
+     - 2.83
+     - 3.71 (fast_hot)
      -
      - mV
      - extracted, testlevel bench
    * - Settling to 0.1 % of a 0.8 V step into 2 pF
-     - 496 (slow_cold)
-     - 503
-     - 551 (fast_hot)
+     - 518 (slow_cold)
+     - 520
+     - 559 (fast_hot)
      - at most 1000
      - ns
      - extracted, testlevel bench
    * - Core gain error against 4
-     - 0.71 (slow_cold)
-     - 0.81
-     - 1.04 (fast_hot)
+     - 0.53 (slow_cold)
+     - 0.60
+     - 0.80 (fast_hot)
      - at most 3
      - %
      - extracted core, core bench
    * - Core systematic input offset
-     - 2.10 (slow_cold)
-     - 2.80
-     - 3.65 (fast_hot)
+     - 2.19 (slow_cold)
+     - 2.91
+     - 3.86 (fast_hot)
      - -5 to 5
      - mV
      - extracted core, core bench
    * - Core settling
-     - 494 (slow_cold)
-     - 511
-     - 558 (fast_hot)
+     - 510 (slow_cold)
+     - 524
+     - 569 (fast_hot)
      - at most 1000
      - ns
      - extracted core, core bench
    * - Clock coupling onto the summing node
      -
-     - 0.090
+     - 0.070
      -
      - at most 0.2
      - fF
      - extracted core, coupling bench
    * - Nonlinearity over the 0.8 V output span
-     - 0.003 (tt)
+     - 0.003 (fast_hot)
      - 0.003
      - 0.004 (slow_cold)
      - at most 0.5
      - % FS
      - extracted, linearity bench
    * - Read noise at the column input, estimate
-     - 156 (slow_cold)
-     - 172
-     - 192 (fast_hot)
+     - 155 (slow_cold)
+     - 171
+     - 191 (fast_hot)
      - at most 250
      - uV rms
      - extracted, noise bench
    * - Phase margin, reset phase
-     - 85.7 (fast_hot)
-     - 86.4
-     - 87.7 (slow_cold)
+     - 85.3 (fast_hot)
+     - 85.9
+     - 87.2 (slow_cold)
      - at least 60
      - degrees
      - extracted, stability bench
    * - Phase margin, amplify phase, worst of three output levels
-     - 87.5 (slow_cold)
-     - 87.9
+     - 87.3 (slow_cold)
+     - 87.8
      - 88.1 (fast_hot)
      - at least 60
      - degrees
      - extracted, stability bench
    * - Power, average over a pixel row
      -
-     - 105
+     - 101
      -
      - at most 270
      - uW
      - extracted, power bench
    * - Bias start-up from en rising
-     - 0.26 (fast_hot)
-     - 0.27
-     - 0.28 (slow_cold)
+     - 0.26 (slow_cold)
+     - 0.26
+     - 0.27 (fast_hot)
      - at most 2
      - us
      - extracted, wake bench
    * - Whole channel, dark and full-scale rows, worst
-     - 1.43 (slow_cold)
-     - 1.51
-     - 1.79 (fast_hot)
+     - 1.05 (slow_cold)
+     - 1.39
+     - 1.81 (fast_hot)
      - at most 3
      - % FS
      - extracted, row bench
    * - Whole channel, frame of eight rows, worst
      -
-     - 1.80
+     - 1.47
      -
      - at most 3
      - % FS
      - extracted, frame bench
    * - Spread of the offset rows in the frame
      -
-     - 0.0077
+     - 0.0002
      -
      - at most 0.4
      - mV
      - extracted, frame bench
+   * - Held output of a row in sunlight, 6 nA and 600 nA, worst
+     - 1.7e-5 (fast_hot)
+     - 2.2e-5
+     - 3.1e-5 (slow_cold)
+     - at most 0.41
+     - V
+     - extracted, eclipse bench
+   * - Dark row after a sun row against the first dark row, worst
+     - 0.64 (fast_hot)
+     - 0.66
+     - 1.01 (slow_cold)
+     - at most 3
+     - % FS
+     - extracted, eclipse bench
    * - Column step over photodiode step, least
-     - 0.850 (slow_cold)
-     - 0.866
+     - 0.823 (slow_cold)
+     - 0.857
      - 0.876 (fast_hot)
      - at least 0.75
      -
-     - schematic, pixel bench
+     - extracted, pixel bench
    * - Injector column step error
-     - 6e-7 (tt)
-     - 6e-7
-     - 9e-6 (slow_cold)
+     - 1e-6 (tt)
+     - 1e-6
+     - 7e-6 (slow_cold)
      - at most 0.1
      - %
-     - schematic, inject bench
+     - extracted, inject bench
+   * - Strip gain error against 4
+     - 0.50 (slow_cold)
+     - 0.57
+     - 0.68 (fast_hot)
+     - at most 3
+     - %
+     - extracted strip, column bench
+   * - Strip settling
+     - 519 (slow_cold)
+     - 523
+     - 562 (fast_hot)
+     - at most 1000
+     - ns
+     - extracted strip, column bench
+   * - Strip with the drawn pixel, dark and full-scale rows, worst
+     - 1.02 (slow_cold)
+     - 1.36
+     - 1.79 (fast_hot)
+     - at most 3
+     - % FS
+     - extracted strip, column bench
+   * - Strip bias start-up from en rising
+     - 0.285 (tt)
+     - 0.285
+     - 0.293 (slow_cold, fast_hot)
+     - at most 2
+     - us
+     - extracted strip, column bench
+   * - Column sink current at 0.6 V
+     - 4.71 (fast_hot)
+     - 4.89
+     - 5.19 (slow_cold)
+     - 4 to 6
+     - uA
+     - extracted, sink bench
+   * - Column sink output resistance, 0.4 to 1.1 V
+     - 43 (fast_hot)
+     - 90
+     - 196 (slow_cold)
+     - at least 10
+     - MOhm
+     - extracted, sink bench
+   * - Bias start-up alone, unloaded
+     - 0.066 (fast_hot)
+     - 0.070
+     - 0.070 (tt)
+     - at most 2
+     - us
+     - extracted, bias_wake bench
+   * - Sequencer line load a strip, worst line
+     - 9.93 (slow_cold)
+     - 9.94
+     - 9.95 (fast_hot)
+     - at most 12
+     - fF
+     - extracted strip, lines bench
 
 Whole-channel errors compare the held output with VREF - 4 (Vrst - Vsig) for the sampled column
 levels, so they include Vos and the gain error. Full scale (FS) is the 0.8 V output span from
 1.2 V down to 0.4 V, which a column step of 0.2 V reaches.
 
 The systematic offset comes from the gate overlap of S1 as its gate rises. It is part of V0 in the
-tester procedure, so the dark output sits 8 to 15 mV below VREF. The gain error is about 0.5 %
-larger on the extraction than on the schematic. Most of it is the 0.75 fF between sum and out,
-which sits across Cf and is mainly the coupling between the source and drain strips of S1.
+tester procedure, so the dark output sits 8 to 15 mV below VREF. Most of the gain error is the
+0.52 fF that the extraction puts between sum and out, across Cf, about 0.5 % of Cf.
+
+A dark pixel row reads a column step of about -6 mV, the photodiode's release step. The reset
+pfet's gate overlap and 0.04 fF of wire from rst_b lift the photodiode as rst_b rises at cycle
+47, and the signal level carries the lift while the reset level, read with the reset on, does not.
+A full-scale row needs light that takes the photodiode 0.225 V below vdd, which steps the column by
+about 0.21 V. The first pixel row after the wake or a test row integrates from cycle 5 only.
 
 .. figure:: plots/linearity.png
 
@@ -793,24 +869,106 @@ from where it leaked back through the reset pfet during the row. A shared row dr
 must keep the rise at about 0.3 us. The row driver takes its bias from the chip, not from a
 column strip.
 
+Shared lines of the strip
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A chip places one strip a column and sizes its drivers and buses from the loads below. The
+capacitances are from the line bench on the extracted strip, with the strip in the reset phase of a
+pixel row. The charges are from the column bench on the extracted strip with the drawn pixel, and
+the supply current is the average over a pixel row, the pixel's own 5 uA, the strip's 5 uA
+reference and the row driver included. A control line draws C times vdd from its driver at each
+rising edge. Figures are given as slow_cold, tt and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Line
+     - Capacitance a strip (fF)
+     - Charge a strip a row
+   * - vref
+     - 76.6, 74.7, 73.7
+     - 0.020, 0.026, 0.024 pC over a pixel row (Cf's plate and the OTA input)
+   * - vtlo
+     - 16.1, 15.6, 15.1
+     - 0.75, 2.12, 3.22 pC returned by the column in the first offset row after a pixel row, up
+       to 3.91 pC at ff with high RC and 85 C; it must settle before cycle 12
+   * - vthi
+     - 16.5, 16.1, 15.5
+     - 1.44, 1.32, 1.20 pC over a gain row
+   * - en, load, p1e, p1, p2, tlo, thi
+     - 8.5 to 9.9 at every corner
+     - C times vdd at each rising edge, about 18 fC
+   * - vdd
+     -
+     - 55.0, 56.4, 59.2 uA a strip, about 29 mA for 512 strips on one edge
+
 Layout and area
 ---------------
 
-.. image:: plucol_core_layout.png
+.. image:: plucol_column_layout.png
 
-plucol_core holds the double sampling stage on the west and the OTA on the east, with the summing
-node and out crossing a 4 um gap on metal2. In the stage, the 6 pF reset-phase load fills the
-north-west, and the 3 x 3 array of 100 fF units (Cf in the centre, the four Cin units on its sides
-and dummies at the corners) sits in a vss metal3 ring east of it. The summing node runs on the top
-plates in metal4, and each active unit carries the same four metal4 arms, so Cf and each Cin see
-the same fringe. The clock inverters sit at the far west, and their outputs run on metal3 under
-the array ring. S1 and its out-side dummy sit at the east edge next to the ports. In the OTA, the
-eight input pair fingers form one row A B B A B A A B with a dummy at each end, and the fold
-sources, mirror pair and tail units are interdigitated with dummies at both ends. The picture is
-rendered by ``make pictures`` from the GDS that ``make layout`` draws.
+.. image:: plucol_pixel_layout.png
 
-The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/plucol_core.toml``. The
-pixel, column load, injector and bias are not drawn, so they have no area yet.
+plucol_column is one strip 20.0 um wide and 543.7 um tall, so two strips serve two pixel columns
+of 10 um, one strip at each edge of the array. The leaves are stacked from the array edge: the
+injector, the column load with its 4.5 pF band limit, the stage with its capacitor array and 6 pF
+reset-phase load, the OTA, and the strip's own bias generator. Every layer of a leaf lies inside
+its 20 um bounding box, and the metal4 straps (vss at x 0.4 to 1.6, vdd at x 18.4 to 19.6) and the
+metal5 lines run to the edges, so strips abut with no wiring. col enters at the array edge and out
+leaves at the far edge on metal4. The bias lines run on metal4 tracks from the bias generator down
+through the OTA and over the stage to the column load. ibias enters at the far edge on its own
+track. plucol_column_pair, two strips placed side by side by a short script, passes DRC and LVS,
+which shows that the edges join. ``make layout`` also writes a LEF of the strip with its pins and
+the inside covered by obstructions.
+
+The stage's array has 18 units of 50 fF in nine rows of two. The two Cf units fill the middle row
+and the eight Cin units the two rows on each side of it, so both share one centroid, with the
+summing node on the top plates. The 3 units kept for the low-gain Cf2, tied as dummies for now,
+and 3 plain dummies close the ends. sum and out run up to the OTA on neighbouring metal4
+tracks with a vss shield between them. The pixel is 10 um square with a 3 x 3 um photodiode window
+left empty at its north-east corner. rst_b runs on metal3 along its bottom edge, the vdd and sel
+lines above it, and col and vss on metal2 from edge to edge, so pixels abut in rows and columns.
+The pictures are rendered by ``make pictures`` from the GDS that ``make layout`` draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 22 34
+
+   * - Port of plucol_column
+     - Layer
+     - x (um)
+     - y (um)
+   * - vdd, vss
+     - metal4
+     - 18.4 to 19.6, 0.4 to 1.6
+     - full height
+   * - vtlo, tlo, thi, vthi
+     - metal5
+     - full width
+     - 4.0, 7.2, 10.4 and 13.6, each 1.6 tall
+   * - load
+     - metal5
+     - full width
+     - 157.1 to 158.7
+   * - p2, p1, p1e, vref
+     - metal5
+     - full width
+     - 340.5, 343.7, 346.9 and 350.1, each 1.6 tall
+   * - en
+     - metal5
+     - full width
+     - 532.85 to 534.45
+   * - col
+     - metal4
+     - 9.7 to 10.3
+     - from the array edge at 0
+   * - out, ibias
+     - metal4
+     - 13.3 to 13.9, 16.6 to 17.2
+     - at the far edge, 543.7
+
+The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/plucol_column.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -818,9 +976,21 @@ pixel, column load, injector and bias are not drawn, so they have no area yet.
 
    * - Cell
      - Area (um2)
+   * - plucol_pixel
+     - 100 (10.0 x 10.0 um)
+   * - plucol_inject
+     - 388 (20.0 x 19.4 um)
+   * - plucol_colload
+     - 2802 (20.0 x 140.1 um)
+   * - plucol_sc
+     - 5224 (20.0 x 261.2 um)
    * - plucol_ota
      - 1628 (20.0 x 81.4 um)
-   * - plucol_sc
-     - 7781 (100.4 x 77.5 um)
    * - plucol_core
-     - 13904
+     - 6852 (20.0 x 342.6 um)
+   * - plucol_bias
+     - 832 (20.0 x 41.6 um)
+   * - plucol_column
+     - 10874 (20.0 x 543.7 um)
+   * - plucol_column_pair
+     - 21748 (40.0 x 543.7 um)
