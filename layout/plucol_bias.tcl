@@ -23,26 +23,6 @@ proc turned {device name x y args} {
     lappend ::devices $name
 }
 
-# tap rings on the given centre lines, local interconnect only
-proc substrate_ring {x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::subconn_guard_draw
-}
-
-proc well_ring {x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::nwell_draw
-}
-
-proc strip_via {x y} {
-    via metal1 metal2 $x $y 0.26
-}
-
-# a stack from a lower routing layer up to metal4
-proc stack {from x y} {
-    via $from metal4 $x $y 0.32
-}
-
 proc hwire {layer x1 x2 y {wide 0.3}} {
     set half [expr {$wide / 2.0}]
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]

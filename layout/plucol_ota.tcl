@@ -23,26 +23,6 @@ proc mos_turned {model name x y args} {
     lappend ::transistors $name
 }
 
-# tap rings on the given centre lines, local interconnect only
-proc substrate_ring {x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::subconn_guard_draw
-}
-
-proc well_ring {x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    sky130::nwell_draw
-}
-
-proc strip_via {x y} {
-    via metal1 metal2 $x $y 0.26
-}
-
-# a stack from a lower routing layer up to metal4
-proc stack {from x y} {
-    via $from metal4 $x $y 0.32
-}
-
 proc hwire {layer x1 x2 y {wide 0.4}} {
     set half [expr {$wide / 2.0}]
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]

@@ -21,7 +21,7 @@ proc tap {kind contact x y} {
 
 # via1 on a 0.23 um source or drain strip; the pad stays narrow because the
 # strips of the select fingers are only 0.48 um apart
-proc strip_via {x y} {
+proc narrow_via {x y} {
     rect metal1 [expr {$x - 0.185}] [expr {$y - 0.3}] [expr {$x + 0.185}] [expr {$y + 0.3}]
     rect metal2 [expr {$x - 0.185}] [expr {$y - 0.215}] [expr {$x + 0.185}] [expr {$y + 0.215}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -65,7 +65,7 @@ rect metal1 [expr {$follower_x - 0.23}] 3.765 [expr {$pd_x + 0.115}] 3.995
 
 # follower drain to vdd on metal2 east of the reset gate stack
 set drain_x [expr {$follower_x + 0.395}]
-strip_via $drain_x 4.8
+narrow_via $drain_x 4.8
 rect metal2 [expr {$drain_x - 0.185}] 4.585 9.15 5.015
 rect metal2 8.85 $vdd_y 9.15 5.015
 via metal2 metal3 9.0 $vdd_y 0.32
@@ -78,13 +78,13 @@ device sky130_fd_pr__nfet_01v8_lvt Msel $select_x $select_y w 2.5 l 0.15 nf 4 to
 set mid_y [expr {$select_y + 0.6}]
 set col_y [expr {$select_y - 0.6}]
 foreach offset {-0.96 0 0.96} {
-    strip_via [expr {$select_x + $offset}] $mid_y
+    narrow_via [expr {$select_x + $offset}] $mid_y
 }
 foreach offset {-0.48 0.48} {
-    strip_via [expr {$select_x + $offset}] $col_y
+    narrow_via [expr {$select_x + $offset}] $col_y
 }
 set source_x [expr {$follower_x - 0.395}]
-strip_via $source_x $mid_y
+narrow_via $source_x $mid_y
 rect metal2 [expr {$select_x - 1.145}] [expr {$mid_y - 0.215}] [expr {$source_x + 0.185}] [expr {$mid_y + 0.215}]
 rect metal2 [expr {$col_x - 0.2}] [expr {$col_y - 0.215}] [expr {$select_x + 0.665}] [expr {$col_y + 0.215}]
 

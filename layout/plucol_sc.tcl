@@ -37,7 +37,7 @@ proc vwire {layer x y1 y2 {wide 0.2}} {
 # contact stack between two routing layers, each cut at its own size with a
 # 0.1 margin of metal; via4 gets no margin, so that it fits inside a strap
 array set cut_size {metal1 0.26 metal2 0.28 metal3 0.32 metal4 1.18}
-proc stack {from to x y} {
+proc layer_stack {from to x y} {
     set first [lsearch $::routing $from]
     set last [lsearch $::routing $to]
     if {$first > $last} {
@@ -96,14 +96,14 @@ set msx_x 10.0
 set msx_y 178.6
 device_turned sky130_fd_pr__pfet_01v8 Msx 270 $msx_x $msx_y w 16 l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagl 100
 foreach x {6.0 14.0} {
-    stack metal1 metal2 $x [expr {$msx_y - 0.3}]
+    layer_stack metal1 metal2 $x [expr {$msx_y - 0.3}]
     vwire metal2 $x [expr {$msx_y - 0.3}] 176.6
-    stack metal2 metal3 $x 176.6
+    layer_stack metal2 metal3 $x 176.6
 }
 set out_x 16.85
-stack metal1 metal2 $out_x [expr {$msx_y + 0.27}]
+layer_stack metal1 metal2 $out_x [expr {$msx_y + 0.27}]
 rect metal1 [expr {$msx_x - 8.6}] [expr {$msx_y - 0.145}] [expr {$msx_x - 8.025}] [expr {$msx_y + 0.145}]
-stack metal1 metal2 [expr {$msx_x - 8.4}] $msx_y
+layer_stack metal1 metal2 [expr {$msx_x - 8.4}] $msx_y
 
 # p1e pull-up limiter, a long pfet with its gate on vss. Its west end leaves over
 # the ring on metal1 and rises on metal2 to p1e_b. The via is cut at its minimum
@@ -111,7 +111,7 @@ stack metal1 metal2 [expr {$msx_x - 8.4}] $msx_y
 set long_y 181.0
 device sky130_fd_pr__pfet_01v8 Mp1e1l $msx_x $long_y w 0.42 l 16 nf 1 m 1 guard 1 topc 0 botc 1 viagt 100
 rect metal1 1.0 [expr {$long_y - 0.465}] [expr {$msx_x - 7.98}] [expr {$long_y - 0.235}]
-stack metal1 metal4 1.2 [expr {$long_y - 0.35}]
+layer_stack metal1 metal4 1.2 [expr {$long_y - 0.35}]
 set limiter_x 1.1
 set limiter_y [expr {$long_y + 0.35}]
 rect metal1 [expr {$limiter_x - 0.215}] [expr {$long_y + 0.06}] [expr {$msx_x - 8.03}] [expr {$limiter_y + 0.215}]
@@ -122,12 +122,12 @@ set band_y 181.75
 rect metal1 18.7 [expr {$msx_y - 0.905}] 19.15 [expr {$band_y + 0.23}]
 rect metal1 [expr {$msx_x + 8.6}] [expr {$msx_y - 0.905}] 19.15 [expr {$msx_y - 0.675}]
 rect metal1 [expr {$msx_x + 8.6}] $band_y 19.15 [expr {$band_y + 0.23}]
-stack metal1 metal4 18.9 179.4
+layer_stack metal1 metal4 18.9 179.4
 
 # inverter and switch columns: pfets on the vdd band, nfets under the vss rail
 set rail_y 191.67
 rect metal1 0.85 $rail_y 19.15 [expr {$rail_y + 0.43}]
-stack metal1 metal4 1.2 [expr {$rail_y + 0.21}]
+layer_stack metal1 metal4 1.2 [expr {$rail_y + 0.21}]
 set column {1.95 4.15 6.35 8.55 10.75 12.95 15.15 17.35}
 
 # pfet w 0.84 or 2 with its gate on top, nfet w 0.42 or 1 with its gate below
@@ -158,7 +158,7 @@ proc inverter {name x pfet_w nfet_w output_y {limited 0}} {
     }
     rect metal1 [expr {$x - 0.335}] $nfet_strip_high [expr {$x - 0.105}] $::rail_y
     rect metal1 [expr {$x - 0.335}] [expr {$::band_y + 0.23}] [expr {$x - 0.105}] $pfet_strip_low
-    stack metal1 metal2 [expr {$x + 0.53}] $output_y
+    layer_stack metal1 metal2 [expr {$x + 0.53}] $output_y
 }
 
 # switch pair: pfet on the band with its gate below, nfet under the rail with
@@ -176,7 +176,7 @@ proc switch_pair {name x pfet_model nfet_model pfet_args nfet_args pfet_ring nfe
     set nfet_gate [expr {$nfet_y + $nfet_ring - 0.625}]
     foreach y [list $pfet_gate $nfet_gate] {
         rect metal1 [expr {min($x, $gate_x)}] [expr {$y - 0.115}] [expr {max($x, $gate_x)}] [expr {$y + 0.115}]
-        stack metal1 metal2 $gate_x $y
+        layer_stack metal1 metal2 $gate_x $y
     }
     return [list $pfet_gate $nfet_gate]
 }
@@ -198,16 +198,16 @@ rect nwell 0.9 [expr {$msx_y - 1.055}] 19.1 [expr {$band_y + 2.77 + 2.92}]
 
 # control drops from the met5 lines
 proc drop {net x {to metal1}} {
-    stack $to metal5 $x $::line($net)
+    layer_stack $to metal5 $x $::line($net)
 }
 drop p1 [expr {$c2 - 0.32}]
 drop p1e [expr {$c4 - 0.32}]
 set input_y 186.0
 drop p2 [expr {$c3 - 0.32}] metal2
 vwire metal2 [expr {$c3 - 0.32}] $line(p2) $input_y
-stack metal1 metal2 [expr {$c3 - 0.32}] $input_y
+layer_stack metal1 metal2 [expr {$c3 - 0.32}] $input_y
 foreach x [list $c1 $c5 $c6] {
-    stack metal1 metal2 [expr {$x - 0.32}] $input_y
+    layer_stack metal1 metal2 [expr {$x - 0.32}] $input_y
 }
 
 # p1 side: p1_b to the second inverter, Mrefp and Msx; p1_buf to Mrefn
@@ -232,21 +232,21 @@ vwire metal2 16.35 $second_out $out_n_gate
 hwire metal2 [expr {$c4 + 0.53}] [expr {$c5 - 0.32}] $first_out
 vwire metal2 [expr {$c5 - 0.32}] $input_y $first_out
 set pullup_y 182.45
-stack metal1 metal3 [expr {$c4 + 0.5}] $pullup_y
+layer_stack metal1 metal3 [expr {$c4 + 0.5}] $pullup_y
 hwire metal3 [expr {$c4 + 0.5}] [expr {$msx_x + 8.145}] $pullup_y 0.4
 vwire metal3 [expr {$msx_x + 8.145}] [expr {$long_y + 0.18}] $pullup_y 0.4
-stack metal1 metal3 [expr {$msx_x + 8.145}] [expr {$long_y + 0.18}]
+layer_stack metal1 metal3 [expr {$msx_x + 8.145}] [expr {$long_y + 0.18}]
 set limited_y 184.0
 rect metal2 [expr {$limiter_x - 0.185}] [expr {$limiter_y - 0.215}] [expr {$limiter_x + 0.185}] $limited_y
-stack metal2 metal3 $limiter_x $limited_y
+layer_stack metal2 metal3 $limiter_x $limited_y
 hwire metal3 $limiter_x [expr {$c4 + 0.53}] $limited_y 0.4
-stack metal2 metal3 [expr {$c4 + 0.53}] $limited_y
+layer_stack metal2 metal3 [expr {$c4 + 0.53}] $limited_y
 vwire metal2 [expr {$c4 + 0.53}] $limited_y $first_out
 
 # vref: Mref's west strips, its met5 line and the track
 set vref_x 7.3
 set vref_y 188.0
-stack metal1 metal2 [expr {$c0 - 0.5}] $vref_y
+layer_stack metal1 metal2 [expr {$c0 - 0.5}] $vref_y
 hwire metal2 [expr {$c0 - 0.5}] $vref_x $vref_y
 drop vref $vref_x metal2
 
@@ -255,16 +255,16 @@ set plate_y 186.6
 set plate_west 5.2
 set plate_east 17.7
 set plate_step 190.5
-stack metal1 metal3 [expr {$c0 + 0.5}] $plate_y
-stack metal1 metal3 [expr {$c7 + 0.6}] $plate_y
+layer_stack metal1 metal3 [expr {$c0 + 0.5}] $plate_y
+layer_stack metal1 metal3 [expr {$c7 + 0.6}] $plate_y
 hwire metal3 [expr {$c0 + 0.5}] [expr {$c7 + 0.6}] $plate_y 0.4
 foreach x [list $plate_west $plate_east] {
     vwire metal3 $x $plate_y $plate_step 0.4
-    stack metal2 metal3 $x $plate_step
+    layer_stack metal2 metal3 $x $plate_step
 }
 
 # out: Msx, Mout's west strips, S1 and the line up to the track
-stack metal1 metal2 $out_x 190.0
+layer_stack metal1 metal2 $out_x 190.0
 
 # S1 and its out-side dummy, under the array, on p1e_b and p1e_buf
 set s1_x [expr {$c4 + 0.53}]
@@ -283,7 +283,7 @@ rect metal1 [expr {$dummy_x - 0.335}] [expr {$s1_y + 1.12}] [expr {$dummy_x + 0.
 rect metal1 [expr {$s1_x - 0.145}] $gate_y [expr {$s1_x + 0.145}] [expr {$s1_y - 2.03}]
 rect metal1 [expr {$dummy_x - 0.145}] $gate_y [expr {$dummy_x + 0.145}] [expr {$s1_y - 1.03}]
 foreach x [list $s1_x $dummy_x] {
-    stack metal1 metal2 $x $gate_y
+    layer_stack metal1 metal2 $x $gate_y
 }
 vwire metal2 $s1_x $first_out $gate_y
 vwire metal2 $dummy_x $second_out $gate_y
@@ -291,13 +291,13 @@ vwire metal2 $dummy_x $second_out $gate_y
 # well tie of S1 and its dummy, up to the vdd line
 set tie_x 15.0
 rect metal1 [expr {$dummy_x + 0.675}] [expr {$line(vdd) - 0.23}] [expr {$tie_x + 0.23}] [expr {$line(vdd) + 0.23}]
-stack metal1 metal5 $tie_x $line(vdd)
+layer_stack metal1 metal5 $tie_x $line(vdd)
 
 # sum leaves the west strip upwards, out the east strip to the out line
 rect metal1 [expr {$s1_x - 0.335}] [expr {$s1_y + 2.0}] [expr {$s1_x - 0.105}] $sum_y
-stack metal1 metal4 [expr {$s1_x - 0.22}] $sum_y
+layer_stack metal1 metal4 [expr {$s1_x - 0.22}] $sum_y
 set out_y 196.5
-stack metal1 metal2 [expr {$s1_x + 0.5}] $out_y
+layer_stack metal1 metal2 [expr {$s1_x + 0.5}] $out_y
 hwire metal2 [expr {$s1_x + 0.5}] $out_x $out_y
 
 # summing-node array: two columns of 50 fF units, 9 rows
@@ -341,7 +341,7 @@ proc unit {side_index x y kind} {
         set inward -1
     }
     rect metal3 [expr {min($edge, $line_x)}] [expr {$middle - 0.24}] [expr {max($edge, $line_x)}] [expr {$middle + 0.24}]
-    stack metal2 metal3 $line_x $middle
+    layer_stack metal2 metal3 $line_x $middle
 
     if {$kind in {d f2}} {
         # dummy: capm plate to its bottom plate on the tab
@@ -380,15 +380,15 @@ set array_top [expr {$array_y + ($rows - 1) * $pitch + $unit}]
 # the lines from the switches up to their last unit
 foreach side_index {0 1} {
     vwire metal2 $side($side_index,vss) [expr {$rail_y + 0.21}] $reach($side_index,vss)
-    stack metal1 metal2 $side($side_index,vss) [expr {$rail_y + 0.21}]
+    layer_stack metal1 metal2 $side($side_index,vss) [expr {$rail_y + 0.21}]
     vwire metal2 $side($side_index,col) $col_bar_y $reach($side_index,col)
-    stack metal2 metal3 $side($side_index,col) $col_bar_y
+    layer_stack metal2 metal3 $side($side_index,col) $col_bar_y
     vwire metal2 $side($side_index,plate) $plate_step $reach($side_index,plate)
 }
 
 # col bar under S1, fed by the col track
 hwire metal3 $side(0,col) $side(1,col) $col_bar_y 0.4
-stack metal3 metal4 $col_x $col_bar_y
+layer_stack metal3 metal4 $col_x $col_bar_y
 
 # sum strap between the columns, down to S1 and up to the track
 rect metal4 $sum_west [expr {$sum_y - 0.35}] $sum_east [expr {$array_top - 1.0}]
@@ -400,11 +400,11 @@ rect metal4 12.4 [expr {$array_top - 1.0}] 13.0 $height
 # vref and out under the array, up to their tracks above it
 set track_y [expr {$array_top + 1.75}]
 vwire metal2 $vref_x $vref_y $track_y
-stack metal2 metal4 $vref_x $track_y
+layer_stack metal2 metal4 $vref_x $track_y
 rect metal4 7.0 [expr {$track_y - 0.26}] 7.6 $height
 vwire metal2 $out_x [expr {$msx_y + 0.27}] $track_y
 hwire metal2 13.6 $out_x $track_y
-stack metal2 metal4 13.6 $track_y
+layer_stack metal2 metal4 13.6 $track_y
 rect metal4 13.3 [expr {$track_y - 0.26}] 13.9 $height
 
 # ports in the schematic's order

@@ -26,63 +26,85 @@ design in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-The OTA and the double sampling stage are drawn in Magic Tcl (`layout/`), and every bench that
-uses them simulates their capacitance extractions. The pixel, column load, injector and bias stay
-schematic, with estimated wire loads. In the table, "extracted" marks a figure from such a bench,
-"extracted core" one from the core bench on the extraction of the whole drawn plucol_core, and
-"model" one from the real-number model. The figures come from `signoff run signoff/plucol.toml`
-and `signoff run signoff/plucol_core.toml`, the runs that `make test` makes, in the closing run of
-`.ci/run` on a clean clone. signoff's own table in `build/signoff/plucol/spec/` marks the channel's
-rows "met on the schematic", because the same benches hold the schematic pixel, load, injector and
-bias.
+Every block is drawn in Magic Tcl (`layout/`): the pixel at a 10 um pitch, and the injector,
+column load, stage, OTA and bias generator stacked into one column strip, plucol_column, 20.0 um
+wide and 543.7 um tall, that abuts its neighbours. Every bench of the channel simulates the
+capacitance extractions of the leaves. The reset level is read with the hard reset on, so a pixel
+in sunlight reads full scale. In the table, "extracted" marks a figure from a bench on the
+extracted leaves, "extracted core" one from the core bench on the extraction of the whole drawn
+plucol_core, "extracted strip" one from a bench on the extraction of the whole strip, and "model"
+one from the real-number model. The figures come from `signoff run` of `signoff/plucol.toml`,
+`signoff/plucol_core.toml` and `signoff/plucol_column.toml`, the runs that `make test` makes, in
+the closing run of `.ci/run` on a clean clone.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Gain error (%) | at most 3 | 0.77 | 0.67 | 0.92 | extracted, testlevel bench |
-| Offset sigma at the column input, 30 samples (uV) | at most 100 | 7.6 | | | extracted, testlevel bench |
-| Systematic input offset, no mismatch (mV) | | 2.75 | 2.08 | 3.56 | extracted, testlevel bench |
-| Settling to 0.1 % of a 0.8 V step into 2 pF (ns) | at most 1000 | 503 | 496 | 551 | extracted, testlevel bench |
-| Core gain error (%) | at most 3 | 0.81 | 0.71 | 1.04 | extracted core, core bench |
-| Core systematic input offset (mV) | within 5 | 2.80 | 2.10 | 3.65 | extracted core, core bench |
-| Core settling (ns) | at most 1000 | 511 | 494 | 558 | extracted core, core bench |
-| Clock coupling onto the summing node (fF) | at most 0.2 | 0.090 | | | extracted core, coupling bench |
-| Nonlinearity (% of full scale) | at most 0.5 | 0.003 | 0.004 | 0.004 | extracted, linearity bench |
-| Read noise at the column input, estimate (uV rms) | at most 250 | 172 | 156 | 192 | extracted, noise bench |
-| Reset-phase margin (degrees) | at least 60 | 86.4 | 87.7 | 85.7 | extracted, stability bench |
-| Amplify-phase margin, worst of three output levels (degrees) | at least 60 | 87.9 | 87.5 | 88.1 | extracted, stability bench |
-| Power (uW) | at most 270 | 105 | | | extracted, power bench |
-| Whole-channel frame, worst of eight rows (% of full scale) | at most 3 | 1.80 | | | extracted, frame bench |
-| Offset rows of the frame, spread (mV) | at most 0.4 | 0.0077 | | | extracted, frame bench |
-| Whole-channel dark and full-scale rows, worst (% of full scale) | at most 3 | 1.51 | 1.43 | 1.79 | extracted, row bench |
-| Bias start-up (us) | at most 2 | 0.27 | 0.28 | 0.26 | extracted, wake bench |
-| Column step over photodiode step, least | at least 0.75 | 0.866 | 0.850 | 0.876 | schematic, pixel bench |
-| Injector column step error (%) | at most 0.1 | 6e-7 | 9e-6 | 2e-6 | schematic, inject bench |
-| Model gain against the transistors (%) | at most 2 | 0.018 | 0.011 | 0.018 | model against extracted, model bench |
-| Model output step per injected charge against the transistors (%) | at most 2 | 0.17 | 0.52 | 0.16 | model against extracted, model bench |
-| OTA gain over the output span, the model's A (dB) | at least 66 | 76.8 | 78.2 | 72.2 | extracted, model bench |
-| Sense node at the reset level (fF) | | 10.20 | 11.67 | 8.67 | schematic, model bench |
-| Conversion gain at the photodiode, column and output (uV/e-) | | 15.5, 13.5, 53.8 | 13.6, 11.7, 46.4 | 18.3, 16.1, 63.8 | extracted, model bench |
+| Gain error (%) | at most 3 | 0.57 | 0.50 | 0.68 | extracted, testlevel bench |
+| Offset sigma at the column input, 30 samples (uV) | at most 100 | 7.0 | | | extracted, testlevel bench |
+| Systematic input offset, no mismatch (mV) | | 2.83 | 2.14 | 3.71 | extracted, testlevel bench |
+| Settling to 0.1 % of a 0.8 V step into 2 pF (ns) | at most 1000 | 520 | 518 | 559 | extracted, testlevel bench |
+| Core gain error (%) | at most 3 | 0.60 | 0.53 | 0.80 | extracted core, core bench |
+| Core systematic input offset (mV) | within 5 | 2.91 | 2.19 | 3.86 | extracted core, core bench |
+| Core settling (ns) | at most 1000 | 524 | 510 | 569 | extracted core, core bench |
+| Clock coupling onto the summing node (fF) | at most 0.2 | 0.070 | | | extracted core, coupling bench |
+| Nonlinearity (% of full scale) | at most 0.5 | 0.003 | 0.004 | 0.003 | extracted, linearity bench |
+| Read noise at the column input, estimate (uV rms) | at most 250 | 171 | 155 | 191 | extracted, noise bench |
+| Reset-phase margin (degrees) | at least 60 | 85.9 | 87.2 | 85.3 | extracted, stability bench |
+| Amplify-phase margin, worst of three output levels (degrees) | at least 60 | 87.8 | 87.3 | 88.1 | extracted, stability bench |
+| Power (uW) | at most 270 | 101 | | | extracted, power bench |
+| Whole-channel frame, worst of eight rows (% of full scale) | at most 3 | 1.47 | | | extracted, frame bench |
+| Offset rows of the frame, spread (mV) | at most 0.4 | 0.0002 | | | extracted, frame bench |
+| Whole-channel dark and full-scale rows, worst (% of full scale) | at most 3 | 1.39 | 1.05 | 1.81 | extracted, row bench |
+| Held output of a row in sunlight, 6 nA and 600 nA (V) | at most 0.41 | 2.2e-5 | 3.1e-5 | 1.7e-5 | extracted, eclipse bench |
+| Dark row after a sun row (% of full scale) | at most 3 | 0.66 | 1.01 | 0.64 | extracted, eclipse bench |
+| Bias start-up (us) | at most 2 | 0.26 | 0.26 | 0.27 | extracted, wake bench |
+| Column step over photodiode step, least | at least 0.75 | 0.857 | 0.823 | 0.876 | extracted, pixel bench |
+| Injector column step error (%) | at most 0.1 | 1e-6 | 7e-6 | 3e-6 | extracted, inject bench |
+| Strip gain error (%) | at most 3 | 0.57 | 0.50 | 0.68 | extracted strip, column bench |
+| Strip settling (ns) | at most 1000 | 523 | 519 | 562 | extracted strip, column bench |
+| Strip with the drawn pixel, dark and full-scale rows, worst (% of full scale) | at most 3 | 1.36 | 1.02 | 1.79 | extracted strip, column bench |
+| Strip bias start-up (us) | at most 2 | 0.285 | 0.293 | 0.293 | extracted strip, column bench |
+| Column sink current at 0.6 V (uA) | 4 to 6 | 4.89 | 5.19 | 4.71 | extracted, sink bench |
+| Column sink output resistance (MOhm) | at least 10 | 90 | 196 | 43 | extracted, sink bench |
+| Bias start-up alone (us) | at most 2 | 0.070 | 0.068 | 0.066 | extracted, bias_wake bench |
+| Sequencer line load a strip, worst line (fF) | at most 12 | 9.94 | 9.93 | 9.95 | extracted strip, lines bench |
+| Model gain against the transistors (%) | at most 2 | 0.014 | 0.008 | 0.006 | model against extracted, model bench |
+| Model output step per injected charge against the transistors (%) | at most 2 | 0.69 | 1.34 | 0.47 | model against extracted, model bench |
+| OTA gain over the output span, the model's A (dB) | at least 66 | 78.7 | 79.1 | 75.2 | extracted, model bench |
+| Sense node at the reset level (fF) | | 10.92 | 12.39 | 9.39 | extracted, model bench |
+| Conversion gain at the photodiode, column and output (uV/e-) | | 14.5, 12.5, 49.9 | 12.8, 10.8, 42.9 | 16.9, 14.8, 58.8 | extracted, model bench |
 | Sequencer bench around the model, failures | at most 0 | 0 | | | seqbench bench |
 | Sequencer reset test, unknowns and mismatches | at most 0 | 0, 0 | | | seqbench bench |
 | TEST synchroniser case, split rows | at most 0 | 0 | | | seqbench bench |
 | Sequencer routed violations | at most 0 | 0 | | | flow bench |
-| Sequencer setup and hold slack, worst of slow and fast (ns) | at least 0 | 3.457, 0.165 | | | flow bench |
+| Sequencer setup and hold slack, worst of slow and fast (ns) | at least 0 | 3.513, 0.167 | | | flow bench |
 
-The planted faults are each caught: cin_three_units by the gain row (25.7 % at fast_hot),
-reference_mirror_doubled by the model's OTA gain row (61.9 dB at fast_hot), thi_in_offset_row by the
-sequencer bench (17 failures) and, in the core's configuration, pair_fingers_swapped by LVS.
+`signoff run signoff/plucol_column.toml` and `signoff run signoff/plucol_core.toml` end SIGNOFF
+PASS: every leaf, the core, the strip and the two-strip pair are drawn by scripts with zero DRC
+errors and an LVS match, and the strip's LEF passes the lef check. `signoff run
+signoff/plucol.toml` passes every row and ends SIGNOFF OPEN, because one planted fault is a listed
+miss there (see below).
 
-The long records run on the model at tt outside CI and were last made by `make ptc columns` on the
-same design as the closing run. The photon transfer curve's slope gives 52.3 uV per electron at the
-output against 53.8 from the charge run, a sense node of 10.63 fF against 10.20 fF, 4.2 % inside
-its 9.3 % tolerance. Over 1024 columns the drawn offsets spread by 7.5 uV against 175 uV of
-temporal noise in one offset reading, a ratio of 0.043. The datasheet gives both records.
+The planted faults: cin_three_units is caught by the gain row (25.4 % at tt),
+fold_source_resistor_short by the model's OTA gain row (64.5 dB at fast_hot), thi_in_offset_row by
+the sequencer bench (17 failures), reset_released_early by the eclipse row (the sun rows read 1.23
+to 1.91 V), and, in the core's configuration, pair_fingers_swapped by LVS. reference_mirror_doubled, a slip in the bias
+schematic alone, is a listed miss in `signoff/plucol.toml`: every bench there simulates the drawn
+bias generator, which the slip leaves unchanged, so no figure moves. LVS catches the same patch in
+`signoff/plucol_column.toml`.
 
-The drawn cells measure 2648 um2 (plucol_ota), 7781 um2 (plucol_sc) and 13904 um2 (plucol_core),
-the `CELL.area_um2` figures of the core's run. `make pictures` renders the core into
-[doc/plucol_core_layout.png](doc/plucol_core_layout.png).
+The long records run on the model at tt outside CI and were last made by `make ptc columns`; the
+datasheet gives both records and the run that made them.
 
-`signoff/pending` holds no rows: every row of the specification is met. `make test` prints it.
+The cells measure 100 um2 (plucol_pixel, 10.0 x 10.0 um), 388 um2 (plucol_inject), 2802 um2
+(plucol_colload), 5224 um2 (plucol_sc), 1628 um2 (plucol_ota), 6852 um2 (plucol_core), 832 um2
+(plucol_bias) and 10874 um2 (plucol_column, 20.0 x 543.7 um), the `CELL.area_um2` figures of the
+strip's run. `make pictures` renders the strip and the pixel into
+[doc/plucol_column_layout.png](doc/plucol_column_layout.png) and
+[doc/plucol_pixel_layout.png](doc/plucol_pixel_layout.png).
+
+`signoff/pending` holds the listed fault miss and the later work that is not built yet: the low
+conversion gain, its two review cases, and the column ADC. `make test` prints it.
 
 ## Tools
 
@@ -104,9 +126,10 @@ The project needs these on the machine:
 `make` netlists the schematics, compiles the sequencer and runs the whole-channel frame at typical,
 then prints each row's sampled column levels and held output.
 
-`make layout` draws plucol_ota, plucol_sc and plucol_core into `build/layout/`, each script run by
-Magic in batch in a folder of its own. `make crossing` runs the shortest benches at the
-passives-against-transistors crossings, outside CI, and `make pictures` redraws the layout picture.
+`make layout` draws every leaf, plucol_core, the strip plucol_column (with its LEF) and the
+two-strip plucol_column_pair into `build/layout/`, each script run by Magic in batch in a folder of
+its own. `make crossing` runs the shortest benches at the passives-against-transistors crossings,
+outside CI, and `make pictures` redraws the layout pictures.
 
 `make model-params` runs the model bench at typical and writes the model's parameters to
 `build/model/tt.params`, which the sequencer's bench and the long records read. The long records run
@@ -123,13 +146,13 @@ tests, which end with a line `N passed, N failed`. `.ci/run` installs what is mi
 
 | Folder | Contents |
 |---|---|
-| cells | xschem schematics and symbols of the leaf blocks and the core, and the SPICE top level |
+| cells | xschem schematics and symbols of the leaf blocks and the core, and the SPICE strip, pair and top level |
 | layout | Magic Tcl scripts of the drawn cells and their shared drawing procedures |
 | rtl | the row sequencer and its d_cosim wrapper |
 | model | the real-number channel model and its Icarus testbenches |
 | flow | the OpenROAD flow configuration and constraints of the sequencer |
 | benches | ngspice decks, one a bench, the model bench's decks and the sequencer's self-checking bench |
 | scripts | Tcl measurement code, bench post-processing, the model bench, the flow script, plot data and the layout picture |
-| signoff | the locked limits, the configurations of the channel and the core, and the pending list |
+| signoff | the locked limits, the configurations of the channel, the core and the strip, the crossing configurations, and the pending list |
 | tests | Tcl tests with their cases, the sequencer's reset test and synchroniser case, and the planted faults |
 | doc | datasheet, design review, design notes, and the plots with their gnuplot scripts |
