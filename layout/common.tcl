@@ -128,3 +128,25 @@ proc strip_via {x y} {
 proc stack {from x y} {
     via $from metal4 $x $y 0.32
 }
+
+# a kit device without its own tap ring, listed so that the cell can flatten it into its band
+proc mos {model name x y args} {
+    place sky130_fd_pr__$model $name $x $y guard 0 m 1 {*}$args
+    lappend ::devices $name
+}
+
+# the same, turned a quarter clockwise about its origin, so that its width runs along x
+# and its gate contacts (botc) sit on the west side
+proc mos_turned {model name x y args} {
+    set definition [magic::gencell_makecell sky130::sky130_fd_pr__$model guard 0 m 1 {*}$args]
+    load $::top
+    box 0 0 0 0
+    getcell $definition 90 child 0 0 parent [um $x] [um $y]
+    identify $name
+    lappend ::devices $name
+}
+
+# metal1 over a turned device's source or drain strip, from x1 to x2
+proc strip {x1 x2 y} {
+    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}

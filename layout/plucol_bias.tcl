@@ -6,23 +6,6 @@ set devices {}
 set width 20.0
 set height 41.6
 
-# kit devices without their own tap ring; each band gets one ring
-proc mos {model name x y args} {
-    place sky130_fd_pr__$model $name $x $y guard 0 m 1 {*}$args
-    lappend ::devices $name
-}
-
-# the same, turned a quarter clockwise about its origin, so that its width runs along x
-# and its gate contacts (botc) sit on the west side
-proc turned {device name x y args} {
-    set definition [magic::gencell_makecell sky130::$device guard 0 m 1 {*}$args]
-    load $::top
-    box 0 0 0 0
-    getcell $definition 90 child 0 0 parent [um $x] [um $y]
-    identify $name
-    lappend ::devices $name
-}
-
 proc hwire {layer x1 x2 y {wide 0.3}} {
     set half [expr {$wide / 2.0}]
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
@@ -33,15 +16,10 @@ proc vwire {layer x y1 y2 {wide 0.3}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
-# metal1 over a turned device's source or drain strip, from x1 to x2
-proc strip {x1 x2 y} {
-    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
-}
-
 # a horizontal poly resistor in segments of length each, stacked 0.83 um apart;
 # returns the segment centre lines from the bottom up and the x of both ends
 proc resistor {name x y length segments} {
-    turned sky130_fd_pr__res_high_po_0p35 $name $x $y w 0.35 l $length nx $segments
+    mos_turned res_high_po_0p35 $name $x $y w 0.35 l $length nx $segments
     set half [expr {($length - 0.16) / 2.0 + 2.16}]
     set rows {}
     for {set index 0} {$index < $segments} {incr index} {
@@ -135,10 +113,10 @@ set big_x 9.8
 set cascode_x 11.8
 set big_y {13.75 18.95}
 set cascode_rows {23.0 25.75 28.5}
-turned sky130_fd_pr__pfet_01v8 Mvbp $big_x [lindex $big_y 0] w 16 l 2 nf 2 topc 0 botc 1
-turned sky130_fd_pr__pfet_01v8 Mvbnc_source $big_x [lindex $big_y 1] w 16 l 2 nf 2 topc 0 botc 1
+mos_turned pfet_01v8 Mvbp $big_x [lindex $big_y 0] w 16 l 2 nf 2 topc 0 botc 1
+mos_turned pfet_01v8 Mvbnc_source $big_x [lindex $big_y 1] w 16 l 2 nf 2 topc 0 botc 1
 foreach name {Mvbp_cas Mvbnc_cas Mvbpc} y $cascode_rows {
-    turned sky130_fd_pr__pfet_01v8 $name $cascode_x $y w 12 l 0.75 nf 2 topc 0 botc 1
+    mos_turned pfet_01v8 $name $cascode_x $y w 12 l 0.75 nf 2 topc 0 botc 1
 }
 
 well_ring 1.15 10.9 18.7 30.1

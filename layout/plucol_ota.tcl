@@ -2,26 +2,9 @@ source [file join [file dirname [info script]] common.tcl]
 
 start plucol_ota
 
-set transistors {}
+set devices {}
 set width 20.0
 set height 81.4
-
-# kit transistors without their own tap ring; each block gets one ring below
-proc mos {model name x y args} {
-    place sky130_fd_pr__$model $name $x $y guard 0 m 1 {*}$args
-    lappend ::transistors $name
-}
-
-# the same, turned a quarter clockwise about its origin, so that its width runs along x
-# and its gate contacts (botc) sit on the west side
-proc mos_turned {model name x y args} {
-    set definition [magic::gencell_makecell sky130::sky130_fd_pr__$model guard 0 m 1 {*}$args]
-    load $::top
-    box 0 0 0 0
-    getcell $definition 90 child 0 0 parent [um $x] [um $y]
-    identify $name
-    lappend ::transistors $name
-}
 
 proc hwire {layer x1 x2 y {wide 0.4}} {
     set half [expr {$wide / 2.0}]
@@ -31,11 +14,6 @@ proc hwire {layer x1 x2 y {wide 0.4}} {
 proc vwire {layer x y1 y2 {wide 0.4}} {
     set half [expr {$wide / 2.0}]
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# metal1 over a turned device's source or drain strip, from x1 to x2
-proc strip {x1 x2 y} {
-    rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
 
 # supply straps and tracks
@@ -331,7 +309,7 @@ via metal3 metal4 $vss_x 20.5 0.32
 
 # the transistor subcells have no taps of their own, so Magic would count latch-up
 # and well-tap errors inside each one; they are flattened into the cell instead
-foreach name $transistors {
+foreach name $devices {
     select cell $name
     flatten -doinplace
 }
