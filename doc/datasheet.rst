@@ -521,12 +521,12 @@ about 0.21 V. The first pixel row after the wake or a test row integrates from c
 .. figure:: plots/linearity.png
 
    Held output against the column step at tt, and its deviation from the best-fit line at the
-   three corners. Linearity bench on the extracted OTA and stage, ``make plots``.
+   three corners. Linearity bench on the extracted leaves, ``make plots``.
 
 .. figure:: plots/settling.png
 
    Output of the gain row from the rise of p2, with the 0.1 % band around the held value. The
-   0.8 V step starts when thi rises 200 ns later. Testlevel bench on the extracted OTA and stage
+   0.8 V step starts when thi rises 200 ns later. Testlevel bench on the extracted leaves
    at the three corners, ``make plots``.
 
 Read noise
@@ -566,8 +566,8 @@ The parts are from the noise bench on the extracted leaves, in the same closing 
 
 .. figure:: plots/noise.png
 
-   Read-noise parts and total at the three corners. Noise bench estimate on the extracted OTA and
-   stage, ``make plots``.
+   Read-noise parts and total at the three corners. Noise bench estimate on the extracted leaves,
+   ``make plots``.
 
 Pixel reset noise
 -----------------
@@ -769,19 +769,19 @@ tolerance is three standard errors of the slope plus the change of C(V) over hal
      - tt
      - Source
    * - Conversion gain at the output, from the curve's slope (uV/e-)
-     - 52.3
+     - 48.7
      - model, ``make ptc``
    * - Conversion gain at the output, charge run (uV/e-)
-     - 53.8
+     - 49.9
      - extracted, model bench
    * - Sense node from the slope, against the sense run (fF)
-     - 10.63, 10.20
+     - 11.40, 10.92
      - model, ``make ptc``
    * - Difference, and its tolerance (%)
-     - 4.2, 9.3 (pass)
+     - 4.4, 10.5 (pass)
      - model, ``make ptc``
    * - Noise floor at the output, dark (mV rms)
-     - 3.33
+     - 2.37
      - model, ``make ptc``
 
 The column record draws each of 1024 columns' offsets with a fixed seed from the sigma of the
@@ -796,22 +796,24 @@ column, and computes each column's offset by the tester procedure.
      - tt
      - Source
    * - Offset sigma of the mismatch run, 30 samples (uV)
-     - 7.60
+     - 7.03
      - extracted, testlevel bench
    * - Column fixed pattern noise, sigma of the 1024 drawn offsets (uV)
-     - 7.47
+     - 6.91
      - model, ``make columns``
    * - Temporal noise of one offset reading (uV rms)
-     - 174.6
+     - 173.6
      - model, ``make columns``
    * - Fixed pattern noise over temporal noise
-     - 0.043
+     - 0.040
      - model, ``make columns``
 
-The fixed pattern noise is about a twentieth of the temporal noise, far below visibility. Eight
+The fixed pattern noise is about a twenty-fifth of the temporal noise, far below visibility. Eight
 row pairs average the temporal noise only down to about 60 uV a column, so the spread of the
-column means cannot resolve the 7.5 uV of fixed pattern by itself. The record says so, and quotes the
-drawn offsets.
+column means cannot resolve the 7 uV of fixed pattern by itself. The record says so, and quotes the
+drawn offsets. The dark noise floor of the curve holds the pixel's reset noise, which the model
+draws once a release as sqrt(kT/C) of the sense node, so it is lower than it was with a reset
+level taken from a new release.
 
 .. figure:: plots/ptc.png
 
@@ -822,8 +824,8 @@ drawn offsets.
 
    Input offsets of 1024 columns as the tester procedure reads them, each the mean of eight offset
    and gain row pairs, real-number model at tt, ``make columns`` and ``make plots``. The spread of
-   about 62 uV is the temporal noise of eight readings. The drawn column offsets alone spread by
-   7.5 uV around the 2.75 mV systematic offset.
+   about 61 uV is the temporal noise of eight readings. The drawn column offsets alone spread by
+   6.9 uV around the 2.83 mV systematic offset.
 
 Interface requirements
 ----------------------

@@ -405,7 +405,7 @@ proc columns {params mismatch folder} {
         "run = model in Icarus, $count columns, $frames offset and gain row pairs, seed $seed" \
         "corner = [file rootname [file tail $params]]" \
         "mismatch_sigma_uv = [format %.4g $mismatch_sigma]" \
-        "mismatch run = 30 samples of testlevel.offset_uv at tt, extracted OTA and stage" \
+        "mismatch run = 30 samples of testlevel.offset_uv at tt, extracted leaves" \
         "fpn_drawn_uv = [format %.4g [expr {1e6 * $fpn_drawn}]]" \
         "fpn_measured_uv = [format %.4g [expr {1e6 * sqrt(max($fpn_squared, 0))}]]" \
         "fpn_measured_uncertainty_uv2 = [format %.4g [expr {1e12 * $spread ** 2 * sqrt(2.0 / ($count - 1))}]]" \

@@ -3,7 +3,7 @@ load 'doc/plots/style.gp'
 if (!exists("data")) data = 'build/plots/data/linearity'
 set output 'doc/plots/linearity.png'
 
-set multiplot layout 2,1 title "Held output against column step, linearity bench (extracted OTA and stage)"
+set multiplot layout 2,1 title "Held output against column step, linearity bench (extracted leaves)"
 
 set lmargin 10
 set ylabel "out (V)"

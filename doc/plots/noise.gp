@@ -2,7 +2,7 @@ load 'doc/plots/style.gp'
 if (!exists("data")) data = 'build/plots/data/noise.dat'
 set output 'doc/plots/noise.png'
 
-set title "Read noise at the column input, noise bench estimate (extracted OTA and stage)"
+set title "Read noise at the column input, noise bench estimate (extracted leaves)"
 set ylabel "uV rms"
 set yrange [0:*]
 set style data histogram

@@ -6,7 +6,7 @@ set output 'doc/plots/settling.png'
 # 0.1 % of the 0.8 V span
 band = 0.8
 
-set multiplot layout 2,1 title "Gain row settling into 2 pF, testlevel bench (extracted OTA and stage)"
+set multiplot layout 2,1 title "Gain row settling into 2 pF, testlevel bench (extracted leaves)"
 
 set lmargin 10
 set ylabel "out (V)"
