@@ -86,7 +86,10 @@ The ports are those of plucol_channel. The ports of the strip are given under La
      - 1.62 to 1.98 V
    * - ibias
      - in
-     - bias current, 5 uA into the pin
+     - bias current, 5 uA into the pin, the strip's own reference
+   * - row_bias
+     - in
+     - row driver bias, 0.15 uA drawn from the pin, which sets the rise of rst_b
    * - vref
      - in
      - reference, 1.20 V, which sets the OTA input and the dark output
@@ -842,6 +845,8 @@ The figures above hold for the sources and loads of the benches.
      - ideal source, 1.62 to 1.98 V
    * - ibias
      - 5 uA from an ideal current source, counted in the power
+   * - row_bias
+     - 0.15 uA from an ideal current source to ground, counted in the power
    * - vref
      - 1.20 V through 200 ohm, with 20 pF on the pin
    * - vtlo, vthi
