@@ -203,10 +203,10 @@ and test, and a 5 % derate at both corners.
      - 0
      - 0
    * - Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V (ns)
-     - 3.457 (slow)
+     - 3.513 (slow)
      - at least 0
    * - Worst hold slack, both corners (ns)
-     - 0.165 (fast)
+     - 0.167 (fast)
      - at least 0
    * - Self-checking bench around the model, failures over 22 rows
      - 0
