@@ -23,69 +23,22 @@ xcolumn vdd vss ibias en vref vtlo vthi tlo thi load p1e p1 p2 col out plucol_co
 
 .control
 option numdgt=7
-alter @vline_vref[acmag] = 1
-ac lin 1 1meg 1meg
-let vref_ff = -1e15 * imag(i(vline_vref)) / (2 * pi * 1e6)
-print vref_ff
-alter @vline_vref[acmag] = 0
-alter @vline_vtlo[acmag] = 1
-ac lin 1 1meg 1meg
-let vtlo_ff = -1e15 * imag(i(vline_vtlo)) / (2 * pi * 1e6)
-print vtlo_ff
-alter @vline_vtlo[acmag] = 0
-alter @vline_vthi[acmag] = 1
-ac lin 1 1meg 1meg
-let vthi_ff = -1e15 * imag(i(vline_vthi)) / (2 * pi * 1e6)
-print vthi_ff
-alter @vline_vthi[acmag] = 0
-alter @vline_en[acmag] = 1
-ac lin 1 1meg 1meg
-let en_ff = -1e15 * imag(i(vline_en)) / (2 * pi * 1e6)
-print en_ff
-let control_line_ff = en_ff
-print control_line_ff
-alter @vline_en[acmag] = 0
-alter @vline_load[acmag] = 1
-ac lin 1 1meg 1meg
-let load_ff = -1e15 * imag(i(vline_load)) / (2 * pi * 1e6)
-print load_ff
-let control_line_ff = load_ff
-print control_line_ff
-alter @vline_load[acmag] = 0
-alter @vline_p1e[acmag] = 1
-ac lin 1 1meg 1meg
-let p1e_ff = -1e15 * imag(i(vline_p1e)) / (2 * pi * 1e6)
-print p1e_ff
-let control_line_ff = p1e_ff
-print control_line_ff
-alter @vline_p1e[acmag] = 0
-alter @vline_p1[acmag] = 1
-ac lin 1 1meg 1meg
-let p1_ff = -1e15 * imag(i(vline_p1)) / (2 * pi * 1e6)
-print p1_ff
-let control_line_ff = p1_ff
-print control_line_ff
-alter @vline_p1[acmag] = 0
-alter @vline_p2[acmag] = 1
-ac lin 1 1meg 1meg
-let p2_ff = -1e15 * imag(i(vline_p2)) / (2 * pi * 1e6)
-print p2_ff
-let control_line_ff = p2_ff
-print control_line_ff
-alter @vline_p2[acmag] = 0
-alter @vline_tlo[acmag] = 1
-ac lin 1 1meg 1meg
-let tlo_ff = -1e15 * imag(i(vline_tlo)) / (2 * pi * 1e6)
-print tlo_ff
-let control_line_ff = tlo_ff
-print control_line_ff
-alter @vline_tlo[acmag] = 0
-alter @vline_thi[acmag] = 1
-ac lin 1 1meg 1meg
-let thi_ff = -1e15 * imag(i(vline_thi)) / (2 * pi * 1e6)
-print thi_ff
-let control_line_ff = thi_ff
-print control_line_ff
-alter @vline_thi[acmag] = 0
+foreach name vref vtlo vthi
+  alter vline_$name acmag = 1
+  ac lin 1 1meg 1meg
+  let c = -1e15 * imag(i(vline_$name)) / (2 * pi * 1e6)
+  echo {$name}_ff = $&c
+  alter vline_$name acmag = 0
+end
+
+* the sequencer lines also under one name, for the row on the worst of them
+foreach name en load p1e p1 p2 tlo thi
+  alter vline_$name acmag = 1
+  ac lin 1 1meg 1meg
+  let c = -1e15 * imag(i(vline_$name)) / (2 * pi * 1e6)
+  echo {$name}_ff = $&c
+  echo control_line_ff = $&c
+  alter vline_$name acmag = 0
+end
 .endc
 .end
