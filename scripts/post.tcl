@@ -27,8 +27,30 @@ proc figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
 }
 
-proc testlevel {} {
+# gain and input offset as the tester reads them from an offset row and a gain row, and the
+# gain row's settling from its step
+proc tester_reading {table offset_row gain_row step} {
     global nominal_gain settle_band
+    set times [column $table time]
+    set held [dict get $offset_row held]
+    set result [gain_offset [dict get $offset_row out] [dict get $gain_row out] \
+        [value_at $times [column $table vtlo] $held] [value_at $times [column $table vthi] $held] \
+        [dict get $offset_row vref] $nominal_gain]
+    dict set result settle [settle_time $times [column $table out] $step [dict get $gain_row held] $settle_band]
+    return $result
+}
+
+# each row's sampled levels and held output, and its error against them
+proc function_rows {rows kinds} {
+    global nominal_gain full_scale
+    foreach row $rows kind $kinds error [function_errors $rows $kinds $nominal_gain $full_scale] {
+        puts [format "row %-6s signal %.4f V reset %.4f V out %.4f V error %.3f %%" $kind \
+            [dict get $row signal] [dict get $row reset] [dict get $row out] $error]
+        figure function_error_pct $error
+    }
+}
+
+proc testlevel {} {
     set table [read_table [run_file testlevel.dat]]
     set times [column $table time]
     set level [threshold $table]
@@ -39,30 +61,22 @@ proc testlevel {} {
 
     # the tester reads the first row as the offset row and the second as the gain row
     lassign $found offset_row gain_row
-    set held [dict get $offset_row held]
-    set vtlo [value_at $times [column $table vtlo] $held]
-    set vthi [value_at $times [column $table vthi] $held]
-    set result [gain_offset [dict get $offset_row out] [dict get $gain_row out] \
-        $vtlo $vthi [dict get $offset_row vref] $nominal_gain]
-
     set edges [crossings $times [column $table thi] $level rise]
     if {[llength $edges] == 0} {
         error "thi never rises"
     }
-    set step [lindex $edges 0]
-    set settle [settle_time $times [column $table out] $step [dict get $gain_row held] $settle_band]
+    set result [tester_reading $table $offset_row $gain_row [lindex $edges 0]]
 
     figure gain [dict get $result gain]
     figure gain_error_pct [dict get $result gain_error_pct]
     figure offset_uv [expr {1e6 * [dict get $result offset]}]
-    figure settle_ns [expr {1e9 * $settle}]
+    figure settle_ns [expr {1e9 * [dict get $result settle]}]
 }
 
 # the strip from enable: test rows 0 and 1 as the tester reads them, pixel rows 2 (dark) and
 # 3 (full scale), the offset row 4 against row 0, the bias lines' start-up before row 0 and
 # their excursions over the pixel rows
 proc strip {} {
-    global nominal_gain settle_band full_scale
     set table [read_table [run_file column.dat]]
     set times [column $table time]
     set level [threshold $table]
@@ -72,26 +86,17 @@ proc strip {} {
     }
     lassign $found offset_row gain_row dark_row full_row last_offset_row
 
-    set held [dict get $offset_row held]
-    set result [gain_offset [dict get $offset_row out] [dict get $gain_row out] \
-        [value_at $times [column $table vtlo] $held] [value_at $times [column $table vthi] $held] \
-        [dict get $offset_row vref] $nominal_gain]
     set edges [crossings $times [column $table thi] $level rise]
     if {[llength $edges] != 1} {
         error "thi rose [llength $edges] times, once expected"
     }
-    set settle [settle_time $times [column $table out] [lindex $edges 0] [dict get $gain_row held] $settle_band]
+    set result [tester_reading $table $offset_row $gain_row [lindex $edges 0]]
     figure gain_error_pct [dict get $result gain_error_pct]
     figure offset_uv [expr {1e6 * [dict get $result offset]}]
-    figure settle_ns [expr {1e9 * $settle}]
+    figure settle_ns [expr {1e9 * [dict get $result settle]}]
     figure offset_memory_mv [expr {1e3 * abs([dict get $last_offset_row out] - [dict get $offset_row out])}]
 
-    set errors [function_errors [list $dark_row $full_row] {dark full} $nominal_gain $full_scale]
-    foreach row [list $dark_row $full_row] kind {dark full} error $errors {
-        puts [format "row %-6s signal %.4f V reset %.4f V out %.4f V error %.3f %%" $kind \
-            [dict get $row signal] [dict get $row reset] [dict get $row out] $error]
-        figure function_error_pct $error
-    }
+    function_rows [list $dark_row $full_row] {dark full}
 
     set enable [crossings $times [column $table en] [half_peak $table en] rise]
     set starts [crossings $times [column $table p1e] $level rise]
@@ -144,15 +149,9 @@ proc core {} {
 }
 
 proc function {file kinds} {
-    global nominal_gain full_scale
     set table [read_table [run_file $file]]
     set found [rows $table [threshold $table]]
-    set errors [function_errors $found $kinds $nominal_gain $full_scale]
-    foreach row $found kind $kinds error $errors {
-        puts [format "row %-6s signal %.4f V reset %.4f V out %.4f V error %.3f %%" $kind \
-            [dict get $row signal] [dict get $row reset] [dict get $row out] $error]
-        figure function_error_pct $error
-    }
+    function_rows $found $kinds
 
     # an offset row must not remember the row before it
     if {[llength [lsearch -all $kinds offset]] > 1} {
