@@ -387,6 +387,20 @@ Sequencer lines carry about 10 fF a strip
    against the 5 fF that the plan estimated. Doubling the spacing would save about 1.2 fF, so the
    lines stay at the minimum pitch. A line across 512 strips carries about 5 pF.
 
+Rows that moved when every leaf was drawn
+   Against the closing run before the strip, with only the OTA and stage extracted, every row
+   still holds, and several improved (gain error 0.68 % at worst from 0.92 %, clock coupling
+   0.070 fF from 0.090 fF). Five moved the other way. The least pixel step ratio fell from 0.850
+   on the schematic pixel to 0.823 on the drawn one at slow_cold, at the lowest photodiode level.
+   The drawn pixel carries 3.4 fF on the follower's source, 1.9 fF of it to col inside the select
+   fingers, and the cause was not isolated further. The model's step per charge now disagrees by
+   up to 1.34 % (slow_cold) against 0.52 %. Most of it is the charge run's lower follower gain
+   (0.864 against the sense run's 0.871 at tt), which points at a column not fully settled after
+   the charge now arrives in 0.2 us. Settling grew by 8 to 22 ns, the reset-phase margin fell by up
+   to 0.5 degree and the row bench's worst error went from 1.79 to 1.81 % FS at fast_hot. These
+   came with the redrawn stage and OTA and the reset read with the reset on, and were not traced
+   to one cause.
+
 Channel model
 -------------
 
