@@ -598,7 +598,7 @@ of any size in the read. The noise bench gives two figures for it, and the model
      - 531
      - 616
      - 726
-     - model, from the sense node
+     - model bench (release_noise_uv), from the extracted sense node
    * - Noise that the held reset level adds at the column (uV rms)
      - 16.3
      - 19.1

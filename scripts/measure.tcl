@@ -442,6 +442,16 @@ proc ::plucol::measure::band_power {frequencies densities} {
     return $power
 }
 
+# rms kT/C noise (V) of a capacitance at a temperature in kelvin
+proc ::plucol::measure::ktc_rms {kelvin capacitance} {
+    foreach value [list $kelvin $capacitance] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "kT/C input $value is not a positive number"
+        }
+    }
+    return [expr {sqrt(1.380649e-23 * $kelvin / $capacitance)}]
+}
+
 # read noise at the column input from sampled noise powers (V^2): S1's own rms noise is
 # taken out of the reset phase and replaced by the kT/C of cin and cf
 proc ::plucol::measure::read_noise {reset_power s1_rms column_power amplify_power kelvin cin cf csum} {
@@ -455,7 +465,7 @@ proc ::plucol::measure::read_noise {reset_power s1_rms column_power amplify_powe
         error "S1 alone is noisier than the whole reset phase"
     }
     set parts [dict create \
-        ktc [expr {sqrt(1.380649e-23 * $kelvin * ($cin + $cf)) / $cin}] \
+        ktc [expr {[ktc_rms $kelvin [expr {$cin + $cf}]] * ($cin + $cf) / $cin}] \
         reset [expr {sqrt($frozen) * $csum / $cin}] \
         column [expr {sqrt($column_power)}] \
         amplify [expr {sqrt($amplify_power) * $cf / $cin}]]
@@ -631,5 +641,5 @@ proc ::plucol::measure::mim_sizes {args} {
 
 namespace eval ::plucol::measure {
     namespace export sense_node sigma slope_error summing_capacitors mim_sizes sun_rows \
-        row_steps half_peak read_figures band_power excursion
+        row_steps half_peak read_figures band_power excursion ktc_rms
 }

@@ -218,8 +218,10 @@ proc bench {} {
     figure sense_node_ff [expr {1e15 * [dict get $fit c0]}]
     figure sense_node_slope_ff_per_v [expr {1e15 * [dict get $fit slope]}]
     figure follower_gain [dict get $fit follower]
+    figure release_noise_uv [expr {1e6 * [ktc_rms [expr {[environment SIGNOFF_TEMP] + 273.15}] [dict get $fit c0]]}]
     puts "source of sense_node_ff, sense_node_slope_ff_per_v and follower_gain: sense run (pixel with its\
-        load, photodiode held by a source, C and follower gain at 1.8 V and six levels below)"
+        load, photodiode held by a source, C and follower gain at 1.8 V and six levels below);\
+        release_noise_uv is sqrt(kT/C) of that sense node, which the model draws at each release"
 
     # the charge run's own readings
     figure charge_sense_ff [expr {1e15 * $charge / $pd_drop}]

@@ -310,6 +310,14 @@ tcltest::test sampled-6 {unequal lengths fail} -body {
 
 # read noise
 
+tcltest::test ktc-1 {10 fF at 300 K gives 643.6 uV, and four times the capacitance half of it} -body {
+    list [near [ktc_rms 300 10e-15] 643.6e-6 0.1e-6] [near [ktc_rms 300 40e-15] 321.8e-6 0.1e-6]
+} -result {1 1}
+
+tcltest::test ktc-2 {a garbled or zero capacitance fails} -body {
+    list [catch {ktc_rms 300 x}] [catch {ktc_rms 300 0}]
+} -result {1 1}
+
 tcltest::test readnoise-1 {kT/C alone: 400 and 100 fF at 300 K give 113.8 uV} -body {
     set parts [read_noise 0 0 0 0 300 400e-15 100e-15 525e-15]
     list [near [dict get $parts ktc] 113.8e-6 0.1e-6] [near [dict get $parts total] 113.8e-6 0.1e-6]
