@@ -15,7 +15,7 @@ if {![file readable $params]} {
 set sequencer [file join $root rtl plucol_seq.sv]
 set benches [list \
     seq_reset [list $sequencer [file join $root tests seq_reset_tb.sv]] {} {reset_unknowns seq_failures} \
-    seq_sync [list $sequencer [file join $root tests seq_sync_tb.sv]] {} {sync_failures} \
+    seq_sync [list $sequencer [file join $root tests seq_sync_tb.sv]] {} {sync_failures mode_sync_failures} \
     seqbench [list $sequencer [file join $root model plucol_channel_model.sv] [file join $root benches seqbench.sv]] \
         [list +params=$params +seed=1] {failures}]
 
