@@ -4,7 +4,7 @@ module plucol_channel_model #(
     parameter int STREAM = 0
 ) (
     input  logic en,
-    input  logic sel, load, rst_b, p1e, p1, p2, tlo, thi,
+    input  logic sel, load, rst_b, p1e, p1, p2, p1l, p2l, tlo, thi,
     input  real  iphoto,
     input  real  vtlo, vthi, vref,
     output real  col,
@@ -18,25 +18,34 @@ module plucol_channel_model #(
 
     // figures of the model bench
     real supply_v, temp_c, ota_gain_db, ugf_hz, slew_v_per_ns;
-    real cin, cf, csum, pd_reset_v, col_reset_v, follower_gain, sense_slope;
+    real cin, cf, cf2, csum, pd_reset_v, col_reset_v, follower_gain, sense_slope;
 
     // read by testbenches
-    real gain, offset_v, read_noise_v, release_noise_v, sense_node_f;
+    real gain, gain_low, offset_v, offset_low_v, sense_node_f;
+    real read_noise_v, read_noise_low_v, read_noise_dual_v, release_noise_v;
 
-    real open_loop, beta, tau_ns, mismatch_v;
+    real open_loop, beta, beta_low, tau_ns, tau_low_ns, mismatch_v;
     bit  noisy;
     longint unsigned state;
 
-    // pixel, column and stage
+    // pixel and column
     real pd, pd_start, charge, electrons_due, photo_last, photo_time;
-    real v_sig, noise_now, last_update, value_sigma, aim;
+    real v_sig, value_sigma;
+
+    // stage: charge on the summing node and on each open feedback plate, relative to vref
+    real held_charge, plate_charge, plate2_charge, offset_now_v, noise_now_v;
+    bit  plate_open, plate2_open;
+    bit  last_out_cf, last_vref_cf, last_out_cf2, last_vref_cf2;
+
+    // amplifier
+    real aim, last_update, step_ns, tau_now_ns;
     bit  ready, settled;
     event changed;
 
     string names[$];
     real   values[$];
 
-    function automatic real figure(input string name);
+    function real figure(input string name);
         foreach (names[i])
             if (names[i] == name)
                 return values[i];
@@ -44,7 +53,7 @@ module plucol_channel_model #(
         return 0.0;
     endfunction
 
-    task automatic read_figures();
+    task read_figures();
         string path, line, name;
         real value;
         int handle;
@@ -62,7 +71,7 @@ module plucol_channel_model #(
     endtask
 
     // random draws: splitmix64, one stream an instance
-    function automatic real uniform();
+    function real uniform();
         longint unsigned z;
         state = state + 64'h9E3779B97F4A7C15;
         z = state;
@@ -72,13 +81,13 @@ module plucol_channel_model #(
         return (real'(z >> 11) + 0.5) / 9007199254740992.0;
     endfunction
 
-    function automatic real normal();
+    function real normal();
         return $sqrt(-2.0 * $ln(uniform())) * $cos(2.0 * PI * uniform());
     endfunction
 
     // Above 10 electrons a draw the count is taken as normal with the Poisson variance,
     // which keeps long records fast and leaves mean and variance exact.
-    function automatic real poisson(input real mean);
+    function real poisson(input real mean);
         real limit, product;
         int count;
         if (!noisy)
@@ -101,7 +110,7 @@ module plucol_channel_model #(
     endfunction
 
     // sense node: C(V) = C0 + slope * depth below the reset level
-    function automatic real depth(input real collected);
+    function real depth(input real collected);
         if (collected <= 0.0)
             return 0.0;
         if (sense_slope == 0.0)
@@ -109,7 +118,7 @@ module plucol_channel_model #(
         return 2.0 * collected / (sense_node_f + $sqrt(sense_node_f ** 2 + 2.0 * sense_slope * collected));
     endfunction
 
-    function automatic real column_step(input real charge);
+    function real column_step(input real charge);
         return follower_gain * depth(charge);
     endfunction
 
@@ -124,9 +133,13 @@ module plucol_channel_model #(
         slew_v_per_ns = 1e-3 * figure("ota_slew_v_per_us");
         cin = 1e-15 * figure("cin_ff");
         cf = 1e-15 * figure("cf_ff");
+        cf2 = 1e-15 * figure("cf2_ff");
         csum = 1e-15 * figure("csum_ff");
         offset_v = 1e-3 * figure("s1_offset_mv");
+        offset_low_v = 1e-3 * figure("s1_offset_low_mv");
         read_noise_v = 1e-6 * figure("read_noise_uv");
+        read_noise_low_v = 1e-6 * figure("read_noise_low_uv");
+        read_noise_dual_v = 1e-6 * figure("read_noise_dual_uv");
         sense_node_f = 1e-15 * figure("sense_node_ff");
         sense_slope = 1e-15 * figure("sense_node_slope_ff_per_v");
         follower_gain = figure("follower_gain");
@@ -134,9 +147,12 @@ module plucol_channel_model #(
         col_reset_v = figure("col_reset_v");
 
         open_loop = 10.0 ** (ota_gain_db / 20.0);
-        gain = (cin / cf) / (1.0 + (cin + cf + csum) / (open_loop * cf));
+        gain = closed_loop(cf, 0.0);
+        gain_low = closed_loop(cf + cf2, 0.0);
         beta = cf / (cin + cf + csum);
+        beta_low = (cf + cf2) / (cin + cf + cf2 + csum);
         tau_ns = 1e9 / (2.0 * PI * beta * ugf_hz);
+        tau_low_ns = 1e9 / (2.0 * PI * beta_low * ugf_hz);
         release_noise_v = $sqrt(BOLTZMANN * (temp_c + 273.15) / sense_node_f);
 
         if (!$value$plusargs("seed=%d", seed)) begin
@@ -165,8 +181,16 @@ module plucol_channel_model #(
         out = 0.0;
         aim = 0.0;
         v_sig = 0.0;
-        noise_now = 0.0;
+        held_charge = 0.0;
+        plate_charge = 0.0;
+        plate2_charge = 0.0;
+        plate_open = 1'b1;
+        plate2_open = 1'b1;
+        offset_now_v = 0.0;
+        noise_now_v = 0.0;
         last_update = 0.0;
+        step_ns = STEP_NS;
+        tau_now_ns = tau_ns;
         ready = 1;
 
         // step while anything moves, otherwise wait until a block below changes the state
@@ -176,20 +200,25 @@ module plucol_channel_model #(
             if (settled && (rst_b !== 1'b1 || (photo_last == 0.0 && electrons_due == 0.0)))
                 @(changed);
             else
-                #(STEP_NS);
+                #(step_ns);
             advance();
         end
     end
 
+    // held output of a closed loop with these capacitors on out and on vref
+    function real closed_loop(input real on_out, input real on_vref);
+        return (cin / on_out) / (1.0 + (cin + csum + on_out + on_vref) / (open_loop * on_out));
+    endfunction
+
     // photocharge, integrated exactly between changes of iphoto
-    task automatic gather();
+    task gather();
         if (rst_b === 1'b1)
             electrons_due += photo_last * ($realtime - photo_time) * 1e-9 / CHARGE_E;
         photo_time = $realtime;
         photo_last = iphoto;
     endtask
 
-    task automatic collect();
+    task collect();
         gather();
         charge += CHARGE_E * poisson(electrons_due);
         electrons_due = 0.0;
@@ -198,7 +227,7 @@ module plucol_channel_model #(
             pd = 0.0;
     endtask
 
-    task automatic drive_column();
+    task drive_column();
         real pixel, level;
         bit test_on;
         pixel = col_reset_v + follower_gain * (pd - pd_reset_v);
@@ -215,37 +244,100 @@ module plucol_channel_model #(
             col = level;
     endtask
 
-    // amplifier: slew limit, then first-order settling
-    // The output moves over each interval toward the aim that held during it, and only
-    // then takes the aim of the new inputs, so an input edge never moves it at once.
-    task automatic settle_output();
-        real span, move, limit;
-        span = $realtime - last_update;
-        last_update = $realtime;
-        if (en !== 1'b1) begin
-            out = 0.0;
-            aim = 0.0;
-            settled = 1'b1;
-            return;
-        end
-        move = (aim - out) * (1.0 - $exp(-span / tau_ns));
-        limit = slew_v_per_ns * span;
-        if (move > limit)
-            move = limit;
-        else if (move < -limit)
-            move = -limit;
-        out = out + move;
+    // feedback plates: p1 and p1l tie a plate to vref, p2 and p2l to out
+    function real on_out();
+        return (p2 === 1'b1 ? cf : 0.0) + (p2l === 1'b1 ? cf2 : 0.0);
+    endfunction
 
-        if (p1e === 1'b1 || (p1 === 1'b1 && p2 === 1'b1))
-            aim = vref;
-        else if (p2 === 1'b1)
-            aim = vref - gain * (col - v_sig) - gain * (offset_v + mismatch_v + noise_now);
-        else
-            aim = out;
-        settled = !(aim - out > 1e-7 || out - aim > 1e-7);
+    function real on_vref();
+        return (p1 === 1'b1 ? cf : 0.0) + (p1l === 1'b1 ? cf2 : 0.0);
+    endfunction
+
+    // charge that a plate takes from the summing node; sum sits out/A below vref
+    function real plate_share(input real capacitance, input bit to_out, input bit to_vref);
+        real sum_v;
+        sum_v = -(out - vref) / open_loop;
+        if (to_out)
+            return capacitance * (sum_v - (out - vref));
+        if (to_vref)
+            return capacitance * sum_v;
+        return 0.0;
+    endfunction
+
+    // An open plate keeps its charge, so it leaves the summing node's equation when it opens
+    // and brings the same charge back when it closes again.
+    task switch_plates();
+        bit open_now, open2_now;
+        open_now = p1 !== 1'b1 && p2 !== 1'b1;
+        open2_now = p1l !== 1'b1 && p2l !== 1'b1;
+        if (open_now && !plate_open) begin
+            plate_charge = plate_share(cf, last_out_cf, last_vref_cf);
+            held_charge -= plate_charge;
+        end else if (!open_now && plate_open)
+            held_charge += plate_charge;
+        if (open2_now && !plate2_open) begin
+            plate2_charge = plate_share(cf2, last_out_cf2, last_vref_cf2);
+            held_charge -= plate2_charge;
+        end else if (!open2_now && plate2_open)
+            held_charge += plate2_charge;
+        plate_open = open_now;
+        plate2_open = open2_now;
+        last_out_cf = p2 === 1'b1;
+        last_vref_cf = p1 === 1'b1;
+        last_out_cf2 = p2l === 1'b1;
+        last_vref_cf2 = p1l === 1'b1;
     endtask
 
-    task automatic advance();
+    // output of the slew-limited first-order loop after a span at a fixed aim
+    function real approach(input real start, input real target, input real span, input real tau);
+        real distance, knee, slewing;
+        distance = target - start;
+        knee = slew_v_per_ns * tau;
+        if (distance > knee || distance < -knee) begin
+            slewing = ((distance > 0.0 ? distance : -distance) - knee) / slew_v_per_ns;
+            if (span <= slewing)
+                return start + (distance > 0.0 ? slew_v_per_ns : -slew_v_per_ns) * span;
+            distance = distance > 0.0 ? knee : -knee;
+            span -= slewing;
+        end
+        return target - distance * $exp(-span / tau);
+    endfunction
+
+    // amplifier: the output moves over each interval toward the aim that held during it, and
+    // only then takes the aim of the new inputs, so an input edge never moves it at once
+    // S1 closed puts the OTA in unity feedback at vref. With S1 open the summing-node charge
+    // is conserved:
+    //   cin (sum - col - error) + csum sum + on_vref sum + on_out (sum - out) = held_charge
+    // with every voltage relative to vref and sum = -out / A.
+    task settle_output();
+        real feedback, total, distance;
+        out = en === 1'b1 ? approach(out, aim, $realtime - last_update, tau_now_ns) : 0.0;
+        last_update = $realtime;
+        switch_plates();
+        feedback = on_out();
+        total = cin + csum + feedback + on_vref();
+        if (en !== 1'b1)
+            aim = 0.0;
+        else if (p1e === 1'b1 || (p1 === 1'b1 && p2 === 1'b1) || (p1l === 1'b1 && p2l === 1'b1)) begin
+            aim = vref;
+            tau_now_ns = tau_ns;
+        end else if (feedback > 0.0) begin
+            aim = vref - (held_charge + cin * (col - vref + offset_now_v + noise_now_v))
+                / (feedback + total / open_loop);
+            tau_now_ns = 1e9 * total / (2.0 * PI * feedback * ugf_hz);
+        end else
+            aim = out;
+
+        // fine steps through the large part of a move, then each step twice the last
+        distance = aim - out;
+        if (distance > 1e-3 || distance < -1e-3)
+            step_ns = STEP_NS;
+        else if (step_ns < 64.0 * STEP_NS)
+            step_ns = 2.0 * step_ns;
+        settled = !(distance > 1e-7 || distance < -1e-7);
+    endtask
+
+    task advance();
         if (!ready)
             return;
         collect();
@@ -253,8 +345,9 @@ module plucol_channel_model #(
         settle_output();
     endtask
 
-    task automatic wake();
+    task wake();
         settled = 1'b0;
+        step_ns = STEP_NS;
         -> changed;
     endtask
 
@@ -286,16 +379,36 @@ module plucol_channel_model #(
             wake();
         end
 
-    // signal sample: the summing node is released with this row's read noise
+    // signal sample: S1 opens and the summing node keeps the charge of the sampled column
+    // A row with Cf2 at vref draws the read noise of the high-gain reading of a dual row, and
+    // Cf2 adds the rest of the low-gain noise when it joins out, so both readings of a dual
+    // row share the part frozen here.
     always @(negedge p1e)
         if (ready) begin
             advance();
             v_sig = col;
-            noise_now = noisy ? read_noise_v * normal() : 0.0;
+            held_charge = -cin * (v_sig - vref) + plate_share(cf, p2 === 1'b1, p1 === 1'b1)
+                + plate_share(cf2, p2l === 1'b1, p1l === 1'b1);
+            offset_now_v = offset_v + mismatch_v;
+            noise_now_v = noisy ? (p1l === 1'b1 ? read_noise_dual_v : read_noise_v) * normal() : 0.0;
+            advance();
             wake();
         end
 
-    always @(sel, tlo, thi, vtlo, vthi, p1, p2, en, posedge p1e) begin
+    // Cf2 joins out: the low-gain reading
+    always @(posedge p2l)
+        if (ready) begin
+            advance();
+            offset_now_v += offset_low_v - offset_v;
+            if (read_noise_low_v < read_noise_dual_v)
+                noise_now_v *= read_noise_low_v / read_noise_dual_v;
+            else if (noisy)
+                noise_now_v += $sqrt(read_noise_low_v ** 2 - read_noise_dual_v ** 2) * normal();
+            advance();
+            wake();
+        end
+
+    always @(sel, tlo, thi, vtlo, vthi, p1, p2, p1l, negedge p2l, en, posedge p1e) begin
         advance();
         wake();
     end

@@ -5,7 +5,7 @@ module plucol_columns_tb;
     parameter int COLUMNS = 1024;
 
     logic clk, en, test;
-    logic sel, load, rst_b, p1e, p1, p2, tlo, thi;
+    logic sel, load, rst_b, p1e, p1, p2, p1l, p2l, tlo, thi;
     real  iphoto, vtlo, vthi, vref;
     real  held[COLUMNS];
     real  drawn[COLUMNS];
@@ -17,7 +17,7 @@ module plucol_columns_tb;
     for (genvar k = 0; k < COLUMNS; k++) begin : column
         real col, out;
         plucol_channel_model #(.STREAM(k + 1)) channel (
-            .en, .sel, .load, .rst_b, .p1e, .p1, .p2, .tlo, .thi,
+            .en, .sel, .load, .rst_b, .p1e, .p1, .p2, .p1l, .p2l, .tlo, .thi,
             .iphoto, .vtlo, .vthi, .vref, .col, .out);
         always @(negedge p2)
             held[k] = out;

@@ -3,7 +3,7 @@
 module plucol_model_tb;
 
     logic clk, en, test;
-    logic sel, load, rst_b, p1e, p1, p2, tlo, thi;
+    logic sel, load, rst_b, p1e, p1, p2, p1l, p2l, tlo, thi;
     real  iphoto, vtlo, vthi, vref, col, out;
     real  held[8];
     int   rows, wanted;

@@ -6,7 +6,7 @@ module plucol_ptc_tb;
     localparam real FULL_CURRENT = 1.6e-9;
 
     logic clk, en, test;
-    logic sel, load, rst_b, p1e, p1, p2, tlo, thi;
+    logic sel, load, rst_b, p1e, p1, p2, p1l, p2l, tlo, thi;
     real  vtlo, vthi, vref;
     real  iphoto[LEVELS];
     real  col[LEVELS];
@@ -18,7 +18,7 @@ module plucol_ptc_tb;
 
     for (genvar k = 0; k < LEVELS; k++) begin : level
         plucol_channel_model #(.STREAM(k + 1)) channel (
-            .en, .sel, .load, .rst_b, .p1e, .p1, .p2, .tlo, .thi,
+            .en, .sel, .load, .rst_b, .p1e, .p1, .p2, .p1l, .p2l, .tlo, .thi,
             .iphoto(iphoto[k]), .vtlo, .vthi, .vref, .col(col[k]), .out(out[k]));
     end
 

@@ -551,10 +551,10 @@ proc ::plucol::measure::slope_error {xs ys} {
 }
 
 # capacitors on the summing node of the stage and the OTA, in F: Cin to col, Cf to the
-# plate and to out (the plate joins out while the output is held), and the rest as Csum.
-# mim_values maps "W L" of each MIM size to its value at the corner
+# plate and to out (the plate joins out while the output is held), Cf2 to plate2, and the rest
+# as Csum. mim_values maps "W L" of each MIM size to its value at the corner
 proc ::plucol::measure::summing_capacitors {stage ota mim_values} {
-    set totals [dict create cin 0.0 cf 0.0 csum 0.0]
+    set totals [dict create cin 0.0 cf 0.0 cf2 0.0 csum 0.0]
     foreach {elements sum feedback} [list $stage sum {plate out} $ota inn {out}] {
         foreach words $elements {
             set name [lindex $words 0]
@@ -600,6 +600,8 @@ proc ::plucol::measure::summing_capacitors {stage ota mim_values} {
             }
             if {$sum eq "sum" && $other eq "col"} {
                 dict set totals cin [expr {[dict get $totals cin] + $value}]
+            } elseif {$sum eq "sum" && $other eq "plate2"} {
+                dict set totals cf2 [expr {[dict get $totals cf2] + $value}]
             } elseif {$other in $feedback} {
                 dict set totals cf [expr {[dict get $totals cf] + $value}]
             } else {

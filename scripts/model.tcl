@@ -151,10 +151,10 @@ proc bench {} {
     set ota [read_subckt $netlist plucol_ota]
     set values [mim_values [mim_sizes $stage $ota]]
     set capacitors [summing_capacitors $stage $ota $values]
-    foreach name {cin cf csum} {
+    foreach name {cin cf cf2 csum} {
         figure ${name}_ff [expr {1e15 * [dict get $capacitors $name]}]
     }
-    puts "source of cin_ff, cf_ff and csum_ff: netlist, MIM values from an ac run at the corner"
+    puts "source of cin_ff, cf_ff, cf2_ff and csum_ff: netlist, MIM values from an ac run at the corner"
 
     # OTA alone
     set log [run_deck benches/model/ota.sp ota]
