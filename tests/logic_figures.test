@@ -21,6 +21,11 @@ tcltest::test counts-5 {a prefixed name is not the count} -body {
     printed_counts "sync_failures = 2\nfailures = 5\n" {failures}
 } -result {failures 5}
 
+tcltest::test counts-6 {the mode synchroniser's count is kept apart from the test synchroniser's} -body {
+    list [printed_counts "mode_sync_failures = 4\nsync_failures = 0\n" {sync_failures mode_sync_failures}] \
+        [printed_counts "sync_failures = 2\nmode_sync_failures = 0\n" {sync_failures mode_sync_failures}]
+} -result {{sync_failures 0 mode_sync_failures 4} {sync_failures 2 mode_sync_failures 0}}
+
 tcltest::test route-1 {the last count of the router is taken} -body {
     route_violations [join {
         "[INFO DRT-0199]   Number of violations = 25."
