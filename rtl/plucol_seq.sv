@@ -56,7 +56,7 @@ module plucol_seq (
     logic       mode_agreed;
     logic [1:0] mode_next;
     logic       dual_next;
-    logic       low_next;
+    logic       cf2_next;
     logic [6:0] last_next;
     logic [6:0] amplify_end;
     logic [6:0] reset_end;
@@ -80,7 +80,7 @@ module plucol_seq (
     assign first_pixel_next = starting ? !(running && !row_test) : first_pixel;
 
     assign dual_next = mode_next == DUAL_GAIN;
-    assign low_next = mode_next == LOW_GAIN || dual_next;
+    assign cf2_next = mode_next == LOW_GAIN || dual_next;
     assign last_next = dual_next ? DUAL_LAST_CYCLE : LAST_CYCLE;
     assign amplify_end = dual_next ? SAMPLE_LOW : SAMPLE_HIGH;
     assign reset_end = dual_next ? DUAL_RESET_END : RESET_END;
@@ -169,8 +169,8 @@ module plucol_seq (
             p1e <= active && (cycle_next <= 11 || cycle_next == last_next);
             p1 <= active && cycle_next <= 12;
             p2 <= active && cycle_next >= 14 && cycle_next <= amplify_end;
-            p1l <= active && low_next && cycle_next <= 12;
-            p2l <= active && low_next && cycle_next >= (dual_next ? DUAL_LOW_START : 7'd14)
+            p1l <= active && cf2_next && cycle_next <= 12;
+            p2l <= active && cf2_next && cycle_next >= (dual_next ? DUAL_LOW_START : 7'd14)
                 && cycle_next <= amplify_end;
             tlo <= active && test_next && cycle_next <= (gain_row_next ? 14 : amplify_end);
             thi <= active && gain_row_next && cycle_next >= 16 && cycle_next <= amplify_end;
