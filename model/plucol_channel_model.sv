@@ -35,10 +35,10 @@ module plucol_channel_model #(
     // stage: charge on the summing node and on each open feedback plate, relative to vref
     real held_charge, plate_charge, plate2_charge, offset_now_v, noise_now_v;
     bit  plate_open, plate2_open;
-    bit  last_out_cf, last_vref_cf, last_out_cf2, last_vref_cf2;
+    bit  plate_on_out, plate_on_vref, plate2_on_out, plate2_on_vref;
 
     // amplifier
-    real aim, last_update, step_ns, tau_now_ns;
+    real now_ns, aim, last_update, step_ns, tau_now_ns;
     bit  ready, settled;
     event changed;
 
@@ -199,9 +199,10 @@ module plucol_channel_model #(
         forever begin
             if (settled && (rst_b !== 1'b1 || (photo_last == 0.0 && electrons_due == 0.0)))
                 @(changed);
-            else
+            else begin
                 #(step_ns);
-            advance();
+                advance();
+            end
         end
     end
 
@@ -213,8 +214,8 @@ module plucol_channel_model #(
     // photocharge, integrated exactly between changes of iphoto
     task gather();
         if (rst_b === 1'b1)
-            electrons_due += photo_last * ($realtime - photo_time) * 1e-9 / CHARGE_E;
-        photo_time = $realtime;
+            electrons_due += photo_last * (now_ns - photo_time) * 1e-9 / CHARGE_E;
+        photo_time = now_ns;
         photo_last = iphoto;
     endtask
 
@@ -244,15 +245,6 @@ module plucol_channel_model #(
             col = level;
     endtask
 
-    // feedback plates: p1 and p1l tie a plate to vref, p2 and p2l to out
-    function real on_out();
-        return (p2 === 1'b1 ? cf : 0.0) + (p2l === 1'b1 ? cf2 : 0.0);
-    endfunction
-
-    function real on_vref();
-        return (p1 === 1'b1 ? cf : 0.0) + (p1l === 1'b1 ? cf2 : 0.0);
-    endfunction
-
     // charge that a plate takes from the summing node; sum sits out/A below vref
     function real plate_share(input real capacitance, input bit to_out, input bit to_vref);
         real sum_v;
@@ -266,26 +258,19 @@ module plucol_channel_model #(
 
     // An open plate keeps its charge, so it leaves the summing node's equation when it opens
     // and brings the same charge back when it closes again.
-    task switch_plates();
-        bit open_now, open2_now;
-        open_now = p1 !== 1'b1 && p2 !== 1'b1;
-        open2_now = p1l !== 1'b1 && p2l !== 1'b1;
+    task switch_plates(input bit open_now, input bit open2_now);
         if (open_now && !plate_open) begin
-            plate_charge = plate_share(cf, last_out_cf, last_vref_cf);
+            plate_charge = plate_share(cf, plate_on_out, plate_on_vref);
             held_charge -= plate_charge;
         end else if (!open_now && plate_open)
             held_charge += plate_charge;
         if (open2_now && !plate2_open) begin
-            plate2_charge = plate_share(cf2, last_out_cf2, last_vref_cf2);
+            plate2_charge = plate_share(cf2, plate2_on_out, plate2_on_vref);
             held_charge -= plate2_charge;
         end else if (!open2_now && plate2_open)
             held_charge += plate2_charge;
         plate_open = open_now;
         plate2_open = open2_now;
-        last_out_cf = p2 === 1'b1;
-        last_vref_cf = p1 === 1'b1;
-        last_out_cf2 = p2l === 1'b1;
-        last_vref_cf2 = p1l === 1'b1;
     endtask
 
     // output of the slew-limited first-order loop after a span at a fixed aim
@@ -310,39 +295,51 @@ module plucol_channel_model #(
     //   cin (sum - col - error) + csum sum + on_vref sum + on_out (sum - out) = held_charge
     // with every voltage relative to vref and sum = -out / A.
     task settle_output();
-        real feedback, total, distance;
-        out = en === 1'b1 ? approach(out, aim, $realtime - last_update, tau_now_ns) : 0.0;
-        last_update = $realtime;
-        switch_plates();
-        feedback = on_out();
-        total = cin + csum + feedback + on_vref();
+        real on_out, on_vref, total, distance;
+        out = en === 1'b1 ? approach(out, aim, now_ns - last_update, tau_now_ns) : 0.0;
+        last_update = now_ns;
+
+        // p1 and p1l tie a plate to vref, p2 and p2l to out
+        if ((p1 === 1'b1) != plate_on_vref || (p2 === 1'b1) != plate_on_out
+                || (p1l === 1'b1) != plate2_on_vref || (p2l === 1'b1) != plate2_on_out) begin
+            switch_plates(p1 !== 1'b1 && p2 !== 1'b1, p1l !== 1'b1 && p2l !== 1'b1);
+            plate_on_vref = p1 === 1'b1;
+            plate_on_out = p2 === 1'b1;
+            plate2_on_vref = p1l === 1'b1;
+            plate2_on_out = p2l === 1'b1;
+        end
+        on_out = (plate_on_out ? cf : 0.0) + (plate2_on_out ? cf2 : 0.0);
+        on_vref = (plate_on_vref ? cf : 0.0) + (plate2_on_vref ? cf2 : 0.0);
+        total = cin + csum + on_out + on_vref;
+
         if (en !== 1'b1)
             aim = 0.0;
-        else if (p1e === 1'b1 || (p1 === 1'b1 && p2 === 1'b1) || (p1l === 1'b1 && p2l === 1'b1)) begin
+        else if (p1e === 1'b1 || (plate_on_vref && plate_on_out) || (plate2_on_vref && plate2_on_out)) begin
             aim = vref;
             tau_now_ns = tau_ns;
-        end else if (feedback > 0.0) begin
+        end else if (on_out > 0.0) begin
             aim = vref - (held_charge + cin * (col - vref + offset_now_v + noise_now_v))
-                / (feedback + total / open_loop);
-            tau_now_ns = 1e9 * total / (2.0 * PI * feedback * ugf_hz);
+                / (on_out + total / open_loop);
+            tau_now_ns = 1e9 * total / (2.0 * PI * on_out * ugf_hz);
         end else
             aim = out;
-
-        // fine steps through the large part of a move, then each step twice the last
         distance = aim - out;
-        if (distance > 1e-3 || distance < -1e-3)
-            step_ns = STEP_NS;
-        else if (step_ns < 64.0 * STEP_NS)
-            step_ns = 2.0 * step_ns;
         settled = !(distance > 1e-7 || distance < -1e-7);
     endtask
 
+    // Steps double from 10 ns after each change. out is exact at every step and input edge,
+    // but between steps it lags by what the output has moved since the last one, so out is
+    // read only once it has settled (about 1.3 us after a full-scale move).
     task advance();
         if (!ready)
             return;
-        collect();
+        now_ns = $realtime;
+        if (photo_last != 0.0 || electrons_due != 0.0)
+            collect();
         drive_column();
         settle_output();
+        if (step_ns < 64.0 * STEP_NS)
+            step_ns = 2.0 * step_ns;
     endtask
 
     task wake();
@@ -352,6 +349,7 @@ module plucol_channel_model #(
     endtask
 
     always @(iphoto) begin
+        now_ns = $realtime;
         gather();
         wake();
     end
