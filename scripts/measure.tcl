@@ -4,7 +4,7 @@ package provide plucol::measure 1.0
 namespace eval ::plucol::measure {
     namespace export read_table column crossings value_at settle_time line_fit \
         inl_pct rows gain_offset function_errors kind_spread quadrature startup_time \
-        sampled_power read_noise
+        sampled_power read_noise slot_rows mode_errors mode_read_noise
 }
 
 # ngspice wrdata with wr_singlescale and wr_vecnames: one header line, then rows
@@ -236,6 +236,19 @@ proc ::plucol::measure::gain_offset {v0 v1 vtlo vthi vref nominal} {
     return [dict create gain $gain offset $offset gain_error_pct $error_pct]
 }
 
+# whether a row's column step (reset less signal) fits its kind
+proc ::plucol::measure::plausible_step {kind step} {
+    switch -- $kind {
+        dark {return [expr {abs($step) < 0.01}]}
+        half {return [expr {$step > 0.05 && $step < 0.17}]}
+        full {return [expr {$step >= 0.2 && $step < 0.25}]}
+        bright {return [expr {$step >= 0.3 && $step < 0.55}]}
+        offset {return [expr {abs($step) < 0.01}]}
+        gain {return [expr {abs($step - 0.2) < 0.02}]}
+        default {error "unknown row kind $kind"}
+    }
+}
+
 # held output against the ideal vref - gain * (reset - signal), in percent of full scale;
 # a row whose column step does not fit its kind scores 100, and a full-scale row must
 # step the column by at least the 0.2 V that fills the output span
@@ -246,20 +259,78 @@ proc ::plucol::measure::function_errors {rows kinds gain full_scale} {
     set errors {}
     foreach row $rows kind $kinds {
         set step [expr {[dict get $row reset] - [dict get $row signal]}]
-        switch -- $kind {
-            dark {set plausible [expr {abs($step) < 0.01}]}
-            half {set plausible [expr {$step > 0.05 && $step < 0.17}]}
-            full {set plausible [expr {$step >= 0.2 && $step < 0.25}]}
-            offset {set plausible [expr {abs($step) < 0.01}]}
-            gain {set plausible [expr {abs($step - 0.2) < 0.02}]}
-            default {error "unknown row kind $kind"}
-        }
         set ideal [expr {[dict get $row vref] - $gain * $step}]
         set error_pct [expr {100.0 * abs([dict get $row out] - $ideal) / $full_scale}]
-        if {!$plausible} {
+        if {![plausible_step $kind $step]} {
             set error_pct 100.0
         }
         lappend errors $error_pct
+    }
+    return $errors
+}
+
+# one row from each fall of p1e (signal sampled) to the next fall of p2 (row end), with the
+# held output of each row slot read just ahead of each fall of strobe up to the row end
+proc ::plucol::measure::slot_rows {table threshold {lead 50e-9} {late 20e-9}} {
+    set times [column $table time]
+    set strobes [crossings $times [column $table strobe] $threshold fall]
+    set col [column $table col]
+    set out [column $table out]
+    set found {}
+    foreach row [rows $table $threshold $lead] {
+        set sampled [dict get $row sampled]
+        set end [expr {[dict get $row held] + $lead + $late}]
+        set outs {}
+        set resets {}
+        foreach edge $strobes {
+            if {$edge > $sampled && $edge <= $end} {
+                set held [expr {$edge - $lead}]
+                lappend outs [value_at $times $out $held]
+                lappend resets [value_at $times $col $held]
+            }
+        }
+        dict set row outs $outs
+        dict set row resets $resets
+        lappend found $row
+    }
+    return $found
+}
+
+# held outputs of rows in several gain modes, each against vref - gain * (reset - signal) in
+# percent of full scale. kinds are KIND/MODE, and gains maps each mode to the gains of its row
+# slots in order (dual: high then low). A row with the wrong number of slots scores 100, as
+# does a column step that does not fit its kind. Where gain times the step of a bright row
+# passes full scale the output must clip, and scores how far it stays above the bottom of the span.
+proc ::plucol::measure::mode_errors {rows kinds gains full_scale} {
+    if {[llength $rows] != [llength $kinds]} {
+        error "[llength $rows] rows found, [llength $kinds] expected"
+    }
+    set errors {}
+    foreach row $rows descriptor $kinds {
+        lassign [split $descriptor /] kind mode
+        if {![dict exists $gains $mode]} {
+            error "unknown gain mode in $descriptor"
+        }
+        set slot_gains [dict get $gains $mode]
+        set outs [dict get $row outs]
+        set resets [dict get $row resets]
+        if {[llength $outs] != [llength $slot_gains]} {
+            lappend errors [lrepeat [llength $slot_gains] 100.0]
+            continue
+        }
+        set vref [dict get $row vref]
+        set row_errors {}
+        foreach out $outs reset $resets gain $slot_gains {
+            set step [expr {$reset - [dict get $row signal]}]
+            if {![plausible_step $kind $step]} {
+                lappend row_errors 100.0
+            } elseif {$kind eq "bright" && $gain * $step > $full_scale} {
+                lappend row_errors [expr {100.0 * max(0.0, $out - ($vref - $full_scale)) / $full_scale}]
+            } else {
+                lappend row_errors [expr {100.0 * abs($out - ($vref - $gain * $step)) / $full_scale}]
+            }
+        }
+        lappend errors $row_errors
     }
     return $errors
 }
@@ -455,20 +526,40 @@ proc ::plucol::measure::ktc_rms {kelvin capacitance} {
 # read noise at the column input from sampled noise powers (V^2): S1's own rms noise is
 # taken out of the reset phase and replaced by the kT/C of cin and cf
 proc ::plucol::measure::read_noise {reset_power s1_rms column_power amplify_power kelvin cin cf csum} {
-    foreach value [list $reset_power $s1_rms $column_power $amplify_power $kelvin $cin $cf $csum] {
+    mode_read_noise $reset_power $s1_rms $column_power $amplify_power $kelvin $cin \
+        [expr {$cin + $cf}] $cf $csum 0
+}
+
+# the same in any gain mode: stored is every capacitance on sum whose far plate sits at a
+# fixed level when S1 opens (cin and the feedback plates at vref), feedback the capacitance
+# from sum to out in the amplify phase. floating is a feedback plate that leaves vref with
+# the other plates and stays open while the output is sampled, so the kT/C frozen on it
+# returns through the rest of sum as kT times their series capacitance (0 for none).
+proc ::plucol::measure::mode_read_noise {reset_power s1_rms column_power amplify_power kelvin cin stored feedback csum floating} {
+    foreach value [list $reset_power $s1_rms $column_power $amplify_power $kelvin $cin $stored $feedback $csum $floating] {
         if {![string is double -strict $value] || $value < 0} {
             error "noise input $value is not a positive number"
         }
+    }
+    if {$cin <= 0 || $stored < $cin || $csum <= $floating} {
+        error "capacitors out of order: cin $cin, stored $stored, csum $csum, floating $floating"
     }
     set frozen [expr {$reset_power - $s1_rms ** 2}]
     if {$frozen < 0} {
         error "S1 alone is noisier than the whole reset phase"
     }
     set parts [dict create \
-        ktc [expr {[ktc_rms $kelvin [expr {$cin + $cf}]] * ($cin + $cf) / $cin}] \
+        ktc [expr {[ktc_rms $kelvin $stored] * $stored / $cin}] \
         reset [expr {sqrt($frozen) * $csum / $cin}] \
         column [expr {sqrt($column_power)}] \
-        amplify [expr {sqrt($amplify_power) * $cf / $cin}]]
+        amplify [expr {sqrt($amplify_power) * $feedback / $cin}]]
+    if {$floating > 0} {
+        set rest [expr {$csum - $floating}]
+        dict set parts plate [expr {[ktc_rms $kelvin [expr {$floating * $rest / ($floating + $rest)}]] \
+            * $floating * $rest / ($floating + $rest) / $cin}]
+    } else {
+        dict set parts plate 0.0
+    }
     dict set parts total [quadrature [dict values $parts]]
     return $parts
 }

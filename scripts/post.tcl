@@ -6,6 +6,11 @@ namespace import ::plucol::measure::* ::plucol::netlist::*
 
 set nominal_gain 4.0
 set full_scale 0.8
+
+# gain of each row slot in each mode, Cin/Cf and Cin/(Cf + Cf2)
+set high_gain 4.0
+set low_gain 1.6
+set mode_gains [dict create high $high_gain low $low_gain dual [list $high_gain $low_gain]]
 set settle_band [expr {0.001 * $full_scale}]
 
 # from the signal sample (p1e falls, cycle 12) to the held output (cycle 46.5) at 10 MHz
@@ -29,13 +34,16 @@ proc figure {name value {format %.4g}} {
 
 # gain and input offset as the tester reads them from an offset row and a gain row, and the
 # gain row's settling from its step
-proc tester_reading {table offset_row gain_row step} {
+proc tester_reading {table offset_row gain_row step {nominal {}}} {
     global nominal_gain settle_band
+    if {$nominal eq {}} {
+        set nominal $nominal_gain
+    }
     set times [column $table time]
     set held [dict get $offset_row held]
     set result [gain_offset [dict get $offset_row out] [dict get $gain_row out] \
         [value_at $times [column $table vtlo] $held] [value_at $times [column $table vthi] $held] \
-        [dict get $offset_row vref] $nominal_gain]
+        [dict get $offset_row vref] $nominal]
     dict set result settle [settle_time $times [column $table out] $step [dict get $gain_row held] $settle_band]
     return $result
 }
@@ -50,8 +58,8 @@ proc function_rows {rows kinds} {
     }
 }
 
-proc testlevel {} {
-    set table [read_table [run_file testlevel.dat]]
+proc testlevel {file nominal} {
+    set table [read_table [run_file $file]]
     set times [column $table time]
     set level [threshold $table]
     set found [rows $table $level]
@@ -65,7 +73,7 @@ proc testlevel {} {
     if {[llength $edges] == 0} {
         error "thi never rises"
     }
-    set result [tester_reading $table $offset_row $gain_row [lindex $edges 0]]
+    set result [tester_reading $table $offset_row $gain_row [lindex $edges 0] $nominal]
 
     figure gain [dict get $result gain]
     figure gain_error_pct [dict get $result gain_error_pct]
@@ -159,6 +167,48 @@ proc function {file kinds} {
     }
 }
 
+# rows of several gain modes, KIND/MODE each: every slot's held output against its gain, and
+# the tester's gain from each offset row and the gain row after it in the same mode
+proc modes {file kinds} {
+    global mode_gains full_scale
+    set table [read_table [run_file $file]]
+    set times [column $table time]
+    set found [slot_rows $table [threshold $table]]
+    set errors [mode_errors $found $kinds $mode_gains $full_scale]
+    foreach row $found descriptor $kinds row_errors $errors {
+        foreach out [dict get $row outs] reset [dict get $row resets] error $row_errors {
+            puts [format "row %-12s signal %.4f V reset %.4f V out %.4f V error %.3f %%" $descriptor \
+                [dict get $row signal] $reset $out $error]
+            figure function_error_pct $error
+        }
+    }
+
+    set pairs 0
+    foreach first [lrange $found 0 end-1] second [lrange $found 1 end] \
+            first_kind [lrange $kinds 0 end-1] second_kind [lrange $kinds 1 end] {
+        lassign [split $first_kind /] kind mode
+        if {$kind ne "offset" || $second_kind ne "gain/$mode"} {
+            continue
+        }
+        set held [dict get $first held]
+        set vtlo [value_at $times [column $table vtlo] $held]
+        set vthi [value_at $times [column $table vthi] $held]
+        foreach v0 [dict get $first outs] v1 [dict get $second outs] nominal [dict get $mode_gains $mode] {
+            if {$v0 eq {} || $v1 eq {}} {
+                error "offset and gain rows of $mode hold different numbers of slots"
+            }
+            set result [gain_offset $v0 $v1 $vtlo $vthi [dict get $first vref] $nominal]
+            puts [format "tester %-4s gain %.4f offset %.3f mV" $mode [dict get $result gain] \
+                [expr {1e3 * [dict get $result offset]}]]
+            figure tester_gain_error_pct [dict get $result gain_error_pct]
+            incr pairs
+        }
+    }
+    if {[llength [lsearch -all -glob $kinds offset/*]] > 0 && $pairs == 0} {
+        error "no offset row followed by a gain row of its mode"
+    }
+}
+
 # a sun row must hold its output at full scale, and the dark row after it must read
 # as the first dark row did
 proc eclipse {file kinds} {
@@ -202,11 +252,13 @@ proc wake {} {
     figure startup_us [expr {1e6 * $startup}]
 }
 
-# sampled noise at the column input, from the three spectra of the noise deck: the column
-# is sampled twice, the OTA's reset and amplify phases share their slow noise, which the
-# offset storage removes. S1's own thermal noise in the reset phase is the sampled kT/C,
-# so it is taken out of the reset spectrum and counted once, by the kT/C formula with the
-# nominal capacitors; the summing-node charge uses a 25 fF parasitic estimate
+# sampled noise at the column input, from the spectra of the noise deck: the column is
+# sampled twice, the OTA's reset and amplify phases share their slow noise, which the offset
+# storage removes. S1's own thermal noise in the reset phase is the sampled kT/C, so it is
+# taken out of the reset spectrum and counted once, by the kT/C formula with the nominal
+# capacitors; the summing-node charge uses a 25 fF parasitic estimate. Low gain and dual
+# mode have Cf2 at vref through the reset phase; dual mode samples its high gain with Cf2's
+# plate open, which keeps the kT/C frozen on that plate.
 proc noise {} {
     global env sample_period
     if {![info exists env(SIGNOFF_TEMP)]} {
@@ -215,9 +267,13 @@ proc noise {} {
     set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
     set cin 400e-15
     set cf 100e-15
-    set csum [expr {$cin + $cf + 25e-15}]
+    set cf2 150e-15
+    set parasitic 25e-15
 
-    foreach {name file weight} {reset noise_reset.dat 2 column noise_column.dat 4 amplify noise_amplify.dat 2} {
+    foreach {name file weight} {
+        reset noise_reset.dat 2 reset_low noise_reset_low.dat 2 column noise_column.dat 4
+        amplify noise_amplify.dat 2 amplify_low noise_amplify_low.dat 2
+    } {
         set table [read_table [run_file $file]]
         set spectrum($name) $table
         set power($name) [sampled_power [column $table frequency] [column $table onoise_spectrum] \
@@ -230,18 +286,36 @@ proc noise {} {
     if {[llength $switches] == 0} {
         error "no pfet from sum to out with its gate on p1e_b in plucol_sc"
     }
-    set s1_parts {}
-    foreach name $switches {
-        lappend s1_parts [noise_part [run_file noise_reset_parts.txt] xsc_a.$name]
+    foreach {phase instance parts_file} {high xsc_a noise_reset_parts.txt low xsc_e noise_reset_low_parts.txt} {
+        set s1_parts {}
+        foreach name $switches {
+            lappend s1_parts [noise_part [run_file $parts_file] $instance.$name]
+        }
+        set s1($phase) [quadrature $s1_parts]
     }
-    set s1 [quadrature $s1_parts]
-    figure s1_noise_v $s1
-    set parts [read_noise $power(reset) $s1 $power(column) $power(amplify) $kelvin $cin $cf $csum]
-    foreach name {ktc reset column amplify} {
-        figure noise_${name}_uv [expr {1e6 * [dict get $parts $name]}]
-    }
+    figure s1_noise_v $s1(high)
+    figure s1_noise_low_v $s1(low)
+
+    set stored_high [expr {$cin + $cf}]
+    set stored_low [expr {$cin + $cf + $cf2}]
+    set modes [dict create \
+        high [mode_read_noise $power(reset) $s1(high) $power(column) $power(amplify) $kelvin $cin \
+            $stored_high $cf [expr {$stored_high + $parasitic}] 0] \
+        low [mode_read_noise $power(reset_low) $s1(low) $power(column) $power(amplify_low) $kelvin $cin \
+            $stored_low [expr {$cf + $cf2}] [expr {$stored_low + $parasitic}] 0] \
+        dual [mode_read_noise $power(reset_low) $s1(low) $power(column) $power(amplify) $kelvin $cin \
+            $stored_low $cf [expr {$stored_low + $parasitic}] $cf2]]
     puts "read noise is an estimate from .noise and the sampled kT/C, not a transient noise run"
-    figure read_noise_uv [expr {1e6 * [dict get $parts total]}]
+    foreach name {ktc reset column amplify} {
+        figure noise_${name}_uv [expr {1e6 * [dict get $modes high $name]}]
+    }
+    figure read_noise_uv [expr {1e6 * [dict get $modes high total]}]
+    foreach mode {low dual} {
+        foreach name {ktc reset column amplify plate} {
+            figure noise_${mode}_${name}_uv [expr {1e6 * [dict get $modes $mode $name]}]
+        }
+        figure read_noise_${mode}_uv [expr {1e6 * [dict get $modes $mode total]}]
+    }
 
     # pixel reset noise of the read with the reset on: the release freezes the photodiode's
     # whole band into the next signal level, and the held reset level adds what passes the
@@ -264,16 +338,26 @@ proc noise {} {
 
 set command [lindex $argv 0]
 switch -- $command {
-    testlevel {testlevel}
+    testlevel {
+        lassign [lrange $argv 1 end] file nominal
+        if {$file eq {}} {
+            set file testlevel.dat
+        }
+        if {$nominal eq {}} {
+            set nominal $nominal_gain
+        }
+        testlevel $file $nominal
+    }
     core {core}
     column {strip}
     function {function [lindex $argv 1] [lrange $argv 2 end]}
+    modes {modes [lindex $argv 1] [lrange $argv 2 end]}
     eclipse {eclipse [lindex $argv 1] [lrange $argv 2 end]}
     linearity {linearity}
     wake {wake}
     noise {noise}
     default {
-        puts stderr "usage: post.tcl testlevel|core|column|function FILE KINDS|eclipse FILE KINDS|linearity|wake|noise"
+        puts stderr "usage: post.tcl testlevel ?FILE GAIN?|core|column|function FILE KINDS|modes FILE KIND/MODE...|eclipse FILE KINDS|linearity|wake|noise"
         exit 2
     }
 }

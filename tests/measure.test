@@ -338,6 +338,96 @@ tcltest::test readnoise-4 {a garbled part fails} -body {
     read_noise 1e-8 x 0 0 300 400e-15 100e-15 525e-15
 } -returnCodes error -match glob -result {*not a positive number*}
 
+tcltest::test modenoise-1 {low gain stores 650 fF: kT/C at 300 K is 129.7 uV, no floating plate} -body {
+    set parts [mode_read_noise 0 0 0 0 300 400e-15 650e-15 250e-15 675e-15 0]
+    list [near [dict get $parts ktc] 129.7e-6 0.1e-6] [dict get $parts plate]
+} -result {1 0.0}
+
+tcltest::test modenoise-2 {a 150 fF plate left open against 525 fF adds 54.96 uV at 300 K} -body {
+    set parts [mode_read_noise 0 0 0 0 300 400e-15 650e-15 100e-15 675e-15 150e-15]
+    list [near [dict get $parts plate] 54.96e-6 0.05e-6] [near [dict get $parts total] 140.9e-6 0.1e-6]
+} -result {1 1}
+
+tcltest::test modenoise-3 {amplify-phase noise is referred through the feedback capacitance} -body {
+    set low [mode_read_noise 0 0 0 16e-8 300 400e-15 650e-15 250e-15 675e-15 0]
+    set high [mode_read_noise 0 0 0 16e-8 300 400e-15 500e-15 100e-15 525e-15 0]
+    list [near [dict get $low amplify] 2.5e-4 1e-12] [near [dict get $high amplify] 1e-4 1e-12]
+} -result {1 1}
+
+tcltest::test modenoise-4 {capacitors out of order fail} -body {
+    list [catch {mode_read_noise 0 0 0 0 300 400e-15 300e-15 100e-15 525e-15 0}] \
+        [catch {mode_read_noise 0 0 0 0 300 400e-15 650e-15 100e-15 150e-15 150e-15}] \
+        [catch {mode_read_noise 0 0 0 0 300 400e-15 650e-15 100e-15 675e-15 x}]
+} -result {1 1 1}
+
+# rows of several gain modes
+
+proc slot_table {} {
+    # a dual row: signal sampled at 1 us, high gain held before the strobe at 3 us, low gain
+    # before the strobe at 5 us, where p2 falls; then a one-slot row whose strobe falls with p2
+    dict create time {0 1e-6 2e-6 2.9e-6 3e-6 4e-6 4.9e-6 5e-6 6e-6 7e-6 7.9e-6 8e-6 9e-6} \
+        p1e {1.8 0 0 0 0 0 0 1.8 0 0 0 0 0} \
+        p2 {0 0 1.8 1.8 1.8 1.8 1.8 0 0 1.8 1.8 0 0} \
+        strobe {0 0 0 1.8 0 0 1.8 0 0 0 1.8 0 0} \
+        col {0.9 0.9 1.0 1.0 1.0 1.0 1.0 1.0 1.0 1.1 1.1 1.1 1.1} \
+        out {1.2 1.2 0.9 0.8 0.8 1.0 1.04 1.04 1.2 1.1 1.04 1.04 1.04} \
+        vref {1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2 1.2}
+}
+
+tcltest::test slots-1 {a dual row holds two slots in order, a plain row one} -body {
+    set found [slot_rows [slot_table] 0.9 0.05e-6]
+    lmap row $found {
+        lmap out [dict get $row outs] {format %.3f $out}
+    }
+} -result {{0.800 1.040} 1.040}
+
+tcltest::test slots-2 {no strobe column fails} -body {
+    set table [slot_table]
+    dict unset table strobe
+    slot_rows $table 0.9
+} -returnCodes error -match glob -result {*strobe*}
+
+proc slot_row {signal reset outs} {
+    dict create signal $signal reset $reset vref 1.2 outs $outs resets [lrepeat [llength $outs] $reset]
+}
+
+set mode_gains {high 4.0 low 1.6 dual {4.0 1.6}}
+
+tcltest::test modes-1 {ideal rows of every mode score zero} -body {
+    set rows [list [slot_row 0.9 1.0 {0.8 1.04}] [slot_row 0.9 1.0 1.04] [slot_row 0.9 1.0 0.8]]
+    lmap errors [mode_errors $rows {half/dual half/low half/high} $mode_gains 0.8] {
+        lmap error $errors {near $error 0 1e-9}
+    }
+} -result {{1 1} 1 1}
+
+tcltest::test modes-2 {a low-gain row read at high gain is 30 % off} -body {
+    near [lindex [mode_errors [list [slot_row 0.9 1.0 0.8]] {half/low} $mode_gains 0.8] 0 0] 30.0 1e-9
+} -result 1
+
+tcltest::test modes-3 {dual slots in the wrong order are caught in both} -body {
+    lmap error [lindex [mode_errors [list [slot_row 0.9 1.0 {1.04 0.8}]] {half/dual} $mode_gains 0.8] 0] {
+        near $error 30.0 1e-9
+    }
+} -result {1 1}
+
+tcltest::test modes-4 {a row with the wrong number of slots scores 100} -body {
+    mode_errors [list [slot_row 0.9 1.0 0.8] [slot_row 0.9 1.0 {0.8 1.04}]] {half/dual half/low} $mode_gains 0.8
+} -result {{100.0 100.0} 100.0}
+
+tcltest::test modes-5 {a bright row clips the high gain and reads true at low gain} -body {
+    set clipped [mode_errors [list [slot_row 0.6 1.0 {0.35 0.56}]] {bright/dual} $mode_gains 0.8]
+    set high [mode_errors [list [slot_row 0.6 1.0 {0.5 0.56}]] {bright/dual} $mode_gains 0.8]
+    list [lmap error [lindex $clipped 0] {near $error 0 1e-9}] [near [lindex $high 0 0] 12.5 1e-9]
+} -result {{1 1} 1}
+
+tcltest::test modes-6 {an unknown mode fails} -body {
+    mode_errors [list [slot_row 0.9 1.0 0.8]] {half/medium} $mode_gains 0.8
+} -returnCodes error -match glob -result {*unknown gain mode*}
+
+tcltest::test modes-7 {a bright row that steps the column only 0.25 V scores 100} -body {
+    mode_errors [list [slot_row 0.75 1.0 {0.35 0.8}]] {bright/dual} $mode_gains 0.8
+} -result {{100.0 100.0}}
+
 tcltest::test function-7 {a full-scale row of 0.21 V at its ideal output scores zero} -body {
     near [lindex [function_errors [list [row 0.79 1.0 0.36]] {full} 4 0.8] 0] 0 1e-9
 } -result 1
