@@ -20,7 +20,7 @@ vcol col_source 0 pwl(0 0.7 2.5u 0.7 2.501u 0.9)
 rcol col_source col 5k
 ccol col 0 1.5p
 
-xcore vdd vss col out vref p1e p1 p2 vbn vbnc vbp vbpc plucol_core
+xcore vdd vss col out vref p1e p1 p2 vss vss vbn vbnc vbp vbpc plucol_core
 cadc out 0 2p
 
 .tran 1n 4.5u

@@ -28,7 +28,7 @@ ccol col 0 1.5p
 
 xseq vdd vss clk en test sel load rst_b p1e p1 p2 tlo thi plucol_seq_x
 xbias vdd vss ibias en vbn vbnc vbp vbpc plucol_bias
-xcore vdd vss col out vref p1e p1 p2 vbn vbnc vbp vbpc plucol_core
+xcore vdd vss col out vref p1e p1 p2 vss vss vbn vbnc vbp vbpc plucol_core
 cadc out 0 2p
 
 .tran 2n 31.8u

@@ -13,13 +13,15 @@ vline_load load 0 dc {vdd} ac 0
 vline_p1e p1e 0 dc {vdd} ac 0
 vline_p1 p1 0 dc {vdd} ac 0
 vline_p2 p2 0 dc 0 ac 0
+vline_p1l p1l 0 dc {vdd} ac 0
+vline_p2l p2l 0 dc 0 ac 0
 vline_tlo tlo 0 dc 0 ac 0
 vline_thi thi 0 dc 0 ac 0
 
 vcol col 0 1.0
 cadc out 0 2p
 
-xcolumn vdd vss ibias en vref vtlo vthi tlo thi load p1e p1 p2 col out plucol_column
+xcolumn vdd vss ibias en vref vtlo vthi tlo thi load p1e p1 p2 p1l p2l col out plucol_column
 
 .control
 option numdgt=7
@@ -32,7 +34,7 @@ foreach name vref vtlo vthi
 end
 
 * the sequencer lines also under one name, for the row on the worst of them
-foreach name en load p1e p1 p2 tlo thi
+foreach name en load p1e p1 p2 p1l p2l tlo thi
   alter vline_$name acmag = 1
   ac lin 1 1meg 1meg
   let c = -1e15 * imag(i(vline_$name)) / (2 * pi * 1e6)

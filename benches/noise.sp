@@ -12,7 +12,7 @@ vlow low 0 0
 ibias_a vdd ibias_a 5u
 xbias_a vdd vss ibias_a high vbn_a vbnc_a vbp_a vbpc_a plucol_bias
 xota_a vdd vss vref sum_a out_a vbn_a vbnc_a vbp_a vbpc_a plucol_ota
-xsc_a vdd vss col_a sum_a out_a vref high high low plucol_sc
+xsc_a vdd vss col_a sum_a out_a vref high high low low low plucol_sc
 vcol_a col_a 0 dc 0.9 ac 1
 cadc_a out_a 0 2p
 
@@ -28,7 +28,7 @@ ccol_b col_b 0 1.5p
 ibias_c vdd ibias_c 5u
 xbias_c vdd vss ibias_c high vbn_c vbnc_c vbp_c vbpc_c plucol_bias
 xota_c vdd vss vref sum_c out_c vbn_c vbnc_c vbp_c vbpc_c plucol_ota
-xsc_c vdd vss col_c sum_c out_c vref low low high plucol_sc
+xsc_c vdd vss col_c sum_c out_c vref low low high low low plucol_sc
 vcol_c col_c 0 dc 0.9 ac 1
 cadc_c out_c 0 2p
 rdc_c sum_c out_c 100g

@@ -16,7 +16,7 @@ rp2 p2_source p2 1k
 xota vdd vss vref sum amp vbn vbnc vbp vbpc plucol_ota
 vprobe amp out dc 0 ac 1
 iprobe 0 out dc 0 ac 0
-xsc vdd vss col sum out vref p1e p1 p2 plucol_sc
+xsc vdd vss col sum out vref p1e p1 p2 vss vss plucol_sc
 cadc out 0 2p
 
 * amplify phase only: the summing node floats, so a 1 GOhm path sets its level,

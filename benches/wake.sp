@@ -20,7 +20,7 @@ rcol col_source col 10k
 ccol col 0 1.5p
 
 xbias vdd vss ibias en vbn vbnc vbp vbpc plucol_bias
-xcore vdd vss col out vref p1e p1 p2 vbn vbnc vbp vbpc plucol_core
+xcore vdd vss col out vref p1e p1 p2 vss vss vbn vbnc vbp vbpc plucol_core
 xload vdd vss col vbn vbnc load plucol_colload
 cadc out 0 2p
 

@@ -30,6 +30,6 @@ csel sel vss 5f
 crst rst_b vss 5f
 
 xpixel vdd vss rst_b sel pd col plucol_pixel
-xcolumn vdd vss ibias en vref vtlo vthi tlo thi load p1e p1 p2 col out plucol_column
+xcolumn vdd vss ibias en vref vtlo vthi tlo thi load p1e p1 p2 vss vss col out plucol_column
 
 .ends plucol_channel

@@ -12,10 +12,12 @@ C {devices/ipin.sym} -500 -180 0 0 {name=p5 lab=vref}
 C {devices/ipin.sym} -500 -150 0 0 {name=p6 lab=p1e}
 C {devices/ipin.sym} -500 -120 0 0 {name=p7 lab=p1}
 C {devices/ipin.sym} -500 -90 0 0 {name=p8 lab=p2}
-C {devices/ipin.sym} -500 -60 0 0 {name=p9 lab=vbn}
-C {devices/ipin.sym} -500 -30 0 0 {name=p10 lab=vbnc}
-C {devices/ipin.sym} -500 0 0 0 {name=p11 lab=vbp}
-C {devices/ipin.sym} -500 30 0 0 {name=p12 lab=vbpc}
+C {devices/ipin.sym} -500 -60 0 0 {name=p9 lab=p1l}
+C {devices/ipin.sym} -500 -30 0 0 {name=p10 lab=p2l}
+C {devices/ipin.sym} -500 0 0 0 {name=p11 lab=vbn}
+C {devices/ipin.sym} -500 30 0 0 {name=p12 lab=vbnc}
+C {devices/ipin.sym} -500 60 0 0 {name=p13 lab=vbp}
+C {devices/ipin.sym} -500 90 0 0 {name=p14 lab=vbpc}
 C {plucol_ota.sym} 300 -100 0 0 {name=xota}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 220 -150 0 0 {name=l2 lab=vss}
@@ -36,3 +38,5 @@ C {devices/lab_pin.sym} -80 -100 0 0 {name=l15 lab=vref}
 C {devices/lab_pin.sym} -80 -80 0 0 {name=l16 lab=p1e}
 C {devices/lab_pin.sym} -80 -60 0 0 {name=l17 lab=p1}
 C {devices/lab_pin.sym} -80 -40 0 0 {name=l18 lab=p2}
+C {devices/lab_pin.sym} 80 -80 0 0 {name=l19 lab=p1l}
+C {devices/lab_pin.sym} 80 -60 0 0 {name=l20 lab=p2l}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -80 60 -80 {}
-L 4 60 -80 60 80 {}
-L 4 60 80 -60 80 {}
-L 4 -60 80 -60 -80 {}
+L 4 60 -80 60 120 {}
+L 4 60 120 -60 120 {}
+L 4 -60 120 -60 -80 {}
 L 7 -80 -60 -60 -60 {}
 L 7 -80 -40 -60 -40 {}
 L 7 -80 -20 -60 -20 {}
@@ -19,6 +19,8 @@ L 7 -80 0 -60 0 {}
 L 7 -80 20 -60 20 {}
 L 7 -80 40 -60 40 {}
 L 7 -80 60 -60 60 {}
+L 7 -80 80 -60 80 {}
+L 7 -80 100 -60 100 {}
 L 7 60 0 80 0 {}
 L 7 60 20 80 20 {}
 L 7 60 40 80 40 {}
@@ -31,11 +33,13 @@ B 5 -82.5 -2.5 -77.5 2.5 {name=vref dir=in}
 B 5 -82.5 17.5 -77.5 22.5 {name=p1e dir=in}
 B 5 -82.5 37.5 -77.5 42.5 {name=p1 dir=in}
 B 5 -82.5 57.5 -77.5 62.5 {name=p2 dir=in}
+B 5 -82.5 77.5 -77.5 82.5 {name=p1l dir=in}
+B 5 -82.5 97.5 -77.5 102.5 {name=p2l dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=vbn dir=in}
 B 5 77.5 17.5 82.5 22.5 {name=vbnc dir=in}
 B 5 77.5 37.5 82.5 42.5 {name=vbp dir=in}
 B 5 77.5 57.5 82.5 62.5 {name=vbpc dir=in}
-T {@symname} -50 65 0 0 0.2 0.2 {}
+T {@symname} -50 105 0 0 0.2 0.2 {}
 T {@name} -50 -95 0 0 0.2 0.2 {}
 T {vdd} -55 -65 0 0 0.15 0.15 {}
 T {vss} -55 -45 0 0 0.15 0.15 {}
@@ -45,6 +49,8 @@ T {vref} -55 -5 0 0 0.15 0.15 {}
 T {p1e} -55 15 0 0 0.15 0.15 {}
 T {p1} -55 35 0 0 0.15 0.15 {}
 T {p2} -55 55 0 0 0.15 0.15 {}
+T {p1l} -55 75 0 0 0.15 0.15 {}
+T {p2l} -55 95 0 0 0.15 0.15 {}
 T {vbn} 55 -5 0 1 0.15 0.15 {}
 T {vbnc} 55 15 0 1 0.15 0.15 {}
 T {vbp} 55 35 0 1 0.15 0.15 {}

@@ -15,7 +15,7 @@ T {the plate sits at vref in P1, where the pfet carries it, W 4 so less of its n
 T {lvt pair to out, because standard devices leave a 300 kOhm gap near 0.9 V at ss 1.62 V -20 C} 0 -180 0 0 0.2 0.2 {}
 T {unit 50 fF, (W + 0.15 um)^2 at 2 fF/um^2, c0 is the capm top plate} 650 -400 0 0 0.2 0.2 {}
 T {eight Cin units and two Cf units, so Cin/Cf is 4 exactly} 650 -380 0 0 0.2 0.2 {}
-T {three units kept for the low-gain feedback capacitor Cf2, tied as dummies for now, and the end dummies of the 2 x 9 array} 650 -20 0 0 0.2 0.2 {}
+T {three units of Cf2 on plate2, so Cin/(Cf + Cf2) is 1.6 exactly, and the end dummies of the 2 x 9 array} 650 -20 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -900 -500 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -900 -470 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -900 -440 0 0 {name=p3 lab=col}
@@ -25,6 +25,8 @@ C {devices/ipin.sym} -900 -350 0 0 {name=p6 lab=vref}
 C {devices/ipin.sym} -900 -320 0 0 {name=p7 lab=p1e}
 C {devices/ipin.sym} -900 -290 0 0 {name=p8 lab=p1}
 C {devices/ipin.sym} -900 -260 0 0 {name=p9 lab=p2}
+C {devices/ipin.sym} -900 -230 0 0 {name=p10 lab=p1l}
+C {devices/ipin.sym} -900 -200 0 0 {name=p11 lab=p2l}
 C {sky130_fd_pr/pfet_01v8.sym} -700 -120 0 0 {name=Mp1e1p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -680 -150 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -720 -120 0 0 {name=l2 lab=p1e}
@@ -175,14 +177,77 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1010 -200 0 0 {name=Cin8 model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 1010 -230 0 0 {name=l308 lab=sum}
 C {devices/lab_pin.sym} 1010 -170 0 0 {name=l309 lab=col}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1130 -100 0 0 {name=Cf2a model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1130 -130 0 0 {name=l310 lab=vss}
-C {devices/lab_pin.sym} 1130 -70 0 0 {name=l311 lab=vss}
+C {devices/lab_pin.sym} 1130 -130 0 0 {name=l310 lab=sum}
+C {devices/lab_pin.sym} 1130 -70 0 0 {name=l311 lab=plate2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -100 0 0 {name=Cf2b model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1250 -130 0 0 {name=l312 lab=vss}
-C {devices/lab_pin.sym} 1250 -70 0 0 {name=l313 lab=vss}
+C {devices/lab_pin.sym} 1250 -130 0 0 {name=l312 lab=sum}
+C {devices/lab_pin.sym} 1250 -70 0 0 {name=l313 lab=plate2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1370 -100 0 0 {name=Cf2c model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1370 -130 0 0 {name=l314 lab=vss}
-C {devices/lab_pin.sym} 1370 -70 0 0 {name=l315 lab=vss}
+C {devices/lab_pin.sym} 1370 -130 0 0 {name=l314 lab=sum}
+C {devices/lab_pin.sym} 1370 -70 0 0 {name=l315 lab=plate2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1490 -100 0 0 {name=Cdummy5 model=cap_mim_m3_1 W=4.85 L=4.85 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1490 -130 0 0 {name=l316 lab=vss}
 C {devices/lab_pin.sym} 1490 -70 0 0 {name=l317 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -400 180 0 0 {name=Mp1l1p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 150 0 0 {name=l400 lab=vdd}
+C {devices/lab_pin.sym} -420 180 0 0 {name=l401 lab=p1l}
+C {devices/lab_pin.sym} -380 210 0 0 {name=l402 lab=p1l_b}
+C {devices/lab_pin.sym} -380 180 0 0 {name=l403 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -400 280 0 0 {name=Mp1l1n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -380 250 0 0 {name=l404 lab=p1l_b}
+C {devices/lab_pin.sym} -420 280 0 0 {name=l405 lab=p1l}
+C {devices/lab_pin.sym} -380 310 0 0 {name=l406 lab=vss}
+C {devices/lab_pin.sym} -380 280 0 0 {name=l407 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -270 180 0 0 {name=Mp1l2p L=0.15 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -250 150 0 0 {name=l408 lab=vdd}
+C {devices/lab_pin.sym} -290 180 0 0 {name=l409 lab=p1l_b}
+C {devices/lab_pin.sym} -250 210 0 0 {name=l410 lab=p1l_buf}
+C {devices/lab_pin.sym} -250 180 0 0 {name=l411 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -270 280 0 0 {name=Mp1l2n L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -250 250 0 0 {name=l412 lab=p1l_buf}
+C {devices/lab_pin.sym} -290 280 0 0 {name=l413 lab=p1l_b}
+C {devices/lab_pin.sym} -250 310 0 0 {name=l414 lab=vss}
+C {devices/lab_pin.sym} -250 280 0 0 {name=l415 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -100 180 0 0 {name=Mp2l1p L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 150 0 0 {name=l416 lab=vdd}
+C {devices/lab_pin.sym} -120 180 0 0 {name=l417 lab=p2l}
+C {devices/lab_pin.sym} -80 210 0 0 {name=l418 lab=p2l_b}
+C {devices/lab_pin.sym} -80 180 0 0 {name=l419 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -100 280 0 0 {name=Mp2l1n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -80 250 0 0 {name=l420 lab=p2l_b}
+C {devices/lab_pin.sym} -120 280 0 0 {name=l421 lab=p2l}
+C {devices/lab_pin.sym} -80 310 0 0 {name=l422 lab=vss}
+C {devices/lab_pin.sym} -80 280 0 0 {name=l423 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 30 180 0 0 {name=Mp2l2p L=0.15 W=2 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 50 150 0 0 {name=l424 lab=vdd}
+C {devices/lab_pin.sym} 10 180 0 0 {name=l425 lab=p2l_b}
+C {devices/lab_pin.sym} 50 210 0 0 {name=l426 lab=p2l_buf}
+C {devices/lab_pin.sym} 50 180 0 0 {name=l427 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 30 280 0 0 {name=Mp2l2n L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 50 250 0 0 {name=l428 lab=p2l_buf}
+C {devices/lab_pin.sym} 10 280 0 0 {name=l429 lab=p2l_b}
+C {devices/lab_pin.sym} 50 310 0 0 {name=l430 lab=vss}
+C {devices/lab_pin.sym} 50 280 0 0 {name=l431 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 150 180 0 0 {name=Mref2n L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 170 150 0 0 {name=l432 lab=plate2}
+C {devices/lab_pin.sym} 130 180 0 0 {name=l433 lab=p1l_buf}
+C {devices/lab_pin.sym} 170 210 0 0 {name=l434 lab=vref}
+C {devices/lab_pin.sym} 170 180 0 0 {name=l435 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 180 0 0 {name=Mref2p L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 150 0 0 {name=l436 lab=vref}
+C {devices/lab_pin.sym} 280 180 0 0 {name=l437 lab=p1l_b}
+C {devices/lab_pin.sym} 320 210 0 0 {name=l438 lab=plate2}
+C {devices/lab_pin.sym} 320 180 0 0 {name=l439 lab=vdd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 180 0 0 {name=Mout2n L=0.15 W=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 470 150 0 0 {name=l440 lab=plate2}
+C {devices/lab_pin.sym} 430 180 0 0 {name=l441 lab=p2l_buf}
+C {devices/lab_pin.sym} 470 210 0 0 {name=l442 lab=out}
+C {devices/lab_pin.sym} 470 180 0 0 {name=l443 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 180 0 0 {name=Mout2p L=0.35 W=4 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 150 0 0 {name=l444 lab=out}
+C {devices/lab_pin.sym} 580 180 0 0 {name=l445 lab=p2l_b}
+C {devices/lab_pin.sym} 620 210 0 0 {name=l446 lab=plate2}
+C {devices/lab_pin.sym} 620 180 0 0 {name=l447 lab=vdd}
+T {p1l and p2l enter through their own minimum inverters, like p1 and p2, so each line keeps a few fF a column} -400 80 0 0 0.2 0.2 {}
+T {plate2 switches sized as the Cf plate switches, which it follows at the same levels; their time constant into 150 fF is under 1 ns} 150 100 0 0 0.2 0.2 {}
+T {both low in high-gain rows, so plate2 floats and high gain keeps its feedback factor and noise} 150 120 0 0 0.2 0.2 {}
