@@ -8,6 +8,7 @@ plucol column strip from enable: offset, gain, dark, full-scale and offset rows
 .include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
+.include benches/include/high_gain.inc
 
 * rows 0 and 1 test, 2 and 3 pixel rows, 4 the first offset row after a pixel row; test is
 * sampled at each row's start

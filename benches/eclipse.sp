@@ -8,6 +8,7 @@ plucol sun on the pixel, light on through whole rows at 6 nA and 600 nA, each fo
 .include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
+.include benches/include/high_gain.inc
 
 vtest test_source 0 0
 rtest test_source test 1k

@@ -8,6 +8,7 @@ plucol whole channel frame from enable, pixel and test rows mixed
 .include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
+.include benches/include/high_gain.inc
 
 * rows: 0 dark, 1 and 2 lit, 3 to 5 test, 6 lit, 7 test; test is sampled at each row's start
 vtest test_source 0 pwl(0 0 {t_row0 + 2.5*row} 0 {t_row0 + 2.5*row + 1n} {vdd}

@@ -43,6 +43,23 @@ xpixel_d vdd vss rst_d high pd_d col_d plucol_pixel
 xload_d vdd vss col_d vbn_d vbnc_d high plucol_colload
 ccol_d col_d 0 1.5p
 
+* low gain and dual mode, reset phase: Cf2 at vref beside Cf
+ibias_e vdd ibias_e 5u
+xbias_e vdd vss ibias_e high vbn_e vbnc_e vbp_e vbpc_e plucol_bias
+xota_e vdd vss vref sum_e out_e vbn_e vbnc_e vbp_e vbpc_e plucol_ota
+xsc_e vdd vss col_e sum_e out_e vref high high low high low plucol_sc
+vcol_e col_e 0 dc 0.9 ac 1
+cadc_e out_e 0 2p
+
+* low gain, amplify phase: Cf and Cf2 across the OTA
+ibias_f vdd ibias_f 5u
+xbias_f vdd vss ibias_f high vbn_f vbnc_f vbp_f vbpc_f plucol_bias
+xota_f vdd vss vref sum_f out_f vbn_f vbnc_f vbp_f vbpc_f plucol_ota
+xsc_f vdd vss col_f sum_f out_f vref low low high low high plucol_sc
+vcol_f col_f 0 dc 0.9 ac 1
+cadc_f out_f 0 2p
+rdc_f sum_f out_f 100g
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -63,5 +80,12 @@ wrdata noise_release.dat onoise_spectrum
 noise v(col_d) vrst_d dec 40 100 1g
 setplot noise9
 wrdata noise_reset_on.dat onoise_spectrum
+noise v(sum_e) vcol_e dec 40 100 1g 1
+print all > noise_reset_low_parts.txt
+setplot noise11
+wrdata noise_reset_low.dat onoise_spectrum
+noise v(out_f) vcol_f dec 40 100 1g
+setplot noise13
+wrdata noise_amplify_low.dat onoise_spectrum
 .endc
 .end

@@ -8,6 +8,7 @@ plucol whole channel, one dark and one full-scale pixel row from enable
 .include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
+.include benches/include/high_gain.inc
 
 vtest test_source 0 0
 rtest test_source test 1k

@@ -1,6 +1,6 @@
 plucol OTA loop gain in the reset and amplify phases, S1 and the summing node inside the loop
 
-.param phase_reset=1 v_offset=0
+.param phase_reset=1 low_gain=0 v_offset=0
 
 .include benches/include/block_fixture.inc
 
@@ -11,12 +11,16 @@ vp1 p1_source 0 {vdd * phase_reset}
 rp1 p1_source p1 1k
 vp2 p2_source 0 {vdd * (1 - phase_reset)}
 rp2 p2_source p2 1k
+vp1l p1l_source 0 {vdd * phase_reset * low_gain}
+rp1l p1l_source p1l 1k
+vp2l p2l_source 0 {vdd * (1 - phase_reset) * low_gain}
+rp2l p2l_source p2l 1k
 
 * loop broken at the OTA output: series voltage and shunt current probes
 xota vdd vss vref sum amp vbn vbnc vbp vbpc plucol_ota
 vprobe amp out dc 0 ac 1
 iprobe 0 out dc 0 ac 0
-xsc vdd vss col sum out vref p1e p1 p2 vss vss plucol_sc
+xsc vdd vss col sum out vref p1e p1 p2 p1l p2l plucol_sc
 cadc out 0 2p
 
 * amplify phase only: the summing node floats, so a 1 GOhm path sets its level,
@@ -25,12 +29,24 @@ rdc sum dc_tap 1g
 vdc dc_tap out {v_offset}
 
 .control
+* high gain, then low gain with Cf2 at vref in the reset phase and across the OTA after it
 let run = 0
-foreach offset 0 0 0.4 0.8
-  if run = 0
+foreach offset 0 0 0.4 0.8 0 0 0.4 0.8
+  if run = 0 or run = 4
     alterparam phase_reset=1
   else
     alterparam phase_reset=0
+  end
+  if run < 4
+    alterparam low_gain=0
+    set reset_name = pm_reset_deg
+    set amplify_name = pm_amplify_deg
+    set gain_label = high
+  else
+    alterparam low_gain=1
+    set reset_name = pm_reset_low_deg
+    set amplify_name = pm_amplify_low_deg
+    set gain_label = low
   end
   alterparam v_offset=$offset
   reset
@@ -60,12 +76,12 @@ foreach offset 0 0 0.4 0.8
   end
   let pm = 180 + phase_at
   let dc_gain_db = loop_db[0]
-  if run = 0
-    echo "pm_reset_deg = $&pm"
-    echo "reset loop: crossover $&crossover Hz, gain at 10 kHz $&dc_gain_db dB"
+  if run = 0 or run = 4
+    echo "$reset_name = $&pm"
+    echo "reset loop, $gain_label gain, crossover $&crossover Hz, gain at 10 kHz $&dc_gain_db dB"
   else
-    echo "pm_amplify_deg = $&pm"
-    echo "amplify loop, output at vref - $offset V: crossover $&crossover Hz, gain at 10 kHz $&dc_gain_db dB"
+    echo "$amplify_name = $&pm"
+    echo "amplify loop, $gain_label gain, output at vref - $offset V: crossover $&crossover Hz, gain at 10 kHz $&dc_gain_db dB"
   end
   let run = run + 1
 end

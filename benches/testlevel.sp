@@ -7,6 +7,7 @@ plucol test mode, offset row then gain row through the injector
 .include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
+.include benches/include/high_gain.inc
 
 vtest test_source 0 {vdd}
 rtest test_source test 1k

@@ -1,9 +1,9 @@
 * plucol column readout channel, top level
 * the row sequencer is co-simulated logic (benches/include/plucol_seq.inc), the rest is transistors
 
-.subckt plucol_channel vdd vss ibias row_bias vref vtlo vthi clk en test col pd out
+.subckt plucol_channel vdd vss ibias row_bias vref vtlo vthi clk en test mode1 mode0 col pd out
 
-xseq vdd vss clk en test sel_logic load rst_logic p1e p1 p2 tlo thi plucol_seq_x
+xseq vdd vss clk en test mode1 mode0 sel_logic load rst_logic p1e p1 p2 p1l p2l tlo thi strobe plucol_seq_x
 
 * row driver, select and reset
 xseln1 sel_n sel_logic vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -30,6 +30,6 @@ csel sel vss 5f
 crst rst_b vss 5f
 
 xpixel vdd vss rst_b sel pd col plucol_pixel
-xcolumn vdd vss ibias en vref vtlo vthi tlo thi load p1e p1 p2 vss vss col out plucol_column
+xcolumn vdd vss ibias en vref vtlo vthi tlo thi load p1e p1 p2 p1l p2l col out plucol_column
 
 .ends plucol_channel

@@ -228,12 +228,12 @@ C {devices/lab_pin.sym} 50 250 0 0 {name=l428 lab=p2l_buf}
 C {devices/lab_pin.sym} 10 280 0 0 {name=l429 lab=p2l_b}
 C {devices/lab_pin.sym} 50 310 0 0 {name=l430 lab=vss}
 C {devices/lab_pin.sym} 50 280 0 0 {name=l431 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 150 180 0 0 {name=Mref2n L=0.15 W=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 180 0 0 {name=Mref2n L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 150 0 0 {name=l432 lab=plate2}
 C {devices/lab_pin.sym} 130 180 0 0 {name=l433 lab=p1l_buf}
 C {devices/lab_pin.sym} 170 210 0 0 {name=l434 lab=vref}
 C {devices/lab_pin.sym} 170 180 0 0 {name=l435 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 180 0 0 {name=Mref2p L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 180 0 0 {name=Mref2p L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 150 0 0 {name=l436 lab=vref}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l437 lab=p1l_b}
 C {devices/lab_pin.sym} 320 210 0 0 {name=l438 lab=plate2}
@@ -249,5 +249,6 @@ C {devices/lab_pin.sym} 580 180 0 0 {name=l445 lab=p2l_b}
 C {devices/lab_pin.sym} 620 210 0 0 {name=l446 lab=plate2}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l447 lab=vdd}
 T {p1l and p2l enter through their own minimum inverters, like p1 and p2, so each line keeps a few fF a column} -400 80 0 0 0.2 0.2 {}
-T {plate2 switches sized as the Cf plate switches, which it follows at the same levels; their time constant into 150 fF is under 1 ns} 150 100 0 0 0.2 0.2 {}
+T {vref switch of plate2 at minimum width, because in dual rows its charge stays on the open plate through the high-gain sample; 150 fF still settles in a few ns} 150 100 0 0 0.2 0.2 {}
+T {switch to out sized as Cf's, since it carries the low-gain feedback} 150 140 0 0 0.2 0.2 {}
 T {both low in high-gain rows, so plate2 floats and high gain keeps its feedback factor and noise} 150 120 0 0 0.2 0.2 {}

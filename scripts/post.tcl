@@ -228,9 +228,9 @@ proc eclipse {file kinds} {
     }
 }
 
-proc linearity {} {
+proc linearity {file} {
     global full_scale
-    set table [read_table [run_file linearity.dat]]
+    set table [read_table [run_file $file]]
     set found [rows $table [threshold $table]]
     if {[llength $found] < 5} {
         error "[llength $found] rows found, five or more needed"
@@ -353,11 +353,11 @@ switch -- $command {
     function {function [lindex $argv 1] [lrange $argv 2 end]}
     modes {modes [lindex $argv 1] [lrange $argv 2 end]}
     eclipse {eclipse [lindex $argv 1] [lrange $argv 2 end]}
-    linearity {linearity}
+    linearity {linearity [expr {[llength $argv] > 1 ? [lindex $argv 1] : "linearity.dat"}]}
     wake {wake}
     noise {noise}
     default {
-        puts stderr "usage: post.tcl testlevel ?FILE GAIN?|core|column|function FILE KINDS|modes FILE KIND/MODE...|eclipse FILE KINDS|linearity|wake|noise"
+        puts stderr "usage: post.tcl testlevel ?FILE GAIN?|core|column|function FILE KINDS|modes FILE KIND/MODE...|eclipse FILE KINDS|linearity ?FILE?|wake|noise"
         exit 2
     }
 }

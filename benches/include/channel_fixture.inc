@@ -12,4 +12,4 @@ cadc out 0 2p
 * row driver bias, a copy of the chip's row bias current
 irowbias row_bias 0 0.15u
 
-xchannel vdd vss ibias row_bias vref vtlo vthi clk en test col pd out plucol_channel
+xchannel vdd vss ibias row_bias vref vtlo vthi clk en test mode1 mode0 col pd out plucol_channel

@@ -7,6 +7,7 @@ plucol whole channel, two dark rows and a row with a known charge at the photodi
 .include cells/plucol_column.spice
 .include cells/plucol_channel.spice
 .include benches/include/channel_fixture.inc
+.include benches/include/high_gain.inc
 
 vtest test_source 0 0
 rtest test_source test 1k

@@ -1,0 +1,5 @@
+* gain mode held at low gain, code 01
+vmode1 mode1_source 0 0
+rmode1 mode1_source mode1 1k
+vmode0 mode0_source 0 {vdd}
+rmode0 mode0_source mode0 1k
