@@ -96,7 +96,7 @@ plots: build
 		$(foreach corner,$(PLOT_CORNERS),$(corner) $(PLOTS)/benches/spec/noise/$(corner)/post.log)
 	iverilog -g2012 -o $(PLOTS)/timing.vvp rtl/plucol_seq.sv doc/plots/timing_dump.sv
 	vvp -n $(PLOTS)/timing.vvp > $(PLOTS)/timing_dump.txt
-	tclsh scripts/plot_data.tcl timing $(PLOTS)/timing_dump.txt $(PLOTS)/data/timing.dat 1 3
+	tclsh scripts/plot_data.tcl timing $(PLOTS)/timing_dump.txt $(PLOTS)/data/timing.dat 1 5
 	for plot in linearity noise settling timing; do \
 		gnuplot -e "run='$(PLOT_RUN)'" doc/plots/$$plot.gp || exit 1; \
 	done

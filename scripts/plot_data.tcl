@@ -136,7 +136,7 @@ proc timing {dump out first count} {
     set handle [open $dump r]
     set lines [split [string trim [read $handle]] \n]
     close $handle
-    set names {cycle sel load rst_b p1e p1 p2 tlo thi}
+    set names {cycle sel load rst_b p1e p1 p2 p1l p2l tlo thi strobe}
     if {[lindex $lines 0] ne $names} {
         error "$dump does not start with the line: $names"
     }

@@ -124,11 +124,11 @@ tcltest::test plot-noise-5 {a missing log fails} -body {
 
 # rows of six cycles with p1e high in cycles 0 and 1; sel marks the row number's lowest bit
 proc plot_dump {name {bad ""}} {
-    set text "cycle sel load rst_b p1e p1 p2 tlo thi\n"
+    set text "cycle sel load rst_b p1e p1 p2 p1l p2l tlo thi strobe\n"
     for {set cycle 3} {$cycle < 27} {incr cycle} {
         set row [expr {$cycle / 6}]
         set p1e [expr {$cycle % 6 < 2}]
-        set line "$cycle [expr {$row % 2}] 0 1 $p1e 0 0 0 [expr {$cycle % 6 == 5}]"
+        set line "$cycle [expr {$row % 2}] 0 1 $p1e 0 0 0 0 0 0 [expr {$cycle % 6 == 5}]"
         if {$cycle == 14 && $bad ne ""} {
             set line [string replace $line end end $bad]
         }
@@ -142,7 +142,7 @@ tcltest::test plot-timing-1 {the kept rows start at their own p1e rise and end w
     lassign [plot_run timing [plot_path dump.txt] [plot_path timing.dat] 1 2] status
     set lines [plot_lines timing.dat]
     list $status [llength $lines] [lindex $lines 1] [lindex $lines 6] [lindex $lines 7] [lindex $lines end]
-} -result {0 14 {0 0 0 1 1 0 0 0 0} {5 0 0 1 0 0 0 0 1} {6 1 0 1 1 0 0 0 0} {12 1 0 1 0 0 0 0 1}}
+} -result {0 14 {0 0 0 1 1 0 0 0 0 0 0 0} {5 0 0 1 0 0 0 0 0 0 0 1} {6 1 0 1 1 0 0 0 0 0 0 0} {12 1 0 1 0 0 0 0 0 0 0 1}}
 
 tcltest::test plot-timing-2 {an unknown level fails} -body {
     plot_dump dump_x.txt x
@@ -155,9 +155,9 @@ tcltest::test plot-timing-3 {asking for more rows than the dump holds fails} -bo
 } -result {1 {4 row starts found, rows 1 to 3 and the start after them needed}}
 
 tcltest::test plot-timing-4 {a dump without its header fails} -body {
-    plot_write dump_bare.txt "3 0 0 1 1 0 0 0 0\n"
+    plot_write dump_bare.txt "3 0 0 1 1 0 0 0 0 0 0 0\n"
     plot_run timing [plot_path dump_bare.txt] [plot_path timing_bare.dat] 0 1
-} -match glob -result {1 {* does not start with the line: cycle sel load rst_b p1e p1 p2 tlo thi}}
+} -match glob -result {1 {* does not start with the line: cycle sel load rst_b p1e p1 p2 p1l p2l tlo thi strobe}}
 
 tcltest::test plot-histogram-1 {counts fall in equal bins and the greatest value in the last} -body {
     plot_write values.dat "# offset_uv\n3\n1\n2\n1\n1\n"
