@@ -67,7 +67,7 @@ foreach name {vtlo vthi tlo thi} {
     line_pin plucol_inject $name
 }
 line_pin plucol_colload load
-foreach name {p1e p1 p2} {
+foreach name {p1e p1 p2 p1l p2l} {
     line_pin plucol_core $name
 }
 pin col metal4 9.7 0 10.3 1.0

@@ -15,7 +15,7 @@ proc line_pin {name} {
 }
 pin vdd metal4 18.4 0 19.6 $height
 pin vss metal4 0.4 0 1.6 $height
-foreach name {en vref vtlo vthi tlo thi load p1e p1 p2} {
+foreach name {en vref vtlo vthi tlo thi load p1e p1 p2 p1l p2l} {
     line_pin $name
 }
 foreach {side offset} [list left 0.0 right $width] {

@@ -34,7 +34,7 @@ pin vdd metal4 18.4 0 19.6 $height
 pin vss metal4 0.4 0 1.6 $height
 pin col metal4 9.7 0 10.3 1.0
 pin out metal4 13.3 [expr {$height - 1.0}] 13.9 $height
-foreach port {vref p1e p1 p2} {
+foreach port {vref p1e p1 p2 p1l p2l} {
     set y [lindex [port_centre plucol_sc $port] 1]
     pin $port metal5 0 [expr {$y - 0.8}] $width [expr {$y + 0.8}]
 }

@@ -56,7 +56,8 @@ proc layer_stack {from to x y} {
 
 # outline
 set width 20.0
-set height 261.2
+set lift 11.6
+set height [expr {261.2 + $lift}]
 
 # supply straps and the column's met4 track, as the strip expects them
 rect metal4 0.4 0 1.6 $height
@@ -76,14 +77,14 @@ rect mimcc 1.18 [expr {$load_y1 + 0.08}] 1.55 [expr {$load_y2 - 0.08}]
 # col runs up its track over the load, then steps east, clear of the drops of the
 # control lines and 9 um from the vbnc pass-through, which took 21 fF from col at 0.3 um
 set col_x 13.6
-set col_bar_y 193.3
+set col_bar_y [expr {193.3 + $lift}]
 set col_step_y 176.8
 rect metal4 9.7 0 10.3 [expr {$col_step_y + 0.3}]
 rect metal4 9.7 [expr {$col_step_y - 0.3}] [expr {$col_x + 0.3}] [expr {$col_step_y + 0.3}]
 rect metal4 [expr {$col_x - 0.3}] [expr {$col_step_y - 0.3}] [expr {$col_x + 0.3}] [expr {$col_bar_y + 0.3}]
 
 # control and supply lines
-set line_y {vss 178.6 p2 181.8 p1 185.0 p1e 188.2 vref 191.4 vdd 194.6}
+set line_y {vss 178.6 p2 181.8 p1 185.0 p1e 188.2 vref 191.4 vdd 194.6 p1l 197.8 p2l 201.0}
 foreach {net y} $line_y {
     rect metal5 0 [expr {$y - 0.8}] $width [expr {$y + 0.8}]
     set line($net) $y
@@ -133,15 +134,15 @@ set column {1.95 4.15 6.35 8.55 10.75 12.95 15.15 17.35}
 # pfet w 0.84 or 2 with its gate on top, nfet w 0.42 or 1 with its gate below
 array set pfet_size {0.84 {1.19 0.6 0.24 0.445 0.675} 2 {1.77 1.18 0.82 1.025 1.255}}
 array set nfet_size {0.42 {0.955 0.055 0.365 0.445 0.215} 1 {1.245 0.345 0.655 0.735 0.505}}
-proc inverter {name x pfet_w nfet_w output_y {limited 0}} {
+proc inverter {band rail name x pfet_w nfet_w output_y {limited 0}} {
     lassign $::pfet_size($pfet_w) ring strip_low strip_high gate_low gate_high
-    set pfet_y [expr {$::band_y + $ring}]
+    set pfet_y [expr {$band + $ring}]
     device sky130_fd_pr__pfet_01v8 ${name}p $x $pfet_y w $pfet_w l 0.15 nf 1 m 1 guard 1 topc 1 botc 0 viagb 100
     set pfet_gate [expr {$pfet_y + $gate_low}]
     set pfet_strip_low [expr {$pfet_y - $strip_low}]
     set pfet_strip_high [expr {$pfet_y + $strip_high}]
     lassign $::nfet_size($nfet_w) ring strip_low strip_high gate_low gate_high
-    set nfet_y [expr {$::rail_y + 0.23 - $ring}]
+    set nfet_y [expr {$rail + 0.23 - $ring}]
     device sky130_fd_pr__nfet_01v8 ${name}n $x $nfet_y w $nfet_w l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viagt 100
     set nfet_gate [expr {$nfet_y - $gate_low}]
     set nfet_strip_low [expr {$nfet_y - $strip_low}]
@@ -156,23 +157,23 @@ proc inverter {name x pfet_w nfet_w output_y {limited 0}} {
     } else {
         rect metal1 [expr {$x + 0.29}] $pfet_strip_low [expr {$x + 0.57}] $nfet_strip_high
     }
-    rect metal1 [expr {$x - 0.335}] $nfet_strip_high [expr {$x - 0.105}] $::rail_y
-    rect metal1 [expr {$x - 0.335}] [expr {$::band_y + 0.23}] [expr {$x - 0.105}] $pfet_strip_low
+    rect metal1 [expr {$x - 0.335}] $nfet_strip_high [expr {$x - 0.105}] $rail
+    rect metal1 [expr {$x - 0.335}] [expr {$band + 0.23}] [expr {$x - 0.105}] $pfet_strip_low
     layer_stack metal1 metal2 [expr {$x + 0.53}] $output_y
 }
 
 # switch pair: pfet on the band with its gate below, nfet under the rail with
 # its gate on top; each gate leaves sideways to a via at gate_x
-proc switch_pair {name x pfet_model nfet_model pfet_args nfet_args pfet_ring nfet_ring pfet_strip nfet_strip gate_x} {
-    set pfet_y [expr {$::band_y + $pfet_ring}]
+proc switch_pair {band rail name x pfet_model nfet_model pfet_args nfet_args pfet_ring nfet_ring pfet_strip nfet_strip gate_x} {
+    set pfet_y [expr {$band + $pfet_ring}]
     device sky130_fd_pr__$pfet_model ${name}p $x $pfet_y {*}$pfet_args nf 1 m 1 guard 1 topc 0 botc 1 viagb 100
-    set nfet_y [expr {$::rail_y + 0.23 - $nfet_ring}]
+    set nfet_y [expr {$rail + 0.23 - $nfet_ring}]
     device sky130_fd_pr__$nfet_model ${name}n $x $nfet_y {*}$nfet_args nf 1 m 1 guard 1 topc 1 botc 0 viagt 100
-    set low [expr {$pfet_y + 2.18}]
+    set low [expr {$pfet_y + $pfet_strip}]
     set high [expr {$nfet_y - $nfet_strip}]
     rect metal1 [expr {$x - 0.435}] $low [expr {$x - 0.105}] $high
     rect metal1 [expr {$x + 0.105}] $low [expr {$x + 0.435}] $high
-    set pfet_gate [expr {$pfet_y - 2.14}]
+    set pfet_gate [expr {$pfet_y - $pfet_strip + 0.04}]
     set nfet_gate [expr {$nfet_y + $nfet_ring - 0.625}]
     foreach y [list $pfet_gate $nfet_gate] {
         rect metal1 [expr {min($x, $gate_x)}] [expr {$y - 0.115}] [expr {max($x, $gate_x)}] [expr {$y + 0.115}]
@@ -184,14 +185,14 @@ proc switch_pair {name x pfet_model nfet_model pfet_args nfet_args pfet_ring nfe
 lassign $column c0 c1 c2 c3 c4 c5 c6 c7
 set first_out 187.0
 set second_out 188.8
-inverter Mp12 $c1 2 1 $second_out
-inverter Mp11 $c2 0.84 0.42 $first_out
-inverter Mp21 $c3 0.84 0.42 $first_out
-inverter Mp1e1 $c4 0.84 0.42 $first_out 1
-inverter Mp1e2 $c5 2 1 $second_out
-inverter Mp22 $c6 2 1 $second_out
-lassign [switch_pair Mref $c0 pfet_01v8 nfet_01v8 {w 4 l 0.15} {w 1 l 0.15} 2.77 1.245 2.18 0.655 3.25] ref_p_gate ref_n_gate
-lassign [switch_pair Mout $c7 pfet_01v8_lvt nfet_01v8_lvt {w 4 l 0.35} {w 2 l 0.15} 2.77 1.745 2.18 1.155 16.35] out_p_gate out_n_gate
+inverter $band_y $rail_y Mp12 $c1 2 1 $second_out
+inverter $band_y $rail_y Mp11 $c2 0.84 0.42 $first_out
+inverter $band_y $rail_y Mp21 $c3 0.84 0.42 $first_out
+inverter $band_y $rail_y Mp1e1 $c4 0.84 0.42 $first_out 1
+inverter $band_y $rail_y Mp1e2 $c5 2 1 $second_out
+inverter $band_y $rail_y Mp22 $c6 2 1 $second_out
+lassign [switch_pair $band_y $rail_y Mref $c0 pfet_01v8 nfet_01v8 {w 4 l 0.15} {w 1 l 0.15} 2.77 1.245 2.18 0.655 3.25] ref_p_gate ref_n_gate
+lassign [switch_pair $band_y $rail_y Mout $c7 pfet_01v8_lvt nfet_01v8_lvt {w 4 l 0.35} {w 2 l 0.15} 2.77 1.745 2.18 1.155 16.35] out_p_gate out_n_gate
 
 # one n-well for the pfet rows, Msx and the limiter
 rect nwell 0.9 [expr {$msx_y - 1.055}] 19.1 [expr {$band_y + 2.77 + 2.92}]
@@ -266,12 +267,77 @@ foreach x [list $plate_west $plate_east] {
 # out: Msx, Mout's west strips, S1 and the line up to the track
 layer_stack metal1 metal2 $out_x 190.0
 
+# bottom-plate lines beside the array, in the order plate2 vss col plate towards it
+array set side {
+    0,plate2 3.25 0,vss 3.9 0,col 4.55 0,plate 5.2
+    1,plate2 19.5 1,vss 18.9 1,col 18.3 1,plate 17.7
+}
+
+# upper band: p1l and p2l inverters and the plate2 switches, under their own
+# lines. Long verticals pass on metal2, so joins across them run on metal3.
+set upper_band 193.3
+set upper_rail 203.22
+rect metal1 0.85 $upper_rail 19.15 [expr {$upper_rail + 0.43}]
+layer_stack metal1 metal4 1.2 [expr {$upper_rail + 0.21}]
+rect metal1 0.85 $upper_band 19.15 [expr {$upper_band + 0.23}]
+rect metal1 18.1 $upper_band 19.15 [expr {$upper_band + 0.5}]
+layer_stack metal1 metal4 18.9 [expr {$upper_band + 0.25}]
+rect nwell 0.9 [expr {$upper_band - 0.35}] 19.1 [expr {$upper_band + 2.77 + 2.92}]
+
+set low_track 196.6
+set high_track 202.3
+set plate2_y 200.0
+inverter $upper_band $upper_rail Mp1l2 3.95 2 1 $high_track
+inverter $upper_band $upper_rail Mp1l1 6.15 0.84 0.42 $low_track
+inverter $upper_band $upper_rail Mp2l1 12.3 0.84 0.42 $low_track
+inverter $upper_band $upper_rail Mp2l2 14.6 2 1 $high_track
+lassign [switch_pair $upper_band $upper_rail Mref2 8.55 pfet_01v8 nfet_01v8 {w 4 l 0.15} {w 1 l 0.15} 2.77 1.245 2.18 0.655 10.05] ref2_p_gate ref2_n_gate
+lassign [switch_pair $upper_band $upper_rail Mout2 17.35 pfet_01v8_lvt nfet_01v8_lvt {w 2 l 0.35} {w 1 l 0.15} 1.77 1.245 1.18 0.655 16.35] out2_p_gate out2_n_gate
+drop p1l 5.83
+drop p2l 11.98
+
+# p1l_b to the second inverter and Mref2p, p1l_buf to Mref2n
+layer_stack metal2 metal3 6.68 $low_track
+layer_stack metal1 metal3 3.63 $low_track
+layer_stack metal2 metal3 10.05 $low_track
+hwire metal3 3.63 10.05 $low_track 0.4
+vwire metal2 10.05 $ref2_p_gate $low_track
+layer_stack metal2 metal3 4.48 $high_track
+layer_stack metal2 metal3 10.05 $high_track
+hwire metal3 4.48 10.05 $high_track 0.4
+vwire metal2 10.05 $high_track $ref2_n_gate
+rect metal2 9.81 $high_track 10.29 $ref2_n_gate
+
+# p2l_b to the second inverter and Mout2p, p2l_buf to Mout2n
+layer_stack metal2 metal3 12.83 $low_track
+layer_stack metal1 metal3 14.28 $low_track
+layer_stack metal2 metal3 16.35 $low_track
+hwire metal3 12.83 16.35 $low_track 0.4
+vwire metal2 16.35 $out2_p_gate $low_track
+hwire metal2 15.13 16.35 $high_track
+vwire metal2 16.35 $high_track $out2_n_gate
+
+# Mref2 west strips to the vref line, Mout2 west strips to the out line
+rect metal1 7.07 198.77 8.3 199.23
+layer_stack metal1 metal2 7.3 199.0
+layer_stack metal1 metal2 $out_x 199.0
+
+# plate2: the east strips of both switches on one metal3 bar, up on both sides
+layer_stack metal1 metal3 9.05 $plate2_y
+rect metal1 17.5 [expr {$plate2_y - 0.23}] 18.98 [expr {$plate2_y + 0.23}]
+layer_stack metal1 metal3 18.75 $plate2_y
+hwire metal3 $side(0,plate2) $side(1,plate2) $plate2_y 0.4
+hwire metal3 18.75 $side(1,plate2) $plate2_y 0.48
+foreach x [list $side(0,plate2) $side(1,plate2)] {
+    layer_stack metal2 metal3 $x $plate2_y
+}
+
 # S1 and its out-side dummy, under the array, on p1e_b and p1e_buf
 set s1_x [expr {$c4 + 0.53}]
-set s1_y 195.6
+set s1_y [expr {195.6 + $lift}]
 set dummy_x [expr {$s1_x + 2.2}]
 set sum_y [expr {$s1_y + 3.6}]
-set gate_y 192.6
+set gate_y [expr {192.6 + $lift}]
 # metal1 covers S1's strips only where they are joined, sum at the top and out in
 # the middle, because full strips put 0.35 fF more between sum and out, across Cf
 device sky130_fd_pr__pfet_01v8 Ms1 $s1_x $s1_y w 4 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viasrc 50 viadrn -25
@@ -288,15 +354,18 @@ foreach x [list $s1_x $dummy_x] {
 vwire metal2 $s1_x $first_out $gate_y
 vwire metal2 $dummy_x $second_out $gate_y
 
-# well tie of S1 and its dummy, up to the vdd line
+# well tie of S1 and its dummy, to the vdd strap on metal3 over the lines beside it
 set tie_x 15.0
-rect metal1 [expr {$dummy_x + 0.675}] [expr {$line(vdd) - 0.23}] [expr {$tie_x + 0.23}] [expr {$line(vdd) + 0.23}]
-layer_stack metal1 metal5 $tie_x $line(vdd)
+set tie_y [expr {$s1_y - 1.0}]
+rect metal1 [expr {$dummy_x + 0.675}] [expr {$tie_y - 0.23}] [expr {$tie_x + 0.23}] [expr {$tie_y + 0.23}]
+layer_stack metal1 metal3 $tie_x $tie_y
+hwire metal3 $tie_x 19.0 $tie_y 0.4
+layer_stack metal3 metal4 19.0 $tie_y
 
 # sum leaves the west strip upwards, out the east strip to the out line
 rect metal1 [expr {$s1_x - 0.335}] [expr {$s1_y + 2.0}] [expr {$s1_x - 0.105}] $sum_y
 layer_stack metal1 metal4 [expr {$s1_x - 0.22}] $sum_y
-set out_y 196.5
+set out_y [expr {196.5 + $lift}]
 layer_stack metal1 metal2 [expr {$s1_x + 0.5}] $out_y
 hwire metal2 [expr {$s1_x + 0.5}] $out_x $out_y
 
@@ -304,22 +373,17 @@ hwire metal2 [expr {$s1_x + 0.5}] $out_x $out_y
 set unit 4.85
 set margin 0.3
 set pitch 6.55
-set array_y 201.0
+set array_y [expr {201.0 + $lift}]
 set array_x {5.55 12.6}
 set rows 9
-# bottom-plate lines beside the array, in the order vss col plate away from it
-array set side {
-    0,vss 3.9 0,col 4.55 0,plate 5.2
-    1,vss 18.9 1,col 18.3 1,plate 17.7
-}
 # the pattern by row from the bottom, west and east: Cf in the middle row,
-# Cin around it, the later Cf2 and the dummies at the ends
+# Cin around it, Cf2 and the dummies at the ends
 set pattern {
     {d d} {f2 d} {in in} {in in} {f f} {in in} {in in} {f2 f2} {d d}
 }
 set sum_west 10.9
 set sum_east 12.1
-set bottom_net {in col f plate f2 vss d vss}
+set bottom_net {in col f plate f2 plate2 d vss}
 
 proc unit {side_index x y kind} {
     set unit $::unit
@@ -343,7 +407,7 @@ proc unit {side_index x y kind} {
     rect metal3 [expr {min($edge, $line_x)}] [expr {$middle - 0.24}] [expr {max($edge, $line_x)}] [expr {$middle + 0.24}]
     layer_stack metal2 metal3 $line_x $middle
 
-    if {$kind in {d f2}} {
+    if {$kind eq "d"} {
         # dummy: capm plate to its bottom plate on the tab
         set contact_x [expr {$edge - $inward * 0.3}]
         rect via3 [expr {$contact_x - 0.16}] [expr {$middle - 0.16}] [expr {$contact_x + 0.16}] [expr {$middle + 0.16}]
@@ -379,8 +443,9 @@ set array_top [expr {$array_y + ($rows - 1) * $pitch + $unit}]
 
 # the lines from the switches up to their last unit
 foreach side_index {0 1} {
-    vwire metal2 $side($side_index,vss) [expr {$rail_y + 0.21}] $reach($side_index,vss)
-    layer_stack metal1 metal2 $side($side_index,vss) [expr {$rail_y + 0.21}]
+    vwire metal2 $side($side_index,vss) [expr {$upper_rail + 0.21}] $reach($side_index,vss)
+    layer_stack metal1 metal2 $side($side_index,vss) [expr {$upper_rail + 0.21}]
+    vwire metal2 $side($side_index,plate2) $plate2_y $reach($side_index,plate2)
     vwire metal2 $side($side_index,col) $col_bar_y $reach($side_index,col)
     layer_stack metal2 metal3 $side($side_index,col) $col_bar_y
     vwire metal2 $side($side_index,plate) $plate_step $reach($side_index,plate)
@@ -413,7 +478,7 @@ pin vss metal4 0.4 0 1.6 $height
 pin col metal4 9.7 0 10.3 1.0
 pin sum metal4 11.5 [expr {$height - 1.0}] 12.1 $height
 pin out metal4 13.3 [expr {$height - 1.0}] 13.9 $height
-foreach net {vref p1e p1 p2} {
+foreach net {vref p1e p1 p2 p1l p2l} {
     pin $net metal5 0 [expr {$line($net) - 0.8}] $width [expr {$line($net) + 0.8}]
 }
 
