@@ -238,17 +238,17 @@ C {devices/lab_pin.sym} 320 150 0 0 {name=l436 lab=vref}
 C {devices/lab_pin.sym} 280 180 0 0 {name=l437 lab=p1l_b}
 C {devices/lab_pin.sym} 320 210 0 0 {name=l438 lab=plate2}
 C {devices/lab_pin.sym} 320 180 0 0 {name=l439 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 180 0 0 {name=Mout2n L=0.15 W=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 450 180 0 0 {name=Mout2n L=0.15 W=0.42 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 470 150 0 0 {name=l440 lab=plate2}
 C {devices/lab_pin.sym} 430 180 0 0 {name=l441 lab=p2l_buf}
 C {devices/lab_pin.sym} 470 210 0 0 {name=l442 lab=out}
 C {devices/lab_pin.sym} 470 180 0 0 {name=l443 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 180 0 0 {name=Mout2p L=0.35 W=2 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 180 0 0 {name=Mout2p L=0.35 W=0.84 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 150 0 0 {name=l444 lab=out}
 C {devices/lab_pin.sym} 580 180 0 0 {name=l445 lab=p2l_b}
 C {devices/lab_pin.sym} 620 210 0 0 {name=l446 lab=plate2}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l447 lab=vdd}
 T {p1l and p2l enter through their own minimum inverters, like p1 and p2, so each line keeps a few fF a column} -400 80 0 0 0.2 0.2 {}
 T {plate2 to vref as the Cf plate, W 4 pfet for the noise it leaves on sum in the reset phase} 150 80 0 0 0.2 0.2 {}
-T {lvt pair to out at half the Cf plate widths: plate2 floats across it in high gain, so its strip capacitance adds to Cf there} 150 100 0 0 0.2 0.2 {}
+T {minimum lvt pair to out: plate2 floats across it in high gain, so its strip capacitance adds to Cf there; its 4 ns into Cf2 is far above the low-gain crossover} 150 100 0 0 0.2 0.2 {}
 T {both low in high-gain rows, so plate2 floats and high gain keeps its feedback factor and noise} 150 120 0 0 0.2 0.2 {}

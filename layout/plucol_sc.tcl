@@ -164,15 +164,17 @@ proc inverter {band rail name x pfet_w nfet_w output_y {limited 0}} {
 
 # switch pair: pfet on the band with its gate below, nfet under the rail with
 # its gate on top; each gate leaves sideways to a via at gate_x
-proc switch_pair {band rail name x pfet_model nfet_model pfet_args nfet_args pfet_ring nfet_ring pfet_strip nfet_strip gate_x} {
+proc switch_pair {band rail name x pfet_model nfet_model pfet_args nfet_args pfet_ring nfet_ring pfet_strip nfet_strip gate_x {joins 1}} {
     set pfet_y [expr {$band + $pfet_ring}]
     device sky130_fd_pr__$pfet_model ${name}p $x $pfet_y {*}$pfet_args nf 1 m 1 guard 1 topc 0 botc 1 viagb 100
     set nfet_y [expr {$rail + 0.23 - $nfet_ring}]
     device sky130_fd_pr__$nfet_model ${name}n $x $nfet_y {*}$nfet_args nf 1 m 1 guard 1 topc 1 botc 0 viagt 100
     set low [expr {$pfet_y + $pfet_strip}]
     set high [expr {$nfet_y - $nfet_strip}]
-    rect metal1 [expr {$x - 0.435}] $low [expr {$x - 0.105}] $high
-    rect metal1 [expr {$x + 0.105}] $low [expr {$x + 0.435}] $high
+    if {$joins} {
+        rect metal1 [expr {$x - 0.435}] $low [expr {$x - 0.105}] $high
+        rect metal1 [expr {$x + 0.105}] $low [expr {$x + 0.435}] $high
+    }
     set pfet_gate [expr {$pfet_y - $pfet_strip + 0.04}]
     set nfet_gate [expr {$nfet_y + $nfet_ring - 0.625}]
     foreach y [list $pfet_gate $nfet_gate] {
@@ -270,7 +272,7 @@ layer_stack metal1 metal2 $out_x 190.0
 # bottom-plate lines beside the array, in the order plate2 vss col plate towards it
 array set side {
     0,plate2 3.25 0,vss 3.9 0,col 4.55 0,plate 5.2
-    1,plate2 19.5 1,vss 18.9 1,col 18.3 1,plate 17.7
+    1,vss 18.9 1,col 18.3 1,plate 17.7
 }
 
 # upper band: p1l and p2l inverters and the plate2 switches, under their own
@@ -286,51 +288,66 @@ rect nwell 0.9 [expr {$upper_band - 0.35}] 19.1 [expr {$upper_band + 2.77 + 2.92
 
 set low_track 196.6
 set high_track 202.3
+set vref_track 198.9
 set plate2_y 200.0
-inverter $upper_band $upper_rail Mp1l2 3.95 2 1 $high_track
 inverter $upper_band $upper_rail Mp1l1 6.15 0.84 0.42 $low_track
+inverter $upper_band $upper_rail Mp1l2 8.2 2 1 $high_track
+inverter $upper_band $upper_rail Mp2l2 10.25 2 1 $high_track
 inverter $upper_band $upper_rail Mp2l1 12.3 0.84 0.42 $low_track
-inverter $upper_band $upper_rail Mp2l2 14.6 2 1 $high_track
-lassign [switch_pair $upper_band $upper_rail Mref2 8.55 pfet_01v8 nfet_01v8 {w 4 l 0.15} {w 1 l 0.15} 2.77 1.245 2.18 0.655 10.05] ref2_p_gate ref2_n_gate
-lassign [switch_pair $upper_band $upper_rail Mout2 17.35 pfet_01v8_lvt nfet_01v8_lvt {w 2 l 0.35} {w 1 l 0.15} 1.77 1.245 1.18 0.655 16.35] out2_p_gate out2_n_gate
+lassign [switch_pair $upper_band $upper_rail Mref2 4.0 pfet_01v8 nfet_01v8 {w 4 l 0.15} {w 1 l 0.15} 2.77 1.245 2.18 0.655 2.4] ref2_p_gate ref2_n_gate
+lassign [switch_pair $upper_band $upper_rail Mout2 15.3 pfet_01v8_lvt nfet_01v8_lvt {w 0.84 l 0.35 viasrc -40 viadrn +40} {w 0.42 l 0.15 viasrc +40 viadrn -40} 1.19 0.955 0.6 0.365 14.2 0] out2_p_gate out2_n_gate
 drop p1l 5.83
 drop p2l 11.98
 
 # p1l_b to the second inverter and Mref2p, p1l_buf to Mref2n
 layer_stack metal2 metal3 6.68 $low_track
-layer_stack metal1 metal3 3.63 $low_track
-layer_stack metal2 metal3 10.05 $low_track
-hwire metal3 3.63 10.05 $low_track 0.4
-vwire metal2 10.05 $ref2_p_gate $low_track
-layer_stack metal2 metal3 4.48 $high_track
-layer_stack metal2 metal3 10.05 $high_track
-hwire metal3 4.48 10.05 $high_track 0.4
-vwire metal2 10.05 $high_track $ref2_n_gate
-rect metal2 9.81 $high_track 10.29 $ref2_n_gate
+layer_stack metal1 metal3 7.88 $low_track
+hwire metal3 2.4 7.88 $low_track 0.4
+layer_stack metal2 metal3 8.73 $high_track
+hwire metal3 2.4 8.73 $high_track 0.4
+foreach y [list $low_track $high_track] {
+    layer_stack metal2 metal3 2.4 $y
+}
+vwire metal2 2.4 $ref2_p_gate $low_track
+rect metal2 2.16 $high_track 2.64 $ref2_n_gate
 
 # p2l_b to the second inverter and Mout2p, p2l_buf to Mout2n
 layer_stack metal2 metal3 12.83 $low_track
-layer_stack metal1 metal3 14.28 $low_track
-layer_stack metal2 metal3 16.35 $low_track
-hwire metal3 12.83 16.35 $low_track 0.4
-vwire metal2 16.35 $out2_p_gate $low_track
-hwire metal2 15.13 16.35 $high_track
-vwire metal2 16.35 $high_track $out2_n_gate
-
-# Mref2 west strips to the vref line, Mout2 west strips to the out line
-rect metal1 7.07 198.77 8.3 199.23
-layer_stack metal1 metal2 7.3 199.0
-layer_stack metal1 metal2 $out_x 199.0
-
-# plate2: the east strips of both switches on one metal3 bar, up on both sides
-layer_stack metal1 metal3 9.05 $plate2_y
-rect metal1 17.5 [expr {$plate2_y - 0.23}] 18.98 [expr {$plate2_y + 0.23}]
-layer_stack metal1 metal3 18.75 $plate2_y
-hwire metal3 $side(0,plate2) $side(1,plate2) $plate2_y 0.4
-hwire metal3 18.75 $side(1,plate2) $plate2_y 0.48
-foreach x [list $side(0,plate2) $side(1,plate2)] {
-    layer_stack metal2 metal3 $x $plate2_y
+layer_stack metal1 metal3 9.93 $low_track
+hwire metal3 9.93 14.2 $low_track 0.4
+layer_stack metal2 metal3 10.78 $high_track
+hwire metal3 10.78 14.2 $high_track 0.4
+foreach y [list $low_track $high_track] {
+    layer_stack metal2 metal3 14.2 $y
 }
+vwire metal2 14.2 $out2_p_gate $low_track
+rect metal2 13.96 $high_track 14.44 $out2_n_gate
+
+# Mref2 east strips to the vref line, Mout2 east strips to the out line each on its own
+layer_stack metal1 metal3 4.5 $vref_track
+hwire metal3 4.5 $vref_x $vref_track 0.4
+layer_stack metal2 metal3 $vref_x $vref_track
+foreach y {194.85 202.35} {
+    rect metal1 15.45 [expr {$y - 0.115}] $out_x [expr {$y + 0.115}]
+    layer_stack metal1 metal2 $out_x $y
+}
+
+# plate2: Mref2's west strips and Mout2's west strips on one metal3 bar, up on the
+# west side. Mout2's pfet and nfet are joined on metal2 west of the devices and
+# reach out one by one from the east, because joins side by side put 1 fF
+# between plate2 and out.
+layer_stack metal1 metal3 3.5 $plate2_y
+layer_stack metal2 metal3 $side(0,plate2) $plate2_y
+foreach y {194.5 202.2} {
+    layer_stack metal1 metal2 14.85 $y
+}
+vwire metal2 14.85 194.5 202.2
+
+# vss shield between that join and the out line, 2 um away, which took 0.2 fF
+vwire metal2 15.9 193.6 [expr {$upper_rail + 0.21}]
+layer_stack metal1 metal2 15.9 [expr {$upper_rail + 0.21}]
+layer_stack metal2 metal3 14.85 $plate2_y
+hwire metal3 $side(0,plate2) 14.85 $plate2_y 0.4
 
 # S1 and its out-side dummy, under the array, on p1e_b and p1e_buf
 set s1_x [expr {$c4 + 0.53}]
@@ -338,9 +355,11 @@ set s1_y [expr {195.6 + $lift}]
 set dummy_x [expr {$s1_x + 2.2}]
 set sum_y [expr {$s1_y + 3.6}]
 set gate_y [expr {192.6 + $lift}]
-# metal1 covers S1's strips only where they are joined, sum at the top and out in
-# the middle, because full strips put 0.35 fF more between sum and out, across Cf
-device sky130_fd_pr__pfet_01v8 Ms1 $s1_x $s1_y w 4 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viasrc 50 viadrn -25
+# S1's strips carry contacts only over their middle quarter, with sum leaving it
+# upwards and out sideways, because contacts and metal1 along the whole strips put
+# 0.3 fF between sum and out, across Cf. The longer path through the diffusion
+# adds about 0.3 kOhm to S1.
+device sky130_fd_pr__pfet_01v8 Ms1 $s1_x $s1_y w 4 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viasrc 25 viadrn 25 diffcov 25
 device sky130_fd_pr__pfet_01v8 Ms1out $dummy_x $s1_y w 2 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viagr 100
 rect nwell [expr {$s1_x - 1.055}] [expr {$s1_y - 2.92}] [expr {$dummy_x + 1.055}] [expr {$s1_y + 2.92}]
 rect locali [expr {$s1_x + 0.78}] [expr {$s1_y + 0.32}] [expr {$s1_x + 1.43}] [expr {$s1_y + 0.82}]
@@ -363,9 +382,9 @@ hwire metal3 $tie_x 19.0 $tie_y 0.4
 layer_stack metal3 metal4 19.0 $tie_y
 
 # sum leaves the west strip upwards, out the east strip to the out line
-rect metal1 [expr {$s1_x - 0.335}] [expr {$s1_y + 2.0}] [expr {$s1_x - 0.105}] $sum_y
+rect metal1 [expr {$s1_x - 0.335}] [expr {$s1_y + 0.3}] [expr {$s1_x - 0.105}] $sum_y
 layer_stack metal1 metal4 [expr {$s1_x - 0.22}] $sum_y
-set out_y [expr {196.5 + $lift}]
+set out_y [expr {$s1_y - 0.48}]
 layer_stack metal1 metal2 [expr {$s1_x + 0.5}] $out_y
 hwire metal2 [expr {$s1_x + 0.5}] $out_x $out_y
 
@@ -376,10 +395,12 @@ set pitch 6.55
 set array_y [expr {201.0 + $lift}]
 set array_x {5.55 12.6}
 set rows 9
-# the pattern by row from the bottom, west and east: Cf in the middle row,
-# Cin around it, Cf2 and the dummies at the ends
+# the pattern by row from the bottom, west and east: Cf with Cin around it on
+# one centroid, then a row of dummies and Cf2 at the top, above the reach of
+# the plate and col lines. plate2 floats in high gain, and whatever it sees of
+# out, the plate or col adds to Cf or Cin there.
 set pattern {
-    {d d} {f2 d} {in in} {in in} {f f} {in in} {in in} {f2 f2} {d d}
+    {d d} {in in} {in in} {f f} {in in} {in in} {d d} {f2 f2} {f2 d}
 }
 set sum_west 10.9
 set sum_east 12.1
@@ -393,10 +414,6 @@ proc unit {side_index x y kind} {
     rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $unit - 0.2}] [expr {$y + $unit - 0.2}]
     rect metal4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $unit - 0.195}] [expr {$y + $unit - 0.195}]
     set middle [expr {$y + $unit / 2.0}]
-    set net [dict get $::bottom_net $kind]
-    set line_x $::side($side_index,$net)
-
-    # bottom plate: a tab out to its line
     if {$side_index == 0} {
         set edge $x
         set inward 1
@@ -404,8 +421,16 @@ proc unit {side_index x y kind} {
         set edge [expr {$x + $unit}]
         set inward -1
     }
-    rect metal3 [expr {min($edge, $line_x)}] [expr {$middle - 0.24}] [expr {max($edge, $line_x)}] [expr {$middle + 0.24}]
-    layer_stack metal2 metal3 $line_x $middle
+
+    # bottom plate: a tab out to its line. The east Cf2 unit bridges to its west
+    # twin under the sum strap instead, so plate2 needs no line on the east side.
+    if {$kind eq "f2" && $side_index == 1} {
+        rect metal3 [expr {[lindex $::array_x 0] + $unit}] [expr {$middle - 0.24}] $x [expr {$middle + 0.24}]
+    } else {
+        set line_x $::side($side_index,[dict get $::bottom_net $kind])
+        rect metal3 [expr {min($edge, $line_x)}] [expr {$middle - 0.24}] [expr {max($edge, $line_x)}] [expr {$middle + 0.24}]
+        layer_stack metal2 metal3 $line_x $middle
+    }
 
     if {$kind eq "d"} {
         # dummy: capm plate to its bottom plate on the tab
@@ -442,10 +467,10 @@ for {set row 0} {$row < $rows} {incr row} {
 set array_top [expr {$array_y + ($rows - 1) * $pitch + $unit}]
 
 # the lines from the switches up to their last unit
+vwire metal2 $side(0,plate2) $plate2_y $reach(0,plate2)
 foreach side_index {0 1} {
     vwire metal2 $side($side_index,vss) [expr {$upper_rail + 0.21}] $reach($side_index,vss)
     layer_stack metal1 metal2 $side($side_index,vss) [expr {$upper_rail + 0.21}]
-    vwire metal2 $side($side_index,plate2) $plate2_y $reach($side_index,plate2)
     vwire metal2 $side($side_index,col) $col_bar_y $reach($side_index,col)
     layer_stack metal2 metal3 $side($side_index,col) $col_bar_y
     vwire metal2 $side($side_index,plate) $plate_step $reach($side_index,plate)
@@ -462,13 +487,21 @@ rect metal4 11.5 [expr {$array_top - 1.0}] 12.1 $height
 # vss shield between the sum and out tracks, on the capm plate of the top east dummy
 rect metal4 12.4 [expr {$array_top - 1.0}] 13.0 $height
 
-# vref and out under the array, up to their tracks above it
+# vref under the array and out beside it under the vdd strap, up to their
+# tracks above the array. out keeps clear of the east units, since the top
+# ones are Cf2.
+set out_jog_y [expr {$array_y - 2.6}]
+set out_east 19.5
 set track_y [expr {$array_top + 1.75}]
 vwire metal2 $vref_x $vref_y $track_y
 layer_stack metal2 metal4 $vref_x $track_y
 rect metal4 7.0 [expr {$track_y - 0.26}] 7.6 $height
-vwire metal2 $out_x [expr {$msx_y + 0.27}] $track_y
-hwire metal2 13.6 $out_x $track_y
+vwire metal2 $out_x [expr {$msx_y + 0.27}] $out_jog_y
+layer_stack metal1 metal2 $out_x $out_jog_y
+hwire metal1 $out_x $out_east $out_jog_y 0.46
+layer_stack metal1 metal2 $out_east $out_jog_y
+vwire metal2 $out_east $out_jog_y $track_y
+hwire metal2 13.6 $out_east $track_y
 layer_stack metal2 metal4 13.6 $track_y
 rect metal4 13.3 [expr {$track_y - 0.26}] 13.9 $height
 
