@@ -118,10 +118,13 @@ proc strip {} {
     figure bias_entry_settle_ns [expr {1e9 * [startup_time $table $lines $entry [dict get $dark_row sampled] 0.01]}]
 }
 
-# the core alone: gain and input offset from the held output before and after the column
-# step, and the settling from the step
-proc core {} {
-    global nominal_gain settle_band
+# the core alone: gain against its nominal (4 unless given) and input offset from the held
+# output before and after the column step, and the settling from the step
+proc core {{nominal 4.0}} {
+    global settle_band
+    if {![string is double -strict $nominal] || $nominal <= 0} {
+        error "nominal gain $nominal is not a positive number"
+    }
     set table [read_table [run_file core.dat]]
     set times [column $table time]
     set col [column $table col]
@@ -141,7 +144,7 @@ proc core {} {
 
     set result [gain_offset [value_at $times $out $before] [value_at $times $out $end] \
         [value_at $times $col $before] [value_at $times $col $end] \
-        [value_at $times [column $table vref] $before] $nominal_gain]
+        [value_at $times [column $table vref] $before] $nominal]
     figure gain [dict get $result gain]
     figure gain_error_pct [dict get $result gain_error_pct]
     figure offset_mv [expr {1e3 * [dict get $result offset]}]
@@ -265,7 +268,7 @@ proc noise {} {
 set command [lindex $argv 0]
 switch -- $command {
     testlevel {testlevel}
-    core {core}
+    core {core {*}[lrange $argv 1 end]}
     column {strip}
     function {function [lindex $argv 1] [lrange $argv 2 end]}
     eclipse {eclipse [lindex $argv 1] [lrange $argv 2 end]}
@@ -273,7 +276,7 @@ switch -- $command {
     wake {wake}
     noise {noise}
     default {
-        puts stderr "usage: post.tcl testlevel|core|column|function FILE KINDS|eclipse FILE KINDS|linearity|wake|noise"
+        puts stderr "usage: post.tcl testlevel|core [GAIN]|column|function FILE KINDS|eclipse FILE KINDS|linearity|wake|noise"
         exit 2
     }
 }

@@ -50,6 +50,34 @@ tcltest::test core-3 {a column that never steps fails} -body {
     list $status [lindex [split $output \n] 0]
 } -result {1 {the column never steps}}
 
+tcltest::test core-4 {low gain 1.6 against a nominal of 1.6 over the 0.5 V step} -body {
+    write_core_run 1.6 0.003 0.5
+    lassign [run_post core 1.6] status output
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        set figure($name) $value
+    }
+    list $status [expr {abs($figure(gain) - 1.6) < 1e-4}] [expr {$figure(gain_error_pct) < 1e-3}] \
+        [expr {abs($figure(offset_mv) - 3) < 1e-3}]
+} -result {0 1 1 1}
+
+tcltest::test core-5 {the same low gain against the default nominal of 4 is 60 % off} -body {
+    write_core_run 1.6 0.003 0.5
+    lassign [run_post core] status output
+    list $status [lindex [split $output \n] 1]
+} -result {0 {gain_error_pct = 60}}
+
+tcltest::test core-6 {gain 4 against a nominal of 1.6 reads 150 % off} -body {
+    write_core_run 4.0 0.003
+    lassign [run_post core 1.6] status output
+    list $status [lindex [split $output \n] 1]
+} -result {0 {gain_error_pct = 150}}
+
+tcltest::test core-7 {a garbled nominal gain fails} -body {
+    write_core_run 1.6 0.003 0.5
+    lassign [run_post core 1,6] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {nominal gain 1,6 is not a positive number}}
+
 tcltest::makeDirectory column_run
 
 # column bench waveform: offset, gain, dark, full-scale and offset rows from 3 us, 48 cycles of 0.1 us,
