@@ -3,7 +3,8 @@
 source [file join [file dirname [info script]] netlist.tcl]
 namespace import ::plucol::netlist::*
 
-set clocks {p1e p1 p2 xsc_p1e_b xsc_p1e_buf xsc_p1_b xsc_p1_buf xsc_p2_b xsc_p2_buf}
+set clocks {p1e p1 p2 xsc_p1e_b xsc_p1e_buf xsc_p1_b xsc_p1_buf xsc_p2_b xsc_p2_buf
+    p1l p2l xsc_p1l_b xsc_p1l_buf xsc_p2l_b xsc_p2l_buf}
 
 if {![info exists env(SIGNOFF_NETLIST)]} {
     puts stderr "SIGNOFF_NETLIST is not set"

@@ -93,7 +93,18 @@ tcltest::test bench-1 {clock coupling onto sum in the extracted core} -body {
     lassign [coupling_bench [file join $case_dir core_extracted.spice]] status output
     list $status [regexp -inline -line {^clock_sum_ff = .*$} $output] \
         [regexp -inline -line {^sum_out_ff = .*$} $output] [regexp -inline -line {^sum_xsc_p1e_b_ff = .*$} $output]
-} -result {0 {{clock_sum_ff = 0.1000}} {{sum_out_ff = 0.4000}} {{sum_xsc_p1e_b_ff = 0.0600}}}
+} -result {0 {{clock_sum_ff = 0.1250}} {{sum_out_ff = 0.4000}} {{sum_xsc_p1e_b_ff = 0.0600}}}
+
+tcltest::test bench-4 {the low-gain lines and their inverter outputs count, each on its own} -body {
+    lassign [coupling_bench [file join $case_dir core_extracted.spice]] status output
+    list $status [regexp -inline -line {^sum_xsc_p2l_b_ff = .*$} $output] \
+        [regexp -inline -line {^sum_p1l_ff = .*$} $output] [regexp -inline -line {^sum_xsc_p2l_buf_ff = .*$} $output]
+} -result {0 {{sum_xsc_p2l_b_ff = 0.0200}} {{sum_p1l_ff = 0.0050}} {{sum_xsc_p2l_buf_ff = 0.0000}}}
+
+tcltest::test bench-5 {a low-gain net missing from the extraction fails} -body {
+    lassign [coupling_bench [file join $case_dir core_renamed_low.spice]] status output
+    list $status [lindex [split $output \n] 0]
+} -result {1 {net xsc_p2l_buf is not in the extracted plucol_core}}
 
 tcltest::test bench-2 {a clock net missing from the extraction fails} -body {
     lassign [coupling_bench [file join $case_dir core_renamed.spice]] status output
