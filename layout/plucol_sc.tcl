@@ -323,7 +323,7 @@ foreach y [list $low_track $high_track] {
 vwire metal2 14.2 $out2_p_gate $low_track
 rect metal2 13.96 $high_track 14.44 $out2_n_gate
 
-# Mref2 east strips to the vref line, Mout2 east strips to the out line each on its own
+# Mref2 east strips to the vref line, and each Mout2 east strip to the out line
 layer_stack metal1 metal3 4.5 $vref_track
 hwire metal3 4.5 $vref_x $vref_track 0.4
 layer_stack metal2 metal3 $vref_x $vref_track
@@ -342,12 +342,12 @@ foreach y {194.5 202.2} {
     layer_stack metal1 metal2 14.85 $y
 }
 vwire metal2 14.85 194.5 202.2
+layer_stack metal2 metal3 14.85 $plate2_y
+hwire metal3 $side(0,plate2) 14.85 $plate2_y 0.4
 
 # vss shield between that join and the out line, 2 um away, which took 0.2 fF
 vwire metal2 15.9 193.6 [expr {$upper_rail + 0.21}]
 layer_stack metal1 metal2 15.9 [expr {$upper_rail + 0.21}]
-layer_stack metal2 metal3 14.85 $plate2_y
-hwire metal3 $side(0,plate2) 14.85 $plate2_y 0.4
 
 # S1 and its out-side dummy, under the array, on p1e_b and p1e_buf
 set s1_x [expr {$c4 + 0.53}]
@@ -358,7 +358,7 @@ set gate_y [expr {192.6 + $lift}]
 # S1's strips carry contacts only over their middle quarter, with sum leaving it
 # upwards and out sideways, because contacts and metal1 along the whole strips put
 # 0.3 fF between sum and out, across Cf. The longer path through the diffusion
-# adds about 0.3 kOhm to S1.
+# adds an estimated 0.3 kOhm to S1.
 device sky130_fd_pr__pfet_01v8 Ms1 $s1_x $s1_y w 4 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viasrc 25 viadrn 25 diffcov 25
 device sky130_fd_pr__pfet_01v8 Ms1out $dummy_x $s1_y w 2 l 0.15 nf 1 m 1 guard 1 topc 0 botc 1 viagr 100
 rect nwell [expr {$s1_x - 1.055}] [expr {$s1_y - 2.92}] [expr {$dummy_x + 1.055}] [expr {$s1_y + 2.92}]
