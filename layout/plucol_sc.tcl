@@ -466,8 +466,11 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 set array_top [expr {$array_y + ($rows - 1) * $pitch + $unit}]
 
-# the lines from the switches up to their last unit
+# the lines from the switches up to their last unit. The west vss line starts
+# down at the plate2 bar, between plate2 and the plate line, which saw 0.07 fF
+# more without it.
 vwire metal2 $side(0,plate2) $plate2_y $reach(0,plate2)
+vwire metal2 $side(0,vss) [expr {$plate2_y + 0.55}] [expr {$upper_rail + 0.21}]
 foreach side_index {0 1} {
     vwire metal2 $side($side_index,vss) [expr {$upper_rail + 0.21}] $reach($side_index,vss)
     layer_stack metal1 metal2 $side($side_index,vss) [expr {$upper_rail + 0.21}]
