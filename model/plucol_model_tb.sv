@@ -3,11 +3,12 @@
 module plucol_model_tb;
 
     logic clk, en, test;
-    logic sel, load, rst_b, p1e, p1, p2, p1l, p2l, tlo, thi;
+    logic [1:0] mode;
+    logic sel, load, rst_b, p1e, p1, p2, p1l, p2l, tlo, thi, strobe;
     real  iphoto, vtlo, vthi, vref, col, out;
     real  held[8];
     int   rows, wanted;
-    string mode;
+    string run, gain;
     real  current, light_on_ns, light_off_ns;
 
     plucol_seq sequencer (.*);
@@ -21,7 +22,8 @@ module plucol_model_tb;
         end
     end
 
-    always @(negedge p2)
+    // the held output is read as strobe falls, where the transistor decks read it
+    always @(negedge strobe)
         if (en === 1'b1) begin
             if (rows < 8)
                 held[rows] = out;
@@ -32,16 +34,28 @@ module plucol_model_tb;
         en = 1'b0;
         rows = 0;
         iphoto = 0.0;
-        vtlo = 0.7;
-        vthi = 0.9;
         vref = 1.2;
-        if (!$value$plusargs("mode=%s", mode))
-            $fatal(1, "no +mode=test|charge");
-        test = (mode == "test");
+        if (!$value$plusargs("vtlo=%f", vtlo))
+            vtlo = 0.7;
+        if (!$value$plusargs("vthi=%f", vthi))
+            vthi = 0.9;
+        if (!$value$plusargs("run=%s", run))
+            $fatal(1, "no +run=test|charge");
+        test = (run == "test");
+        if (!$value$plusargs("gain=%s", gain))
+            $fatal(1, "no +gain=high|low|dual");
+        if (gain == "high")
+            mode = 2'b00;
+        else if (gain == "low")
+            mode = 2'b01;
+        else if (gain == "dual")
+            mode = 2'b10;
+        else
+            $fatal(1, "unknown gain %s", gain);
         if (!$value$plusargs("rows=%d", wanted) || wanted < 1 || wanted > 8)
             $fatal(1, "+rows=N, 1 to 8, is needed");
 
-        if (mode == "charge") begin
+        if (run == "charge") begin
             if (!$value$plusargs("current=%f", current) || !$value$plusargs("light_on_ns=%f", light_on_ns)
                     || !$value$plusargs("light_off_ns=%f", light_off_ns))
                 $fatal(1, "charge mode needs +current, +light_on_ns and +light_off_ns");
@@ -51,8 +65,8 @@ module plucol_model_tb;
                     #(light_off_ns - light_on_ns) iphoto = 0.0;
                 end
             join_none
-        end else if (mode != "test") begin
-            $fatal(1, "unknown mode %s", mode);
+        end else if (run != "test") begin
+            $fatal(1, "unknown run %s", run);
         end
 
         #950.5 en = 1'b1;
@@ -60,14 +74,15 @@ module plucol_model_tb;
         #1;
 
         $display("gain_model = %.6f", channel.gain);
+        $display("gain_model_low = %.6f", channel.gain_low);
         for (int k = 0; k < wanted; k++)
             $display("held_row%0d_v = %.6f", k, held[k]);
         $finish;
     end
 
     initial begin
-        #50000;
-        $fatal(1, "the rows were not held within 50 us");
+        #100000;
+        $fatal(1, "the rows were not held within 100 us");
     end
 
 endmodule

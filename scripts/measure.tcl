@@ -700,10 +700,28 @@ proc ::plucol::measure::summing_capacitors {stage ota mim_values} {
             }
         }
     }
-    if {[dict get $totals cin] <= 0 || [dict get $totals cf] <= 0} {
-        error "no input or feedback capacitor on the summing node"
+    foreach {name text} {cin "input capacitor" cf "feedback capacitor" cf2 "Cf2"} {
+        if {[dict get $totals $name] <= 0} {
+            error "no $text on the summing node"
+        }
     }
     return $totals
+}
+
+# the two test levels that a testlevel run held at its end, vtlo then vthi
+proc ::plucol::measure::test_levels {table} {
+    set levels {}
+    foreach name {vtlo vthi} {
+        set value [lindex [column $table $name] end]
+        if {![string is double -strict $value]} {
+            error "the run's last $name is not a number: $value"
+        }
+        lappend levels $value
+    }
+    if {[lindex $levels 1] <= [lindex $levels 0]} {
+        error "vthi [lindex $levels 1] V is not above vtlo [lindex $levels 0] V"
+    }
+    return $levels
 }
 
 # MIM sizes, as "W L", of the capacitors in some subcircuits
@@ -734,5 +752,5 @@ proc ::plucol::measure::mim_sizes {args} {
 
 namespace eval ::plucol::measure {
     namespace export sense_node sigma slope_error summing_capacitors mim_sizes sun_rows \
-        row_steps half_peak read_figures band_power excursion ktc_rms
+        row_steps half_peak read_figures band_power excursion ktc_rms test_levels
 }

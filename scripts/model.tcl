@@ -171,16 +171,28 @@ proc bench {} {
         [column $noise inoise_spectrum] 1e6]}]
     puts "source of the ota_ figures: ota run (OTA and bias alone, 2 pF load)"
 
-    # read noise estimate and the stage's gain and offset
+    # read noise estimate of each mode, and the stage's gain and offset in each gain
     run_deck benches/noise.sp noise
-    figure read_noise_uv [printed [post noise] read_noise_uv]
-    puts "source of read_noise_uv: noise run, an estimate from .noise and the sampled kT/C"
+    set log [post noise]
+    foreach name {read_noise_uv read_noise_low_uv read_noise_dual_uv} {
+        figure $name [printed $log $name]
+    }
+    puts "source of read_noise_uv, read_noise_low_uv and read_noise_dual_uv: noise run, an estimate\
+        from .noise and the sampled kT/C; the dual figure is that of the high-gain reading of a dual row"
     run_deck benches/testlevel.sp testlevel
+    set levels(high) [test_levels [read_table [file join $work testlevel.dat]]]
     set log [post testlevel]
     set stage_gain [printed $log gain]
     figure stage_gain $stage_gain
     figure s1_offset_mv [expr {1e-3 * [printed $log offset_uv]}]
-    puts "source of stage_gain and s1_offset_mv: testlevel run on transistors"
+    run_deck benches/testlevel_low.sp testlevel_low
+    set levels(low) [test_levels [read_table [file join $work testlevel_low.dat]]]
+    set log [post {testlevel testlevel_low.dat 1.6}]
+    set stage_gain_low [printed $log gain]
+    figure stage_gain_low $stage_gain_low
+    figure s1_offset_low_mv [expr {1e-3 * [printed $log offset_uv]}]
+    puts "source of stage_gain, s1_offset_mv, stage_gain_low and s1_offset_low_mv: testlevel and\
+        testlevel_low runs on transistors"
 
     # known charge through the whole channel
     run_deck benches/model/charge.sp charge [list \
@@ -237,17 +249,24 @@ proc bench {} {
     # the model, noiseless, on the same two sequences
     set params [file join $work model.params]
     write_params $params
-    set log [run_model $params +mode=test +rows=2 +noiseless]
-    set model_gain [expr {([printed $log held_row0_v] - [printed $log held_row1_v]) / 0.2}]
+    foreach gain {high low} {
+        lassign $levels($gain) vtlo vthi
+        set log [run_model $params +run=test +gain=$gain +vtlo=$vtlo +vthi=$vthi +rows=2 +noiseless]
+        set model($gain) [expr {([printed $log held_row0_v] - [printed $log held_row1_v]) / ($vthi - $vtlo)}]
+    }
+    set model_gain $model(high)
+    set model_gain_low $model(low)
     figure gain_model $model_gain
     figure gain_agreement_pct [expr {100.0 * abs($model_gain - $stage_gain) / $stage_gain}]
-    set log [run_model $params +mode=charge +rows=3 +noiseless +current=$charge_current \
+    figure gain_model_low $model_gain_low
+    figure gain_low_agreement_pct [expr {100.0 * abs($model_gain_low - $stage_gain_low) / $stage_gain_low}]
+    set log [run_model $params +run=charge +gain=high +rows=3 +noiseless +current=$charge_current \
         +light_on_ns=[expr {1e9 * $light_on}] +light_off_ns=[expr {1e9 * $light_off}]]
     set model_step [expr {[printed $log held_row1_v] - [printed $log held_row2_v]}]
     figure out_step_model_mv [expr {1e3 * $model_step}]
     figure out_step_stage_mv [expr {1e3 * $out_step}]
     figure charge_agreement_pct [expr {100.0 * abs($model_step - $out_step) / $out_step}]
-    puts "gain_model and out_step_model_mv: model in Icarus with the row sequencer, noise off"
+    puts "gain_model, gain_model_low and out_step_model_mv: model in Icarus with the row sequencer, noise off"
 }
 
 proc write_result {path lines} {
@@ -259,7 +278,7 @@ proc write_result {path lines} {
 # the figures printed by a model bench run, as the model's parameter file
 proc params {log path} {
     set found [read_figures $log]
-    foreach name {gain_agreement_pct charge_agreement_pct} {
+    foreach name {gain_agreement_pct gain_low_agreement_pct charge_agreement_pct} {
         if {![dict exists $found $name]} {
             error "$log is not a finished model bench run, it has no $name"
         }

@@ -53,14 +53,21 @@ proc unit_values {} {
     return [dict create "6.92 6.92" 100e-15 "27.24 27.24" 1.5e-12 "15.66 15.66" 0.5e-12]
 }
 
-tcltest::test model-summing-1 {Cin, Cf and Csum of a stage and its OTA} -body {
+tcltest::test model-summing-1 {Cin, Cf, Cf2 and Csum of a stage and its OTA} -body {
     set path [file join $model_cases model_stage.spice]
     set totals [::plucol::measure::summing_capacitors [::plucol::netlist::read_subckt $path plucol_sc] \
         [::plucol::netlist::read_subckt $path plucol_ota] [unit_values]]
     list [format %.2f [expr {1e15 * [dict get $totals cin]}]] \
         [format %.2f [expr {1e15 * [dict get $totals cf]}]] \
+        [format %.2f [expr {1e15 * [dict get $totals cf2]}]] \
         [format %.2f [expr {1e15 * [dict get $totals csum]}]]
-} -result {420.00 101.40 7.10}
+} -result {420.00 101.40 200.30 7.10}
+
+tcltest::test model-summing-4 {a stage whose Cf2 units are dummies fails} -body {
+    set path [file join $model_cases model_stage_no_cf2.spice]
+    ::plucol::measure::summing_capacitors [::plucol::netlist::read_subckt $path plucol_sc] \
+        [::plucol::netlist::read_subckt $path plucol_ota] [unit_values]
+} -returnCodes error -result {no Cf2 on the summing node}
 
 tcltest::test model-summing-2 {a MIM size with no value fails} -body {
     set path [file join $model_cases model_stage.spice]
@@ -89,14 +96,14 @@ proc write_log {name text} {
 }
 
 tcltest::test model-params-1 {the printed figures become the parameter file} -body {
-    set log [write_log bench.log "cin_ff = 419.9\nsource of cin_ff: netlist\ngain_agreement_pct = 0.02\ncharge_agreement_pct = 0.08\n"]
+    set log [write_log bench.log "cin_ff = 419.9\nsource of cin_ff: netlist\ngain_agreement_pct = 0.02\ngain_low_agreement_pct = 0.05\ncharge_agreement_pct = 0.08\n"]
     set out [file join [tcltest::temporaryDirectory] model_run tt.params]
     exec tclsh $model_script params $log $out
     set handle [open $out r]
     set text [read $handle]
     close $handle
     set text
-} -result "cin_ff = 419.9\ngain_agreement_pct = 0.02\ncharge_agreement_pct = 0.08\n"
+} -result "cin_ff = 419.9\ngain_agreement_pct = 0.02\ngain_low_agreement_pct = 0.05\ncharge_agreement_pct = 0.08\n"
 
 tcltest::test model-params-2 {a bench log that stopped early fails} -body {
     set log [write_log short.log "cin_ff = 419.9\n"]
@@ -105,7 +112,32 @@ tcltest::test model-params-2 {a bench log that stopped early fails} -body {
 } -result {1 1}
 
 tcltest::test model-params-3 {a garbled figure fails} -body {
-    set log [write_log garbled.log "cin_ff = 41x\ngain_agreement_pct = 0.02\ncharge_agreement_pct = 0.08\n"]
+    set log [write_log garbled.log "cin_ff = 41x\ngain_agreement_pct = 0.02\ngain_low_agreement_pct = 0.05\ncharge_agreement_pct = 0.08\n"]
     list [catch {exec tclsh $model_script params $log [file join [tcltest::temporaryDirectory] model_run y.params]} message] \
         [string match "*is not a number*" $message]
+} -result {1 1}
+
+tcltest::test model-params-4 {a bench log with no low-gain agreement fails} -body {
+    set log [write_log high_only.log "cin_ff = 419.9\ngain_agreement_pct = 0.02\ncharge_agreement_pct = 0.08\n"]
+    list [catch {exec tclsh $model_script params $log [file join [tcltest::temporaryDirectory] model_run z.params]} message] \
+        [string match "*has no gain_low_agreement_pct*" $message]
+} -result {1 1}
+
+# a testlevel table whose levels step once, as the deck's sources may at the start
+proc level_table {vtlo vthi} {
+    return [dict create time {0 1e-6 2e-6} vtlo [list 0 $vtlo $vtlo] vthi [list 0 $vthi $vthi]]
+}
+
+tcltest::test model-levels-1 {the test levels that a run ends on} -body {
+    ::plucol::measure::test_levels [level_table 0.4 0.9]
+} -result {0.4 0.9}
+
+tcltest::test model-levels-2 {swapped or equal levels fail} -body {
+    list [catch {::plucol::measure::test_levels [level_table 0.9 0.4]}] \
+        [catch {::plucol::measure::test_levels [level_table 0.7 0.7]}]
+} -result {1 1}
+
+tcltest::test model-levels-3 {a table with no vthi or a word in it fails} -body {
+    list [catch {::plucol::measure::test_levels [dict create time {0 1} vtlo {0.4 0.4}]}] \
+        [catch {::plucol::measure::test_levels [level_table 0.4 x]}]
 } -result {1 1}

@@ -1,5 +1,5 @@
 * stage and OTA with their summing-node parasitics, for the capacitor reader
-.subckt plucol_sc vdd vss col sum out vref p1e p1 p2
+.subckt plucol_sc vdd vss col sum out vref p1e p1 p2 p1l p2l
 X0 sum plate sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X2 sum col sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X7 sum col sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
@@ -7,9 +7,13 @@ X11 col sum sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X21 sum col sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 X9 reset_load vss sky130_fd_pr__cap_mim_m3_1 l=27.24 w=27.24
 X12 vss vss sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
+X40 sum plate2 sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
+X41 plate2 sum sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92
 Cw9 col sum 2e-14
 Cw21 out sum 7e-16
 Cw30 sum plate 5e-16
+Cw31 plate2 sum 3e-16
+Cw32 plate2 vss 2f
 Cw40 sum vss 3f
 Cw41 p1e_b sum 1e-16
 Cw42 col out 5e-15
