@@ -19,12 +19,13 @@ module plucol_channel_model #(
     // figures of the model bench
     real supply_v, temp_c, ota_gain_db, ugf_hz, slew_v_per_ns;
     real cin, cf, cf2, csum, pd_reset_v, col_reset_v, follower_gain, sense_slope;
+    real feedback[2], stray_out[2], stray_col[2], stray_rest[2];
 
     // read by testbenches
     real gain, gain_low, offset_v, offset_low_v, sense_node_f;
     real read_noise_v, read_noise_low_v, read_noise_dual_v, release_noise_v;
 
-    real open_loop, beta, beta_low, tau_ns, tau_low_ns, mismatch_v;
+    real open_loop, tau_ns, mismatch_v;
     bit  noisy;
     longint unsigned state;
 
@@ -32,10 +33,10 @@ module plucol_channel_model #(
     real pd, pd_start, charge, electrons_due, photo_last, photo_time;
     real v_sig, value_sigma;
 
-    // stage: charge on the summing node and on each open feedback plate, relative to vref
-    real held_charge, plate_charge, plate2_charge, offset_now_v, noise_now_v;
-    bit  plate_open, plate2_open;
-    bit  plate_on_out, plate_on_vref, plate2_on_out, plate2_on_vref;
+    // stage, voltages relative to vref; plate 0 is Cf's, plate 1 is Cf2's (plate2)
+    real sum_charge, plate_charge[2], offset_now_v, noise_now_v;
+    bit [1:0] to_out, to_vref;
+    real sum_total, from_col, from_out, open_charge;
 
     // amplifier
     real now_ns, aim, last_update, step_ns, tau_now_ns;
@@ -135,6 +136,10 @@ module plucol_channel_model #(
         cf = 1e-15 * figure("cf_ff");
         cf2 = 1e-15 * figure("cf2_ff");
         csum = 1e-15 * figure("csum_ff");
+        feedback = '{cf, cf2};
+        stray_out = '{0.0, 1e-15 * figure("plate2_out_ff")};
+        stray_col = '{0.0, 1e-15 * figure("plate2_col_ff")};
+        stray_rest = '{0.0, 1e-15 * figure("plate2_rest_ff")};
         offset_v = 1e-3 * figure("s1_offset_mv");
         offset_low_v = 1e-3 * figure("s1_offset_low_mv");
         read_noise_v = 1e-6 * figure("read_noise_uv");
@@ -147,12 +152,12 @@ module plucol_channel_model #(
         col_reset_v = figure("col_reset_v");
 
         open_loop = 10.0 ** (ota_gain_db / 20.0);
-        gain = closed_loop(cf, 0.0);
-        gain_low = closed_loop(cf + cf2, 0.0);
-        beta = cf / (cin + cf + csum);
-        beta_low = (cf + cf2) / (cin + cf + cf2 + csum);
-        tau_ns = 1e9 / (2.0 * PI * beta * ugf_hz);
-        tau_low_ns = 1e9 / (2.0 * PI * beta_low * ugf_hz);
+        plate_charge = '{0.0, 0.0};
+        couple(2'b11, 2'b00);
+        gain_low = from_col / (from_out + sum_total / open_loop);
+        couple(2'b01, 2'b00);
+        gain = from_col / (from_out + sum_total / open_loop);
+        tau_ns = 1e9 * sum_total / (2.0 * PI * from_out * ugf_hz);
         release_noise_v = $sqrt(BOLTZMANN * (temp_c + 273.15) / sense_node_f);
 
         if (!$value$plusargs("seed=%d", seed)) begin
@@ -181,11 +186,10 @@ module plucol_channel_model #(
         out = 0.0;
         aim = 0.0;
         v_sig = 0.0;
-        held_charge = 0.0;
-        plate_charge = 0.0;
-        plate2_charge = 0.0;
-        plate_open = 1'b1;
-        plate2_open = 1'b1;
+        sum_charge = 0.0;
+        to_out = 2'b00;
+        to_vref = 2'b00;
+        couple(to_out, to_vref);
         offset_now_v = 0.0;
         noise_now_v = 0.0;
         last_update = 0.0;
@@ -207,10 +211,6 @@ module plucol_channel_model #(
     end
 
     // held output of a closed loop with these capacitors on out and on vref
-    function real closed_loop(input real on_out, input real on_vref);
-        return (cin / on_out) / (1.0 + (cin + csum + on_out + on_vref) / (open_loop * on_out));
-    endfunction
-
     // photocharge, integrated exactly between changes of iphoto
     task gather();
         if (rst_b === 1'b1)
@@ -245,32 +245,54 @@ module plucol_channel_model #(
             col = level;
     endtask
 
-    // charge that a plate takes from the summing node; sum sits out/A below vref
-    function real plate_share(input real capacitance, input bit to_out, input bit to_vref);
-        real sum_v;
-        sum_v = -(out - vref) / open_loop;
-        if (to_out)
-            return capacitance * (sum_v - (out - vref));
-        if (to_vref)
-            return capacitance * sum_v;
-        return 0.0;
+    // summing node: sum_total sum - from_col col - from_out out = sum_charge + open_charge
+    // A plate tied to vref or out adds its capacitor to sum_total and, on out, to from_out. An
+    // open plate keeps its own node charge, which its capacitor shares with the plate's strays
+    // to out, col and fixed nets, so it couples sum to those nets in series with the strays.
+    task couple(input bit [1:0] joined_out, input bit [1:0] joined_vref);
+        real node;
+        sum_total = cin + csum + cf + cf2;
+        from_col = cin;
+        from_out = 0.0;
+        open_charge = 0.0;
+        for (int k = 0; k < 2; k++)
+            if (joined_out[k])
+                from_out += feedback[k];
+            else if (!joined_vref[k]) begin
+                node = feedback[k] + stray_out[k] + stray_col[k] + stray_rest[k];
+                sum_total -= feedback[k] ** 2 / node;
+                from_col += feedback[k] * stray_col[k] / node;
+                from_out += feedback[k] * stray_out[k] / node;
+                open_charge += feedback[k] * plate_charge[k] / node;
+            end
+    endtask
+
+    // sum follows out while S1 is closed, and its conserved charge once S1 is open
+    function real sum_level();
+        if (p1e === 1'b1)
+            return out - vref;
+        return (sum_charge + open_charge + from_col * (col - vref) + from_out * (out - vref)) / sum_total;
     endfunction
 
-    // An open plate keeps its charge, so it leaves the summing node's equation when it opens
-    // and brings the same charge back when it closes again.
-    task switch_plates(input bit open_now, input bit open2_now);
-        if (open_now && !plate_open) begin
-            plate_charge = plate_share(cf, plate_on_out, plate_on_vref);
-            held_charge -= plate_charge;
-        end else if (!open_now && plate_open)
-            held_charge += plate_charge;
-        if (open2_now && !plate2_open) begin
-            plate2_charge = plate_share(cf2, plate2_on_out, plate2_on_vref);
-            held_charge -= plate2_charge;
-        end else if (!open2_now && plate2_open)
-            held_charge += plate2_charge;
-        plate_open = open_now;
-        plate2_open = open2_now;
+    // p1 and p1l tie a plate to vref, p2 and p2l to out; a plate that opens keeps the charge
+    // it holds at that moment
+    task switch_plates();
+        bit [1:0] joined_out, joined_vref;
+        real level, sum_now;
+        joined_out = {p2l === 1'b1, p2 === 1'b1};
+        joined_vref = {p1l === 1'b1, p1 === 1'b1};
+        if (joined_out == to_out && joined_vref == to_vref)
+            return;
+        sum_now = sum_level();
+        for (int k = 0; k < 2; k++)
+            if ((to_out[k] || to_vref[k]) && !joined_out[k] && !joined_vref[k]) begin
+                level = to_out[k] ? out - vref : 0.0;
+                plate_charge[k] = (feedback[k] + stray_out[k] + stray_col[k] + stray_rest[k]) * level
+                    - feedback[k] * sum_now - stray_out[k] * (out - vref) - stray_col[k] * (col - vref);
+            end
+        to_out = joined_out;
+        to_vref = joined_vref;
+        couple(to_out, to_vref);
     endtask
 
     // output of the slew-limited first-order loop after a span at a fixed aim
@@ -290,37 +312,24 @@ module plucol_channel_model #(
 
     // amplifier: the output moves over each interval toward the aim that held during it, and
     // only then takes the aim of the new inputs, so an input edge never moves it at once
-    // S1 closed puts the OTA in unity feedback at vref. With S1 open the summing-node charge
-    // is conserved:
-    //   cin (sum - col - error) + csum sum + on_vref sum + on_out (sum - out) = held_charge
-    // with every voltage relative to vref and sum = -out / A.
+    // S1 closed puts the OTA in unity feedback at vref. With S1 open and a plate on out the
+    // OTA holds sum at -out/A, and the read's offset and noise enter as an error on the
+    // column. With no plate on out the output holds, since strays alone close no useful loop.
     task settle_output();
-        real on_out, on_vref, total, distance;
+        real distance;
         out = en === 1'b1 ? approach(out, aim, now_ns - last_update, tau_now_ns) : 0.0;
         last_update = now_ns;
-
-        // p1 and p1l tie a plate to vref, p2 and p2l to out
-        if ((p1 === 1'b1) != plate_on_vref || (p2 === 1'b1) != plate_on_out
-                || (p1l === 1'b1) != plate2_on_vref || (p2l === 1'b1) != plate2_on_out) begin
-            switch_plates(p1 !== 1'b1 && p2 !== 1'b1, p1l !== 1'b1 && p2l !== 1'b1);
-            plate_on_vref = p1 === 1'b1;
-            plate_on_out = p2 === 1'b1;
-            plate2_on_vref = p1l === 1'b1;
-            plate2_on_out = p2l === 1'b1;
-        end
-        on_out = (plate_on_out ? cf : 0.0) + (plate2_on_out ? cf2 : 0.0);
-        on_vref = (plate_on_vref ? cf : 0.0) + (plate2_on_vref ? cf2 : 0.0);
-        total = cin + csum + on_out + on_vref;
+        switch_plates();
 
         if (en !== 1'b1)
             aim = 0.0;
-        else if (p1e === 1'b1 || (plate_on_vref && plate_on_out) || (plate2_on_vref && plate2_on_out)) begin
+        else if (p1e === 1'b1 || (to_vref[0] && to_out[0]) || (to_vref[1] && to_out[1])) begin
             aim = vref;
             tau_now_ns = tau_ns;
-        end else if (on_out > 0.0) begin
-            aim = vref - (held_charge + cin * (col - vref + offset_now_v + noise_now_v))
-                / (on_out + total / open_loop);
-            tau_now_ns = 1e9 * total / (2.0 * PI * on_out * ugf_hz);
+        end else if (to_out != 2'b00) begin
+            aim = vref - (sum_charge + open_charge + from_col * (col - vref + offset_now_v + noise_now_v))
+                / (from_out + sum_total / open_loop);
+            tau_now_ns = 1e9 * sum_total / (2.0 * PI * from_out * ugf_hz);
         end else
             aim = out;
         distance = aim - out;
@@ -385,8 +394,8 @@ module plucol_channel_model #(
         if (ready) begin
             advance();
             v_sig = col;
-            held_charge = -cin * (v_sig - vref) + plate_share(cf, p2 === 1'b1, p1 === 1'b1)
-                + plate_share(cf2, p2l === 1'b1, p1l === 1'b1);
+            sum_charge = sum_total * (out - vref) - from_col * (v_sig - vref) - from_out * (out - vref)
+                - open_charge;
             offset_now_v = offset_v + mismatch_v;
             noise_now_v = noisy ? (p1l === 1'b1 ? read_noise_dual_v : read_noise_v) * normal() : 0.0;
             advance();

@@ -641,6 +641,29 @@ proc ::plucol::measure::slope_error {xs ys} {
     return [expr {sqrt($residuals / ($count - 2) / $spread)}]
 }
 
+# value in F of one MIM instance line, its multipliers included
+proc ::plucol::measure::mim_value {words mim_values} {
+    set count 1.0
+    foreach word [lrange $words 4 end] {
+        if {[regexp {^(w|l|mf|m)=(.+)$} $word -> key text]} {
+            set number [::plucol::netlist::spice_value $text]
+            switch -- $key {
+                w {set width $number}
+                l {set length $number}
+                default {set count [expr {$count * $number}]}
+            }
+        }
+    }
+    if {![info exists width] || ![info exists length]} {
+        error "MIM capacitor with no W or L: $words"
+    }
+    set size [format "%g %g" $width $length]
+    if {![dict exists $mim_values $size]} {
+        error "no value for a MIM capacitor of W L $size"
+    }
+    return [expr {$count * [dict get $mim_values $size]}]
+}
+
 # capacitors on the summing node of the stage and the OTA, in F: Cin to col, Cf to the
 # plate and to out (the plate joins out while the output is held), Cf2 to plate2, and the rest
 # as Csum. mim_values maps "W L" of each MIM size to its value at the corner
@@ -658,27 +681,7 @@ proc ::plucol::measure::summing_capacitors {stage ota mim_values} {
                 set value [::plucol::netlist::spice_value $text]
             } elseif {[string match x* $name] && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
                 lassign $words name first second
-                set size {}
-                set count 1.0
-                foreach word [lrange $words 4 end] {
-                    if {[regexp {^(w|l|mf|m)=(.+)$} $word -> key text]} {
-                        set number [::plucol::netlist::spice_value $text]
-                        switch -- $key {
-                            w {set width $number}
-                            l {set length $number}
-                            default {set count [expr {$count * $number}]}
-                        }
-                    }
-                }
-                if {![info exists width] || ![info exists length]} {
-                    error "MIM capacitor with no W or L: $words"
-                }
-                set size [format "%g %g" $width $length]
-                unset width length
-                if {![dict exists $mim_values $size]} {
-                    error "no value for a MIM capacitor of W L $size"
-                }
-                set value [expr {$count * [dict get $mim_values $size]}]
+                set value [mim_value $words $mim_values]
             } else {
                 continue
             }
@@ -724,6 +727,54 @@ proc ::plucol::measure::test_levels {table} {
     return $levels
 }
 
+# capacitance in F from an open feedback plate of the stage to out (Cf's plate included, which
+# sits on out while the output is held), to col, and to every other net, its capacitor to sum
+# left out. mim_values maps "W L" of each MIM size to its value at the corner
+proc ::plucol::measure::plate_strays {stage plate mim_values} {
+    set totals [dict create out 0.0 col 0.0 rest 0.0]
+    set found 0
+    foreach words $stage {
+        set name [lindex $words 0]
+        if {[string match c* $name]} {
+            if {[llength $words] < 4} {
+                error "capacitor line with no value: $words"
+            }
+            lassign $words name first second text
+            regexp {^c=(.*)$} $text -> text
+            set value [::plucol::netlist::spice_value $text]
+        } elseif {[string match x* $name] && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
+            lassign $words name first second
+            if {$plate ni [list $first $second]} {
+                continue
+            }
+            set value [mim_value $words $mim_values]
+        } else {
+            continue
+        }
+        if {$first eq $plate && $second ne $plate} {
+            set other $second
+        } elseif {$second eq $plate && $first ne $plate} {
+            set other $first
+        } else {
+            continue
+        }
+        set found 1
+        if {$other eq "sum"} {
+            continue
+        } elseif {$other in {out plate}} {
+            dict set totals out [expr {[dict get $totals out] + $value}]
+        } elseif {$other eq "col"} {
+            dict set totals col [expr {[dict get $totals col] + $value}]
+        } else {
+            dict set totals rest [expr {[dict get $totals rest] + $value}]
+        }
+    }
+    if {!$found} {
+        error "no capacitor on $plate"
+    }
+    return $totals
+}
+
 # MIM sizes, as "W L", of the capacitors in some subcircuits
 proc ::plucol::measure::mim_sizes {args} {
     set sizes {}
@@ -752,5 +803,5 @@ proc ::plucol::measure::mim_sizes {args} {
 
 namespace eval ::plucol::measure {
     namespace export sense_node sigma slope_error summing_capacitors mim_sizes sun_rows \
-        row_steps half_peak read_figures band_power excursion ktc_rms test_levels
+        row_steps half_peak read_figures band_power excursion ktc_rms test_levels plate_strays
 }

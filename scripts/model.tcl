@@ -154,7 +154,12 @@ proc bench {} {
     foreach name {cin cf cf2 csum} {
         figure ${name}_ff [expr {1e15 * [dict get $capacitors $name]}]
     }
-    puts "source of cin_ff, cf_ff, cf2_ff and csum_ff: netlist, MIM values from an ac run at the corner"
+    set strays [plate_strays $stage plate2 $values]
+    foreach name {out col rest} {
+        figure plate2_${name}_ff [expr {1e15 * [dict get $strays $name]}]
+    }
+    puts "source of cin_ff, cf_ff, cf2_ff, csum_ff and the plate2_ figures: netlist, MIM values from an\
+        ac run at the corner; plate2's strays couple sum to out and col while plate2 is open"
 
     # OTA alone
     set log [run_deck benches/model/ota.sp ota]
@@ -180,13 +185,13 @@ proc bench {} {
     puts "source of read_noise_uv, read_noise_low_uv and read_noise_dual_uv: noise run, an estimate\
         from .noise and the sampled kT/C; the dual figure is that of the high-gain reading of a dual row"
     run_deck benches/testlevel.sp testlevel
-    set levels(high) [test_levels [read_table [file join $work testlevel.dat]]]
+    set test_level(high) [test_levels [read_table [file join $work testlevel.dat]]]
     set log [post testlevel]
     set stage_gain [printed $log gain]
     figure stage_gain $stage_gain
     figure s1_offset_mv [expr {1e-3 * [printed $log offset_uv]}]
     run_deck benches/testlevel_low.sp testlevel_low
-    set levels(low) [test_levels [read_table [file join $work testlevel_low.dat]]]
+    set test_level(low) [test_levels [read_table [file join $work testlevel_low.dat]]]
     set log [post {testlevel testlevel_low.dat 1.6}]
     set stage_gain_low [printed $log gain]
     figure stage_gain_low $stage_gain_low
@@ -250,7 +255,7 @@ proc bench {} {
     set params [file join $work model.params]
     write_params $params
     foreach gain {high low} {
-        lassign $levels($gain) vtlo vthi
+        lassign $test_level($gain) vtlo vthi
         set log [run_model $params +run=test +gain=$gain +vtlo=$vtlo +vthi=$vthi +rows=2 +noiseless]
         set model($gain) [expr {([printed $log held_row0_v] - [printed $log held_row1_v]) / ($vthi - $vtlo)}]
     }

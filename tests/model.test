@@ -81,6 +81,21 @@ tcltest::test model-summing-3 {a capacitor line with no value fails} -body {
         [::plucol::netlist::read_subckt $path plucol_ota] [unit_values]
 } -returnCodes error -match glob -result {capacitor line with no value*}
 
+tcltest::test model-strays-1 {plate2 to out and Cf's plate, to col, and to the rest} -body {
+    set path [file join $model_cases model_stage.spice]
+    set strays [::plucol::measure::plate_strays [::plucol::netlist::read_subckt $path plucol_sc] plate2 [unit_values]]
+    list [format %.2f [expr {1e15 * [dict get $strays out]}]] \
+        [format %.2f [expr {1e15 * [dict get $strays col]}]] \
+        [format %.2f [expr {1e15 * [dict get $strays rest]}]]
+} -result {2.00 1.20 2.00}
+
+tcltest::test model-strays-2 {a stage with no plate2 or a garbled capacitor fails} -body {
+    list [catch {::plucol::measure::plate_strays [::plucol::netlist::read_subckt \
+            [file join $model_cases model_stage_no_cf2.spice] plucol_sc] plate2 [unit_values]} message] $message \
+        [catch {::plucol::measure::plate_strays [::plucol::netlist::read_subckt \
+            [file join $model_cases model_stage_garbled.spice] plucol_sc] plate [unit_values]}]
+} -result {1 {no capacitor on plate2} 1}
+
 tcltest::test model-sizes-1 {MIM sizes of both cells, once each} -body {
     set path [file join $model_cases model_stage.spice]
     ::plucol::measure::mim_sizes [::plucol::netlist::read_subckt $path plucol_sc] \

@@ -14,6 +14,9 @@ Cw21 out sum 7e-16
 Cw30 sum plate 5e-16
 Cw31 plate2 sum 3e-16
 Cw32 plate2 vss 2f
+Cw33 out plate2 1.5e-15
+Cw34 plate2 col 1.2f
+Cw35 plate plate2 0.5f
 Cw40 sum vss 3f
 Cw41 p1e_b sum 1e-16
 Cw42 col out 5e-15
