@@ -775,6 +775,200 @@ proc ::plucol::measure::plate_strays {stage plate mim_values} {
     return $totals
 }
 
+# electrons at which a mean output that falls with light first reaches a level
+proc ::plucol::measure::light_at {electrons means level} {
+    if {[llength $electrons] < 2 || [llength $means] != [llength $electrons]} {
+        error "a light level needs two or more points, each with a mean"
+    }
+    foreach value [list {*}$electrons {*}$means $level] {
+        if {![string is double -strict $value]} {
+            error "not a number: $value"
+        }
+    }
+    foreach previous [lrange $electrons 0 end-1] next [lrange $electrons 1 end] {
+        if {$next <= $previous} {
+            error "the light levels must rise"
+        }
+    }
+    set found [crossings $electrons $means $level fall]
+    if {[llength $found] == 0} {
+        error "the mean output never falls to $level V"
+    }
+    return [lindex $found 0]
+}
+
+# one gain of a photon transfer curve, levels in rising light from dark: electrons collected,
+# mean held output and its variance over some frames. The conversion gain at the output (V/e)
+# is the slope of variance against signal over the levels whose mean stays above bottom, the
+# bottom of the output span, and full well is the light at which the mean reaches bottom. The
+# slope's error follows from each variance's own sampling error, 2 v^2 / (frames - 1), because
+# the bright levels scatter far more than the dark ones.
+proc ::plucol::measure::transfer_curve {electrons means variances bottom frames} {
+    if {![string is integer -strict $frames] || $frames < 2} {
+        error "a transfer curve needs two or more frames a level"
+    }
+    set count [llength $electrons]
+    if {[llength $means] != $count || [llength $variances] != $count} {
+        error "each light level needs a mean and a variance"
+    }
+    foreach value $variances {
+        if {![string is double -strict $value] || $value < 0} {
+            error "a variance of $value"
+        }
+    }
+    set full_well [light_at $electrons $means $bottom]
+    if {[lindex $electrons 0] != 0} {
+        error "the first level must be dark"
+    }
+
+    set signals {}
+    set spread {}
+    set inside {}
+    foreach count $electrons mean $means variance $variances {
+        if {$mean >= $bottom} {
+            lappend signals [expr {[lindex $means 0] - $mean}]
+            lappend spread $variance
+            lappend inside $count
+        }
+    }
+    if {[llength $signals] < 3} {
+        error "[llength $signals] levels inside the output span, three or more needed"
+    }
+    lassign [line_fit $signals $spread] slope intercept
+    if {$slope <= 0} {
+        error "the variance does not rise with the signal"
+    }
+    set center [expr {[tcl::mathop::+ {*}$signals] / [llength $signals]}]
+    set moment 0.0
+    set scatter 0.0
+    foreach signal $signals variance $spread {
+        set moment [expr {$moment + ($signal - $center) ** 2}]
+        set scatter [expr {$scatter + ($signal - $center) ** 2 * 2.0 * $variance ** 2 / ($frames - 1)}]
+    }
+    set noise [expr {sqrt([lindex $variances 0])}]
+    set noise_e [expr {$noise / $slope}]
+    if {$noise_e <= 0} {
+        error "the dark level shows no noise"
+    }
+    return [dict create cg $slope cg_error [expr {sqrt($scatter) / $moment}] levels [llength $signals] inside $inside \
+        noise_v $noise noise_e $noise_e full_well_e $full_well \
+        dr_db [expr {20.0 * log10($full_well / $noise_e)}]]
+}
+
+# slope (V/e) of the photodiode's shot-noise variance against its depth below the reset level,
+# least squares over levels of collected electrons, for a sense node of c0 + slope * depth
+proc ::plucol::measure::shot_slope {electrons c0 slope} {
+    if {![string is double -strict $c0] || $c0 <= 0 || ![string is double -strict $slope] || $slope < 0} {
+        error "a sense node of $c0 F and $slope F/V"
+    }
+    set depths {}
+    set variances {}
+    foreach count $electrons {
+        if {![string is double -strict $count] || $count < 0} {
+            error "a level of $count electrons"
+        }
+        set charge [expr {1.602176634e-19 * $count}]
+        set depth [expr {2.0 * $charge / ($c0 + sqrt($c0 ** 2 + 2.0 * $slope * $charge))}]
+        lappend depths $depth
+        lappend variances [expr {1.602176634e-19 * $charge / ($c0 + $slope * $depth) ** 2}]
+    }
+    return [lindex [line_fit $depths $variances] 0]
+}
+
+# each column's input offset as the tester reads it, from a column run: a line "drawn - OFFSETS",
+# then a line "ROW GAIN OUTPUTS" a reading, each dual test row read at high and then at low
+# gain, offset and gain rows alternating from an offset row. Returns the drawn offsets and,
+# for each gain, the mean and the variance of every column's offset over the frames
+proc ::plucol::measure::column_offsets {path frames vtlo vthi vref nominals} {
+    if {![string is integer -strict $frames] || $frames < 2} {
+        error "a column record needs two or more frames"
+    }
+    if {![file readable $path]} {
+        error "no column run $path"
+    }
+    set handle [open $path r]
+    set failed [catch {
+        set drawn [lassign [gets $handle] first second]
+        if {$first ne "drawn" || $second ne "-" || [llength $drawn] < 2} {
+            error "$path does not begin with the drawn offsets of two or more columns"
+        }
+        set count [llength $drawn]
+        foreach gain {high low} {
+            set sums($gain) [lrepeat $count 0.0]
+            set squares($gain) [lrepeat $count 0.0]
+        }
+        for {set frame 0} {$frame < $frames} {incr frame} {
+            foreach row [list [expr {2 * $frame}] [expr {2 * $frame + 1}]] {
+                foreach gain {high low} {
+                    if {[gets $handle line] < 0} {
+                        error "$path ends at frame $frame"
+                    }
+                    set outputs [lassign $line index name]
+                    if {$index ne $row || $name ne $gain || [llength $outputs] != $count} {
+                        error "$path holds \"[string range $line 0 40]\" where row $row at $gain gain was due"
+                    }
+                    set held($row,$gain) $outputs
+                }
+            }
+            foreach gain {high low} {
+                set k 0
+                foreach v0 $held([expr {2 * $frame}],$gain) v1 $held([expr {2 * $frame + 1}],$gain) {
+                    set offset [dict get [gain_offset $v0 $v1 $vtlo $vthi $vref [dict get $nominals $gain]] offset]
+                    lset sums($gain) $k [expr {[lindex $sums($gain) $k] + $offset}]
+                    lset squares($gain) $k [expr {[lindex $squares($gain) $k] + $offset * $offset}]
+                    incr k
+                }
+            }
+        }
+        while {[gets $handle line] >= 0} {
+            if {[string trim $line] ne ""} {
+                error "$path holds more than $frames frames"
+            }
+        }
+    } message options]
+    close $handle
+    if {$failed} {
+        return -options $options $message
+    }
+
+    set result [dict create drawn $drawn]
+    foreach gain {high low} {
+        set means {}
+        set variances {}
+        foreach sum $sums($gain) square $squares($gain) {
+            set mean [expr {$sum / $frames}]
+            lappend means $mean
+            lappend variances [expr {max(0.0, ($square - $frames * $mean * $mean) / ($frames - 1))}]
+        }
+        dict set result $gain [dict create means $means variances $variances]
+    }
+    return $result
+}
+
+# fixed pattern from column means over some frames and each column's variance: the spread of
+# the means less the temporal part, temporal^2 / frames, and the uncertainty of the spread^2
+proc ::plucol::measure::fixed_pattern {means variances frames} {
+    set count [llength $means]
+    if {$count < 3 || [llength $variances] != $count} {
+        error "a fixed pattern needs three or more columns, each with a variance"
+    }
+    if {![string is integer -strict $frames] || $frames < 2} {
+        error "a fixed pattern needs two or more frames"
+    }
+    set sum 0.0
+    foreach variance $variances {
+        if {![string is double -strict $variance] || $variance < 0} {
+            error "a variance of $variance"
+        }
+        set sum [expr {$sum + $variance}]
+    }
+    set temporal [expr {sqrt($sum / $count)}]
+    set spread [sigma $means]
+    set squared [expr {$spread ** 2 - $temporal ** 2 / $frames}]
+    return [dict create spread $spread temporal $temporal fpn_squared $squared \
+        fpn [expr {sqrt(max($squared, 0.0))}] uncertainty [expr {$spread ** 2 * sqrt(2.0 / ($count - 1))}]]
+}
+
 # MIM sizes, as "W L", of the capacitors in some subcircuits
 proc ::plucol::measure::mim_sizes {args} {
     set sizes {}
@@ -803,5 +997,6 @@ proc ::plucol::measure::mim_sizes {args} {
 
 namespace eval ::plucol::measure {
     namespace export sense_node sigma slope_error summing_capacitors mim_sizes sun_rows \
-        row_steps half_peak read_figures band_power excursion ktc_rms test_levels plate_strays
+        row_steps half_peak read_figures band_power excursion ktc_rms test_levels plate_strays \
+        light_at transfer_curve column_offsets fixed_pattern shot_slope
 }

@@ -295,83 +295,140 @@ proc params {log path} {
     write_result $path $lines
 }
 
-proc compile {folder testbench} {
+proc compile {folder testbench {options {}} {name {}}} {
     global root
     file mkdir $folder
-    set image [file join $folder [file rootname [file tail $testbench]]]
-    exec iverilog -g2012 -o $image [file join $root model plucol_channel_model.sv] \
+    if {$name eq {}} {
+        set name [file rootname [file tail $testbench]]
+    }
+    set image [file join $folder $name]
+    exec iverilog -g2012 {*}$options -o $image [file join $root model plucol_channel_model.sv] \
         [file join $root model $testbench] [file join $root rtl plucol_seq.sv] 2>@1
     return $image
 }
 
-# photon transfer curve: variance against mean of the held output at nine photocurrents
+# photon transfer curve in dual rows: variance against mean of each gain's held output at
+# sixteen photocurrents. The high-gain reading is used while its output stays a margin above the
+# bottom of the output span, and the low-gain reading beyond that light.
 proc ptc {params folder} {
     global electron
     set frames 3000
     set seed 1
+    set vref 1.2
+    set full_scale 0.8
+    set margin 0.1
+    set started [clock milliseconds]
     set parameters [read_figures $params]
     set image [compile $folder plucol_ptc_tb.sv]
     set log [exec vvp -n $image +params=$params +frames=$frames +seed=$seed 2>@1]
+    set light [expr {1e-9 * [printed $log light_ns]}]
 
-    foreach {- level value} [regexp -all -inline -line {^row \d+ level (\d+) current \S+ out (\S+)$} $log] {
-        lappend outputs($level) $value
+    foreach {- level gain current value} [regexp -all -inline -line \
+            {^row \d+ level (\d+) gain (high|low) current (\S+) out (\S+)$} $log] {
+        lappend outputs($gain,$level) $value
+        set currents($level) $current
     }
-    if {[array size outputs] < 3} {
-        error "the photon transfer run held [array size outputs] levels"
+    set levels [lsort -integer [array names currents]]
+    if {[llength $levels] < 3} {
+        error "the photon transfer run held [llength $levels] levels"
     }
-    set means {}
-    set variances {}
-    set lines [list "# mean_out_v variance_out_v2, $frames frames a level, seed $seed"]
-    foreach level [lsort -integer [array names outputs]] {
-        if {[llength $outputs($level)] != $frames} {
-            error "level $level held [llength $outputs($level)] frames, $frames expected"
+    set bottom [expr {$vref - $full_scale}]
+    set lines {}
+    set verdict pass
+    foreach gain {high low} {
+        set electrons {}
+        set means {}
+        set variances {}
+        lappend lines "# $gain gain: mean_out_v variance_out_v2 electrons photocurrent_a, $frames frames a level, seed $seed"
+        foreach level $levels {
+            if {![info exists outputs($gain,$level)] || [llength $outputs($gain,$level)] != $frames} {
+                error "level $level held no $frames frames at $gain gain"
+            }
+            set mean [expr {[tcl::mathop::+ {*}$outputs($gain,$level)] / $frames}]
+            set variance [expr {[sigma $outputs($gain,$level)] ** 2}]
+            lappend electrons [expr {$currents($level) * $light / $electron}]
+            lappend means $mean
+            lappend variances $variance
+            lappend lines [format "%.7f %.6e %.1f %.4e" $mean $variance [lindex $electrons end] $currents($level)]
         }
-        set mean [expr {[tcl::mathop::+ {*}$outputs($level)] / $frames}]
-        set variance [expr {[sigma $outputs($level)] ** 2}]
-        lappend means $mean
-        lappend variances $variance
-        lappend lines [format "%.7f %.6e" $mean $variance]
-    }
-    write_result [file join $folder ptc.dat] $lines
+        lappend lines "" ""
+        set curve($gain) [transfer_curve $electrons $means $variances $bottom $frames]
+        set mean_curve($gain) $means
 
-    # shot noise: variance rises by the conversion gain (V/e) per volt of signal
-    set signals {}
-    foreach mean $means {
-        lappend signals [expr {[lindex $means 0] - $mean}]
+        # q/C of the sense node, once the amplifier's gain and the follower's are divided out
+        set model_gain [dict get $parameters [expr {$gain eq "high" ? "gain_model" : "gain_model_low"}]]
+        set follower [dict get $parameters follower_gain]
+        set slope [dict get $curve($gain) cg]
+        set sense_ptc [expr {$electron * $model_gain * $follower / $slope}]
+        set sense [expr {$electron / [shot_slope [dict get $curve($gain) inside] \
+            [expr {1e-15 * [dict get $parameters sense_node_ff]}] \
+            [expr {1e-15 * [dict get $parameters sense_node_slope_ff_per_v]}]]}]
+        set tolerance($gain) [expr {100.0 * 3 * [dict get $curve($gain) cg_error] / $slope}]
+        set error($gain) [expr {100.0 * abs($sense_ptc - $sense) / $sense}]
+        set sense_node($gain) [expr {1e15 * $sense_ptc}]
+        set sense_expected($gain) [expr {1e15 * $sense}]
+        if {$error($gain) > $tolerance($gain)} {
+            set verdict FAIL
+        }
+        set level_electrons $electrons
     }
-    lassign [line_fit $signals $variances] slope floor
-    set spread [slope_error $signals $variances]
-    set gain [dict get $parameters gain_model]
-    set follower [dict get $parameters follower_gain]
-    set sense_ptc [expr {$electron * $gain * $follower / $slope}]
-    set sense [expr {1e-15 * [dict get $parameters sense_node_ff]}]
-    set swing [expr {[lindex $signals end] / ($gain * $follower)}]
-    set nonlinear [expr {abs(1e-15 * [dict get $parameters sense_node_slope_ff_per_v]) * $swing / 2 / $sense}]
-    set tolerance [expr {100.0 * (3 * $spread / $slope + $nonlinear)}]
-    set error [expr {100.0 * abs($sense_ptc - $sense) / $sense}]
-    set verdict [expr {$error <= $tolerance ? "pass" : "FAIL"}]
-    write_result [file join $folder ptc.txt] [list \
-        "run = model in Icarus, [llength $means] photocurrents from 0 to 1.6 nA, $frames frames each, seed $seed, light from the end of one row to the next signal sample" \
+    write_result [file join $folder ptc.dat] [lrange $lines 0 end-2]
+
+    # the switch from high to low gain, and the range of the two readings together
+    set threshold [expr {$bottom + $margin * $full_scale}]
+    set switch_electrons [light_at $level_electrons $mean_curve(high) $threshold]
+    set combined [expr {20.0 * log10([dict get $curve(low) full_well_e] / [dict get $curve(high) noise_e])}]
+
+    set report [list \
+        "run = model in Icarus, dual rows, [llength $levels] photocurrents from 0 to [format %.3g [expr {1e9 * $currents([lindex $levels end])}]] nA, $frames frames each, seed $seed, light for [format %.3g [expr {1e9 * $light}]] ns from the end of one row to the next signal sample" \
         "corner = [file rootname [file tail $params]]" \
-        "cg_out_ptc_uv_per_e = [format %.4g [expr {1e6 * $slope}]]" \
+        "full scale = the output span from vref [format %.2f $vref] V down to [format %.2f $bottom] V" \
+        "switch rule = the high-gain reading is used while it stays above [format %.2f $threshold] V ([format %.0f [expr {100 * $margin}]] % of full scale above the bottom of the span), and the low-gain reading, times the high gain over the low gain, beyond it"]
+    foreach gain {high low} {
+        lappend report \
+            "${gain}_cg_out_ptc_uv_per_e = [format %.4g [expr {1e6 * [dict get $curve($gain) cg]}]]" \
+            "${gain}_fit_levels = [dict get $curve($gain) levels]" \
+            "${gain}_noise_floor_out_uv = [format %.4g [expr {1e6 * [dict get $curve($gain) noise_v]}]]" \
+            "${gain}_noise_floor_e = [format %.4g [dict get $curve($gain) noise_e]]" \
+            "${gain}_full_well_e = [format %.5g [dict get $curve($gain) full_well_e]]" \
+            "${gain}_dynamic_range_db = [format %.4g [dict get $curve($gain) dr_db]]" \
+            "${gain}_sense_node_ptc_ff = [format %.4g $sense_node($gain)]" \
+            "${gain}_sense_node_expected_ff = [format %.4g $sense_expected($gain)]" \
+            "${gain}_sense_node_error_pct = [format %.3g $error($gain)]" \
+            "${gain}_tolerance_pct = [format %.3g $tolerance($gain)]"
+    }
+    lappend report \
         "cg_out_transistor_uv_per_e = [dict get $parameters cg_out_uv_per_e]" \
-        "noise_floor_out_uv = [format %.4g [expr {1e6 * sqrt(max($floor, 0))}]]" \
-        "sense_node_ptc_ff = [format %.4g [expr {1e15 * $sense_ptc}]]" \
         "sense_node_transistor_ff = [dict get $parameters sense_node_ff]" \
-        "sense_node_error_pct = [format %.3g $error]" \
-        "tolerance_pct = [format %.3g $tolerance]" \
-        "tolerance is three standard errors of the slope plus the C(V) change over half the swing" \
-        "result = $verdict"]
-    puts [exec cat [file join $folder ptc.txt]]
+        "combined_dynamic_range_db = [format %.4g $combined]" \
+        "switch_electrons = [format %.5g $switch_electrons]" \
+        "switch_photocurrent_na = [format %.4g [expr {1e9 * $switch_electrons * $electron / $light}]]" \
+        "dynamic range is full well over the dark noise floor in electrons, combined is the low gain's full well over the high gain's floor" \
+        "full well is the light at which the mean output reaches the bottom of the span" \
+        "expected is the sense node that the same fit gives on the shot noise of the sense run's C(V) at the fitted levels" \
+        "tolerance is three standard errors of the slope" \
+        "wall_time_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]" \
+        "result = $verdict"
+    write_result [file join $folder ptc.txt] $report
+    puts [join $report \n]
     if {$verdict ne "pass"} {
         exit 1
     }
 }
 
-# column offsets over 1024 columns, as a tester reads them, against the temporal read noise
+# column offsets as a tester reads them, in dual test rows so that each frame gives both
+# gains, against the temporal read noise. The columns run in a few Icarus runs of their own,
+# two at a time, because the runs share nothing but the sequence.
 proc columns {params mismatch folder} {
-    set frames 8
+    set frames 2000
     set seed 1
+    set runs 2
+    set width 128
+    set vtlo 0.7
+    set vthi 0.9
+    set vref 1.2
+    set nominals [dict create high 4.0 low 1.6]
+    set started [clock milliseconds]
     set parameters [read_figures $params]
 
     set samples {}
@@ -383,63 +440,69 @@ proc columns {params mismatch folder} {
     }
     set mismatch_sigma [sigma $samples]
 
-    set image [compile $folder plucol_columns_tb.sv]
-    set rows_file [file join $folder rows.txt]
-    exec vvp -n $image +params=$params +frames=$frames +seed=$seed \
-        +offset_sigma_uv=$mismatch_sigma +out=$rows_file 2>@1
-    set handle [open $rows_file r]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    if {[llength $lines] != 2 * $frames + 1} {
-        error "the column run held [expr {[llength $lines] - 1}] rows, [expr {2 * $frames}] expected"
+    # every run starts from the same seed; its columns take the streams after the last run's
+    set pipes {}
+    for {set run 0} {$run < $runs} {incr run} {
+        set image [compile $folder plucol_columns_tb.sv [list \
+            -P plucol_columns_tb.COLUMNS=$width -P plucol_columns_tb.FIRST=[expr {$run * $width}]] columns_$run]
+        set path [file join $folder columns_run$run.txt]
+        lappend pipes [open "|vvp -n $image +params=$params +frames=$frames +seed=$seed \
+            +offset_sigma_uv=$mismatch_sigma +out=$path 2>@1" r] $path
     }
-    set drawn [lrange [lindex $lines 0] 1 end]
+    set drawn {}
+    foreach {pipe path} $pipes {
+        set log [read $pipe]
+        if {[catch {close $pipe} message]} {
+            error "column run $path failed: $message $log"
+        }
+        set result [column_offsets $path $frames $vtlo $vthi $vref $nominals]
+        lappend drawn {*}[dict get $result drawn]
+        foreach gain {high low} {
+            lappend means($gain) {*}[dict get $result $gain means]
+            lappend variances($gain) {*}[dict get $result $gain variances]
+        }
+    }
     set count [llength $drawn]
-
-    # tester arithmetic on each column and frame
-    set offsets [lrepeat $count {}]
-    for {set frame 0} {$frame < $frames} {incr frame} {
-        set offset_row [lrange [lindex $lines [expr {1 + 2 * $frame}]] 1 end]
-        set gain_row [lrange [lindex $lines [expr {2 + 2 * $frame}]] 1 end]
-        if {[llength $offset_row] != $count || [llength $gain_row] != $count} {
-            error "row pair $frame does not hold $count columns"
-        }
-        set k 0
-        foreach v0 $offset_row v1 $gain_row {
-            set result [gain_offset $v0 $v1 0.7 0.9 1.2 4.0]
-            lset offsets $k [list {*}[lindex $offsets $k] [dict get $result offset]]
-            incr k
-        }
-    }
-    set means {}
-    set temporal_sum 0.0
-    foreach column $offsets {
-        lappend means [expr {[tcl::mathop::+ {*}$column] / $frames}]
-        set temporal_sum [expr {$temporal_sum + [sigma $column] ** 2}]
-    }
-    set temporal [expr {sqrt($temporal_sum / $count)}]
-    set spread [sigma $means]
-    set fpn_squared [expr {$spread ** 2 - $temporal ** 2 / $frames}]
     set fpn_drawn [sigma $drawn]
 
-    set data [list "# offset_uv of each column, mean of $frames test-row pairs, seed $seed"]
-    foreach mean $means {
-        lappend data [format %.2f [expr {1e6 * $mean}]]
-    }
-    write_result [file join $folder columns.dat] $data
-    write_result [file join $folder columns.txt] [list \
-        "run = model in Icarus, $count columns, $frames offset and gain row pairs, seed $seed" \
+    set report [list \
+        "run = model in Icarus, $count columns in $runs runs of $width, $frames offset and gain row pairs in dual rows, seed $seed" \
         "corner = [file rootname [file tail $params]]" \
-        "mismatch_sigma_uv = [format %.4g $mismatch_sigma]" \
+        "mismatch_sigma_uv = [format %.4g [expr {1e6 * $mismatch_sigma}]]" \
         "mismatch run = 30 samples of testlevel.offset_uv at tt, extracted leaves" \
-        "fpn_drawn_uv = [format %.4g [expr {1e6 * $fpn_drawn}]]" \
-        "fpn_measured_uv = [format %.4g [expr {1e6 * sqrt(max($fpn_squared, 0))}]]" \
-        "fpn_measured_uncertainty_uv2 = [format %.4g [expr {1e12 * $spread ** 2 * sqrt(2.0 / ($count - 1))}]]" \
-        "temporal_noise_uv = [format %.4g [expr {1e6 * $temporal}]]" \
-        "read_noise_model_uv = [dict get $parameters read_noise_uv]" \
-        "fpn_to_temporal_ratio = [format %.3g [expr {$fpn_drawn / $temporal}]]" \
-        "fpn_measured is the spread of the column means less the temporal part, temporal^2 / frames"]
-    puts [exec cat [file join $folder columns.txt]]
+        "fpn_drawn_uv = [format %.4g [expr {1e6 * $fpn_drawn}]]"]
+    set verdict pass
+    foreach gain {high low} {
+        set pattern [fixed_pattern $means($gain) $variances($gain) $frames]
+        set measured [dict get $pattern fpn]
+        set deviation [expr {100.0 * ($measured - $fpn_drawn) / $fpn_drawn}]
+        if {abs($deviation) > 20.0} {
+            set verdict FAIL
+        }
+        lappend report \
+            "${gain}_fpn_measured_uv = [format %.4g [expr {1e6 * $measured}]]" \
+            "${gain}_fpn_measured_squared_uv2 = [format %.4g [expr {1e12 * [dict get $pattern fpn_squared]}]]" \
+            "${gain}_fpn_measured_uncertainty_uv2 = [format %.4g [expr {1e12 * [dict get $pattern uncertainty]}]]" \
+            "${gain}_fpn_measured_against_drawn_pct = [format %.3g $deviation]" \
+            "${gain}_temporal_noise_uv = [format %.4g [expr {1e6 * [dict get $pattern temporal]}]]" \
+            "${gain}_fpn_to_temporal_ratio = [format %.3g [expr {$measured / [dict get $pattern temporal]}]]"
+        set data [list "# $gain gain offset_uv of each column, mean of $frames test-row pairs, seed $seed"]
+        foreach mean $means($gain) {
+            lappend data [format %.2f [expr {1e6 * $mean}]]
+        }
+        write_result [file join $folder [expr {$gain eq "high" ? "columns.dat" : "columns_low.dat"}]] $data
+    }
+    lappend report \
+        "read_noise_model_uv = [dict get $parameters read_noise_dual_uv] (dual, high gain), [dict get $parameters read_noise_low_uv] (low gain)" \
+        "fpn_measured is the spread of the column means less the temporal part, temporal^2 / frames, and must lie within 20 % of fpn_drawn" \
+        "the uncertainty is that of the spread^2, spread^2 sqrt(2 / (columns - 1))" \
+        "wall_time_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]" \
+        "result = $verdict"
+    write_result [file join $folder columns.txt] $report
+    puts [join $report \n]
+    if {$verdict ne "pass"} {
+        exit 1
+    }
 }
 
 set command [lindex $argv 0]

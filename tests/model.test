@@ -156,3 +156,103 @@ tcltest::test model-levels-3 {a table with no vthi or a word in it fails} -body 
     list [catch {::plucol::measure::test_levels [dict create time {0 1} vtlo {0.4 0.4}]}] \
         [catch {::plucol::measure::test_levels [level_table 0.4 x]}]
 } -result {1 1}
+
+# a gain of 50 uV/e from 1.2 V with 2 mV rms of dark noise, levels up to 20000 e, so the
+# output reaches the 0.4 V bottom of the span at 16000 e
+proc curve {cg} {
+    set electrons {0 2000 4000 8000 12000 16000 20000}
+    set means {}
+    set variances {}
+    foreach count $electrons {
+        lappend means [expr {1.2 - $cg * $count}]
+        lappend variances [expr {$cg ** 2 * $count + 4e-6}]
+    }
+    return [list $electrons $means $variances]
+}
+
+tcltest::test model-curve-1 {conversion gain, noise, full well and dynamic range of a known curve} -body {
+    lassign [curve 50e-6] electrons means variances
+    set result [::plucol::measure::transfer_curve $electrons $means $variances 0.4 3001]
+    list [format %.4g [expr {1e6 * [dict get $result cg]}]] [format %.4g [dict get $result noise_e]] \
+        [format %.5g [dict get $result full_well_e]] [format %.4g [dict get $result dr_db]] [dict get $result levels] \
+        [format %.4g [expr {100 * [dict get $result cg_error] / [dict get $result cg]}]]
+} -result {50 40 16000 52.04 5 2.715}
+
+tcltest::test model-curve-2 {half the gain doubles the full well and the noise in electrons} -body {
+    lassign [curve 25e-6] electrons means variances
+    set result [::plucol::measure::transfer_curve $electrons $means $variances 0.8 3001]
+    list [format %.4g [expr {1e6 * [dict get $result cg]}]] [format %.4g [dict get $result noise_e]] \
+        [format %.5g [dict get $result full_well_e]]
+} -result {25 80 16000}
+
+tcltest::test model-curve-3 {an output that rises with light, or never reaches the bottom, fails} -body {
+    lassign [curve 50e-6] electrons means variances
+    set rising {}
+    foreach mean $means {
+        lappend rising [expr {2.4 - $mean}]
+    }
+    list [catch {::plucol::measure::transfer_curve $electrons $rising $variances 0.4 3001}] \
+        [catch {::plucol::measure::transfer_curve $electrons $means $variances 0.1 3001} message] $message
+} -result {1 1 {the mean output never falls to 0.1 V}}
+
+tcltest::test model-curve-4 {a garbled variance, a missing mean, a lit first level or one frame fails} -body {
+    lassign [curve 50e-6] electrons means variances
+    list [catch {::plucol::measure::transfer_curve $electrons $means [lreplace $variances 2 2 x] 0.4 3001}] \
+        [catch {::plucol::measure::transfer_curve $electrons [lrange $means 1 end] $variances 0.4 3001}] \
+        [catch {::plucol::measure::transfer_curve [lreplace $electrons 0 0 100] $means $variances 0.4 3001}] \
+        [catch {::plucol::measure::transfer_curve $electrons $means $variances 0.4 1}]
+} -result {1 1 1 1}
+
+tcltest::test model-light-1 {light at a level, between two points, and levels that fall fail} -body {
+    list [::plucol::measure::light_at {0 1000 2000} {1.2 1.0 0.8} 0.9] \
+        [catch {::plucol::measure::light_at {0 2000 1000} {1.2 0.8 1.0} 0.9}]
+} -result {1500.0 1}
+
+# three columns and two frames whose offsets are known at each gain, in uV
+proc offsets_uv {result gain what} {
+    set values {}
+    foreach value [dict get $result $gain $what] {
+        lappend values [format %.1f [expr {$what eq "means" ? 1e6 * $value : 1e12 * $value}]]
+    }
+    return $values
+}
+
+tcltest::test model-columns-1 {each column's offset mean and variance at each gain, and the drawn offsets} -body {
+    set result [::plucol::measure::column_offsets [file join $model_cases columns_run.txt] 2 0.7 0.9 1.2 \
+        [dict create high 4.0 low 1.6]]
+    list [offsets_uv $result high means] [offsets_uv $result high variances] \
+        [offsets_uv $result low means] [offsets_uv $result low variances] [dict get $result drawn]
+} -result {{20.0 -30.0 5.0} {200.0 200.0 0.0} {120.0 0.0 -40.0} {800.0 0.0 800.0} {0.000001000 0.000002000 -0.000003000}}
+
+tcltest::test model-columns-2 {a run cut short, with its gains swapped, or with more frames than asked fails} -body {
+    set nominals [dict create high 4.0 low 1.6]
+    list [catch {::plucol::measure::column_offsets [file join $model_cases columns_cut.txt] 2 0.7 0.9 1.2 $nominals}] \
+        [catch {::plucol::measure::column_offsets [file join $model_cases columns_swapped.txt] 2 0.7 0.9 1.2 $nominals}] \
+        [catch {::plucol::measure::column_offsets [file join $model_cases columns_run.txt] 1 0.7 0.9 1.2 $nominals}] \
+        [catch {::plucol::measure::column_offsets [file join $model_cases no_such_run.txt] 2 0.7 0.9 1.2 $nominals}]
+} -result {1 1 1 1}
+
+tcltest::test model-pattern-1 {spread of the means less temporal^2 over the frames} -body {
+    set result [::plucol::measure::fixed_pattern {20e-6 -30e-6 5e-6} {200e-12 200e-12 0} 2]
+    list [format %.4g [expr {1e6 * [dict get $result spread]}]] [format %.4g [expr {1e6 * [dict get $result temporal]}]] \
+        [format %.4g [expr {1e6 * [dict get $result fpn]}]] [format %.4g [expr {1e12 * [dict get $result uncertainty]}]]
+} -result {25.66 11.55 24.32 658.3}
+
+tcltest::test model-pattern-2 {temporal noise larger than the spread gives no pattern, and garbled input fails} -body {
+    set result [::plucol::measure::fixed_pattern {1e-6 -1e-6 0} {1e-9 1e-9 1e-9} 2]
+    list [dict get $result fpn] [expr {[dict get $result fpn_squared] < 0}] \
+        [catch {::plucol::measure::fixed_pattern {1e-6 -1e-6 0} {1e-9 x 1e-9} 2}] \
+        [catch {::plucol::measure::fixed_pattern {1e-6 -1e-6 0} {1e-9 1e-9} 2}] \
+        [catch {::plucol::measure::fixed_pattern {1e-6 -1e-6 0} {1e-9 1e-9 1e-9} 1}]
+} -result {0.0 1 1 1 1}
+
+tcltest::test model-shot-1 {q over the shot-noise slope is C0 for a flat node, more where C grows with depth} -body {
+    list [format %.4g [expr {1e15 * 1.602176634e-19 / [::plucol::measure::shot_slope {0 5000 10000 20000} 10e-15 0]}]] \
+        [format %.4g [expr {1e15 * 1.602176634e-19 / [::plucol::measure::shot_slope {0 5000 10000 20000} 10e-15 2e-15]}]]
+} -result {10 10.98}
+
+tcltest::test model-shot-2 {a garbled level or a sense node of no capacitance fails} -body {
+    list [catch {::plucol::measure::shot_slope {0 x 10000} 10e-15 0}] \
+        [catch {::plucol::measure::shot_slope {0 5000 10000} 0 0}] \
+        [catch {::plucol::measure::shot_slope {0 5000 10000} 10e-15 -1e-15}]
+} -result {1 1 1}
