@@ -124,7 +124,7 @@ ptc: model-params
 	tclsh scripts/model.tcl ptc $(MODEL)/tt.params $(MODEL)
 
 columns: model-params
-	signoff sim $(CONFIG) testlevel --corner tt --samples 30 -j 4 --out $(MODEL)/mismatch
+	signoff sim $(CONFIG) testlevel --corner tt --samples 30 -j 2 --out $(MODEL)/mismatch
 	tclsh scripts/model.tcl columns $(MODEL)/tt.params $(MODEL)/mismatch $(MODEL)
 
 # sequencer benches in Icarus, the self-checking one around the channel model

@@ -468,7 +468,7 @@ proc columns {params mismatch folder} {
     set report [list \
         "run = model in Icarus, $count columns in $runs runs of $width, $frames offset and gain row pairs in dual rows, seed $seed" \
         "corner = [file rootname [file tail $params]]" \
-        "mismatch_sigma_uv = [format %.4g [expr {1e6 * $mismatch_sigma}]]" \
+        "mismatch_sigma_uv = [format %.4g $mismatch_sigma]" \
         "mismatch run = 30 samples of testlevel.offset_uv at tt, extracted leaves" \
         "fpn_drawn_uv = [format %.4g [expr {1e6 * $fpn_drawn}]]"]
     set verdict pass
