@@ -151,6 +151,7 @@ module plucol_channel_model #(
         pd_reset_v = figure("pd_reset_v");
         col_reset_v = figure("col_reset_v");
 
+        // gains and settling with Cf on out, plate2 on out (low) or open (high)
         open_loop = 10.0 ** (ota_gain_db / 20.0);
         plate_charge = '{0.0, 0.0};
         couple(2'b11, 2'b00);
@@ -210,7 +211,6 @@ module plucol_channel_model #(
         end
     end
 
-    // held output of a closed loop with these capacitors on out and on vref
     // photocharge, integrated exactly between changes of iphoto
     task gather();
         if (rst_b === 1'b1)
