@@ -8,10 +8,14 @@ the reset phase, and the pixel follower's threshold cancels in the difference. T
 
    out = VREF - G (Vrst - Vsig) - G Vos
 
-where G is close to Cin/Cf = 4 (Cin = 400 fF, Cf = 100 fF) and Vos is a small systematic input
-offset that is common to all columns. A test mode switches the column to two reference levels,
-so that a production tester can read the gain and offset of each column without light. A
-SystemVerilog sequencer runs the row timing.
+where G is close to Cin/Cf = 4 (Cin = 400 fF, Cf = 100 fF) in high gain and Vos is a small
+systematic input offset that is common to all columns. A second feedback capacitor Cf2 of 150 fF
+joins Cf for a low gain of Cin/(Cf + Cf2) = 1.6, which fills the output span with the 0.5 V column
+swing that the pixel gives at the worst corner. In dual mode one exposure is read in both gains in
+the same row: the high-gain output is sampled first, then Cf2 joins and the low-gain output is
+sampled. A test mode switches the column to two reference levels, so that a production tester can
+read the gain and offset of each column in each gain without light. A SystemVerilog sequencer runs
+the row timing.
 
 The 3T pixel's reset kTC noise is not removed. The reset level is read after the signal level
 with the hard reset still on, so it carries almost none of the photodiode's kT/C, while the signal
@@ -30,8 +34,10 @@ scale up, the sun included, reads full scale.
                 plucol_inject (vtlo/vthi)     |  vref |+      |    |
                                               |       +-------+    |
                                               |   Cf 100f: p1 -> vref, p2 -> out
+                                              |   Cf2 150f: p1l -> vref, p2l -> out
     ibias - plucol_bias - vbn vbnc vbp vbpc - en
-    clk, en, test - plucol_seq (SystemVerilog) - sel load rst_b p1e p1 p2 tlo thi
+    clk, en, test, mode[1:0] - plucol_seq (SystemVerilog) - sel load rst_b p1e p1 p2 p1l p2l tlo thi
+                                                             strobe
 
 Blocks
 ------
@@ -53,10 +59,10 @@ Blocks
    * - plucol_ota
      - folded cascode with an lvt NMOS input pair, 20 uA tail, 2 x 15 uA fold, 0.5 pF on out
    * - plucol_sc
-     - 8 Cin and 2 Cf units of 50 fF cap_mim_m3_1, 3 units kept for a low-gain Cf2 (tied as
-       dummies) and end dummies, S1 (opening over about 30 ns, with a half-size dummy on the out
-       side), Cf plate switches, a 6 pF load switched onto out during p1, and a minimum input
-       inverter on every clock line
+     - 8 Cin, 2 Cf and 3 Cf2 units of 50 fF cap_mim_m3_1 and end dummies, S1 (opening over about
+       30 ns, with a half-size dummy on the out side), the plate switches of Cf (p1 to vref, p2 to
+       out) and of Cf2 (p1l to vref, p2l to out), a 6 pF load switched onto out during p1, and a
+       minimum input inverter on every clock line
    * - plucol_core
      - plucol_sc with plucol_ota on top of it, drawn as one block with the wires between them
    * - plucol_bias
@@ -105,6 +111,9 @@ The ports are those of plucol_channel. The ports of the strip are given under La
    * - test
      - in
      - test mode, through a two-flop synchroniser
+   * - mode1, mode0
+     - in
+     - gain mode, mode[1:0]: 00 high, 01 low, 10 dual; 11 keeps the previous row's mode
    * - col
      - inout
      - column line
@@ -118,7 +127,8 @@ The ports are those of plucol_channel. The ports of the strip are given under La
 Row timing
 ----------
 
-A row is 48 cycles of clk (4.8 us). Every control is a register output and changes on a rising
+A high-gain or low-gain row is 48 cycles of clk (4.8 us), and a dual row is 96 cycles (see Gain
+modes below). Every control is a register output and changes on a rising
 edge of clk. After en rises, a wake count of 20 cycles lets the bias settle, and row 0 starts on
 the 21st rising edge. While en is low all outputs are low, so the switches are open, the column
 sink is off and the photodiode is held in reset.
@@ -127,7 +137,7 @@ In a pixel row the column settles to the signal level while the OTA is in unity 
 p1). S1 opens at cycle 12 and freezes the summing node, the Cf plate leaves vref at cycle 13 and
 joins out at cycle 14. The photodiode is then reset from cycle 15 and held in reset until the end
 of the row, so out settles to its held value while the column carries the reset level with the
-reset on. The ADC samples out late in cycles 25 to 46. At cycle 47 p2 falls, S1 closes and rst_b
+reset on. The ADC samples out in cycle 46, which strobe marks. At cycle 47 p2 falls, S1 closes and rst_b
 starts its slow rise, so S1 is closed before the photodiode floats, and the pixel integrates light
 from cycle 47 into the next frame. In a test row the pixel stays off, the column sink is off, and the
 injector holds the column at vtlo (offset row) or steps it from vtlo to vthi at cycle 16 (gain
@@ -169,18 +179,107 @@ row).
      - low
      - low
      - high 16 to 46
+   * - strobe
+     - high in cycle 46
+     - high in cycle 46
+     - high in cycle 46
 
-.. figure:: plots/timing.png
-
-   Sequencer outputs over a pixel row, an offset row and a gain row, from the sequencer RTL in
-   Icarus (``make plots``). Each level is drawn from the clock cycle at which it is registered.
+The table gives high-gain rows, in which p1l and p2l stay low. In low-gain rows p1l follows p1
+(high 0 to 12) and p2l follows p2 (high 14 to 46).
 
 The row type is decided at cycle 0 from the synchronised test input, so test must be settled two
 clock cycles before the row starts. Test rows alternate offset, gain, offset and so on, and the
-first test row after enable or after any pixel row is an offset row. The photodiode stays in
-reset through test rows. In the first pixel row after the wake or a test row it is released at
-cycle 5, once the select is up and the column has settled, so that its reset level is set as in
-every other pixel row. Such a row integrates light from cycle 5 to cycle 11.
+first test row after enable, after any pixel row or after a change of gain mode is an offset row.
+The photodiode stays in reset through test rows. In the first pixel row after the wake or a test
+row it is released at cycle 5, once the select is up and the column has settled, so that its reset
+level is set as in every other pixel row. Such a row integrates light from cycle 5 to cycle 11.
+
+Gain modes
+~~~~~~~~~~
+
+The gain mode is taken at the start of each row. Cf2's plate (plate2) switches like Cf's plate. It
+sits at vref while p1l is high, so Cf2 stores the OTA offset with Cin and Cf, and joins out while
+p2l is high. In high-gain rows p1l and p2l stay low, plate2 is open for the whole row, and the
+summing node sees Cf2 only in series with plate2's strays, so high gain keeps its feedback factor,
+settling and noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 20 56
+
+   * - mode[1:0]
+     - Mode
+     - Row time
+     - Output
+   * - 00
+     - high
+     - 48 cycles, 4.8 us
+     - out = VREF - 4 (Vrst - Vsig), sampled at cycle 46
+   * - 01
+     - low
+     - 48 cycles, 4.8 us
+     - out = VREF - 1.6 (Vrst - Vsig), sampled at cycle 46. p1l follows p1 and p2l follows p2
+   * - 10
+     - dual
+     - 96 cycles, 9.6 us
+     - high gain sampled at cycle 46, then Cf2 joins out at cycle 48 and the low gain is sampled at
+       cycle 94, from one pixel read
+   * - 11
+     -
+     -
+     - not a mode, the row keeps the previous row's mode
+
+A dual row takes two row slots, so that a column ADC that converts one sample in each slot on
+alternate sampling capacitors can take both. The summing node's charge is frozen when S1 opens at
+cycle 12 and is conserved through both samples. Cf2's plate leaves vref at cycle 13 and stays open
+through the high-gain sample, and when it joins out at cycle 48 the output moves to the low gain.
+A pixel that swings the column past the high gain's 0.2 V clips the high-gain sample at the bottom
+of the span and still reads true in the low-gain sample. A dual frame runs at half the row rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Output
+     - Dual pixel row, cycles 0 to 95
+     - Dual test row
+   * - sel, load
+     - high 0 to 95
+     - low
+   * - rst_b
+     - low 15 to 94 (and 0 to 4 in the first pixel row after the wake or a test row)
+     - low
+   * - p1e
+     - high 0 to 11 and 95
+     - high 0 to 11 and 95
+   * - p1, p1l
+     - high 0 to 12
+     - high 0 to 12
+   * - p2
+     - high 14 to 94
+     - high 14 to 94
+   * - p2l
+     - high 48 to 94
+     - high 48 to 94
+   * - tlo
+     - low
+     - offset row 0 to 94, gain row 0 to 14
+   * - thi
+     - low
+     - gain row 16 to 94
+   * - strobe
+     - high in cycles 46 and 94
+     - high in cycles 46 and 94
+
+strobe is high in cycle 46 of every row slot whose output is valid: cycle 46 of high and low rows,
+and cycles 46 and 94 of dual rows. At a strobe, p2l tells the ADC which gain is on out (high: p2l
+low). A dual row counts as one row in the alternation of test rows.
+
+.. figure:: plots/timing.png
+
+   Sequencer outputs over a high-gain, a low-gain and a dual pixel row, then an offset row and a
+   gain row, from the sequencer RTL in Icarus (``make plots``). Each level is drawn from the clock
+   cycle at which it is registered.
 
 Sequencer
 ---------
@@ -188,9 +287,20 @@ Sequencer
 plucol_seq is synthesisable SystemVerilog with one clock (clk) and en as its asynchronous active-low
 reset. TEST passes through a two-flop synchroniser (test_meta, test_sync) cleared by en, and
 test_sync alone decides the row type at the row's first edge, so a change of TEST at any time can
-never split a row between offset and gain. It goes through the stock OpenROAD flow for sky130hd
-(``make flow``) with a 10 MHz clock, controls settled within 5 ns of the edge, a 5 ns bound on en
-and test, and a 5 % derate at both corners.
+never split a row between offset and gain.
+
+mode[1:0] passes through its own two-flop synchroniser (mode_meta, mode_sync) and one more
+register (mode_last). A row takes the synchronised word only when it equals the word one edge
+earlier and is a mode, otherwise it keeps the previous row's mode. The two bits can pass their
+synchronisers an edge apart when they change together, and the agreement keeps such a change from
+starting a row in a mode that was never asked for. mode must therefore be stable from the edge
+three cycles before a row start. After en rises the mode is high gain until an agreeing word says
+otherwise. A row whose mode differs from the row before cannot be a gain row, so a tester never
+pairs an offset row of one gain with a gain row of the other.
+
+The sequencer holds 37 flops. It goes through the stock OpenROAD flow for sky130hd (``make flow``)
+with a 10 MHz clock, controls settled within 5 ns of the edge, a 5 ns bound on en, test and mode,
+and a 5 % derate at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -203,18 +313,21 @@ and test, and a 5 % derate at both corners.
      - 0
      - 0
    * - Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V (ns)
-     - 3.513 (slow)
+     - 3.138 (slow)
      - at least 0
    * - Worst hold slack, both corners (ns)
-     - 0.167 (fast)
+     - 0.160 (fast)
      - at least 0
-   * - Self-checking bench around the model, failures over 22 rows
+   * - Self-checking bench around the model, failures over 46 rows in the three modes
      - 0
      - 0
-   * - Icarus reset test, unknown outputs and mismatches
+   * - Icarus reset test in each mode, unknown outputs and mismatches
      - 0, 0
      - 0
-   * - Synchroniser case, split or wrong rows
+   * - TEST synchroniser case, split or wrong rows
+     - 0
+     - 0
+   * - Mode synchroniser case, rows of a wrong mode or split type
      - 0
      - 0
 
@@ -223,19 +336,25 @@ The figures are from the flow and seqbench benches of ``signoff run signoff/pluc
 Test mode
 ---------
 
-The tester holds test high for two rows and reads out at the end of each:
+The tester sets the gain mode, holds test high for two rows and reads out at the end of each:
 
 1. The offset row gives V0.
 2. The gain row gives V1.
 3. gain = (V0 - V1)/(VTHI - VTLO).
 4. Input offset = (VREF - V0)/gain.
 
-After any pixel row the next test row is an offset row again, so a run of test rows always
-starts with V0. The input offset contains the systematic offset Vos.
+After any pixel row or any change of mode the next test row is an offset row again, so a run of
+test rows always starts with V0 of its own gain. The input offset contains the systematic offset
+Vos of that gain. Each gain is tested in its own mode, and a dual pair of test rows gives V0 and V1
+of both gains at once, the high gain from the samples at cycle 46 and the low gain from those at
+cycle 94.
 
-At tt the testlevel bench holds V0 = 1.1891 V and V1 = 0.3953 V with VREF = 1.2000 V,
-VTLO = 0.7000 V and VTHI = 0.9000 V. The gain is then (1.1891 - 0.3953)/0.2000 = 3.969, a gain
-error of 0.77 %, and the input offset is (1.2000 - 1.1891)/3.969 = 2.75 mV.
+The procedure holds in each gain with any two levels whose step keeps the output inside the span.
+The standard levels of 0.70 V and 0.90 V step the output by 0.8 V in high gain and by 0.32 V in low
+gain. For a full-span step in low gain VTLO is lowered to 0.40 V, as the low-gain testlevel bench
+does.
+
+TEST_MODE_EXAMPLE
 
 Electrical characteristics
 --------------------------
