@@ -345,9 +345,16 @@ vwire metal2 14.85 194.5 202.2
 layer_stack metal2 metal3 14.85 $plate2_y
 hwire metal3 $side(0,plate2) 14.85 $plate2_y 0.4
 
-# vss shield between that join and the out line, 2 um away, which took 0.2 fF
+# vss shields on both sides of that join. The out line 2 um to the east took
+# 0.2 fF from it, and p1e_buf to the west 0.17 fF, through which its edge would
+# reach sum over the floating plate2 in high gain.
 vwire metal2 15.9 193.6 [expr {$upper_rail + 0.21}]
 layer_stack metal1 metal2 15.9 [expr {$upper_rail + 0.21}]
+vwire metal2 14.2 197.1 201.8
+rect metal1 14.1 197.885 16.0 198.115
+foreach x {14.2 15.9} {
+    layer_stack metal1 metal2 $x 198.0
+}
 
 # S1 and its out-side dummy, under the array, on p1e_b and p1e_buf
 set s1_x [expr {$c4 + 0.53}]
