@@ -126,10 +126,13 @@ proc strip {} {
     figure bias_entry_settle_ns [expr {1e9 * [startup_time $table $lines $entry [dict get $dark_row sampled] 0.01]}]
 }
 
-# the core alone: gain and input offset from the held output before and after the column
-# step, and the settling from the step
-proc core {} {
-    global nominal_gain settle_band
+# the core alone: gain against its nominal (4 unless given) and input offset from the held
+# output before and after the column step, and the settling from the step
+proc core {{nominal 4.0}} {
+    global settle_band
+    if {![string is double -strict $nominal] || $nominal <= 0} {
+        error "nominal gain $nominal is not a positive number"
+    }
     set table [read_table [run_file core.dat]]
     set times [column $table time]
     set col [column $table col]
@@ -149,7 +152,7 @@ proc core {} {
 
     set result [gain_offset [value_at $times $out $before] [value_at $times $out $end] \
         [value_at $times $col $before] [value_at $times $col $end] \
-        [value_at $times [column $table vref] $before] $nominal_gain]
+        [value_at $times [column $table vref] $before] $nominal]
     figure gain [dict get $result gain]
     figure gain_error_pct [dict get $result gain_error_pct]
     figure offset_mv [expr {1e3 * [dict get $result offset]}]
@@ -348,7 +351,7 @@ switch -- $command {
         }
         testlevel $file $nominal
     }
-    core {core}
+    core {core {*}[lrange $argv 1 end]}
     column {strip}
     function {function [lindex $argv 1] [lrange $argv 2 end]}
     modes {modes [lindex $argv 1] [lrange $argv 2 end]}
@@ -357,7 +360,7 @@ switch -- $command {
     wake {wake}
     noise {noise}
     default {
-        puts stderr "usage: post.tcl testlevel ?FILE GAIN?|core|column|function FILE KINDS|modes FILE KIND/MODE...|eclipse FILE KINDS|linearity ?FILE?|wake|noise"
+        puts stderr "usage: post.tcl testlevel ?FILE GAIN?|core ?GAIN?|column|function FILE KINDS|modes FILE KIND/MODE...|eclipse FILE KINDS|linearity ?FILE?|wake|noise"
         exit 2
     }
 }
