@@ -123,10 +123,8 @@ model-params: netlist rtl layout
 ptc: model-params
 	tclsh scripts/model.tcl ptc $(MODEL)/tt.params $(MODEL)
 
-# the record reads only the mismatch samples' offsets, and fails on a missing one, so a missed
-# testlevel row, judged by signoff run, does not stop it
 columns: model-params
-	-signoff sim $(CONFIG) testlevel --corner tt --samples 30 -j 2 --out $(MODEL)/mismatch
+	signoff sim $(CONFIG) testlevel --corner tt --samples 30 -j 4 --out $(MODEL)/mismatch
 	tclsh scripts/model.tcl columns $(MODEL)/tt.params $(MODEL)/mismatch $(MODEL)
 
 # sequencer benches in Icarus, the self-checking one around the channel model

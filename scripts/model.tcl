@@ -417,13 +417,14 @@ proc ptc {params folder} {
 }
 
 # column offsets as a tester reads them, in dual test rows so that each frame gives both
-# gains, against the temporal read noise. The columns run in a few Icarus runs of their own,
-# two at a time, because the runs share nothing but the sequence.
+# gains, against the temporal read noise. The 1024 columns run in Icarus runs of 128 columns,
+# four at a time, because the runs share nothing but the sequence.
 proc columns {params mismatch folder} {
     set frames 2000
     set seed 1
-    set runs 2
+    set runs 8
     set width 128
+    set at_once 4
     set vtlo 0.7
     set vthi 0.9
     set vref 1.2
@@ -441,25 +442,27 @@ proc columns {params mismatch folder} {
     set mismatch_sigma [sigma $samples]
 
     # every run starts from the same seed; its columns take the streams after the last run's
-    set pipes {}
-    for {set run 0} {$run < $runs} {incr run} {
-        set image [compile $folder plucol_columns_tb.sv [list \
-            -P plucol_columns_tb.COLUMNS=$width -P plucol_columns_tb.FIRST=[expr {$run * $width}]] columns_$run]
-        set path [file join $folder columns_run$run.txt]
-        lappend pipes [open "|vvp -n $image +params=$params +frames=$frames +seed=$seed \
-            +offset_sigma_uv=$mismatch_sigma +out=$path 2>@1" r] $path
-    }
     set drawn {}
-    foreach {pipe path} $pipes {
-        set log [read $pipe]
-        if {[catch {close $pipe} message]} {
-            error "column run $path failed: $message $log"
+    for {set first 0} {$first < $runs} {incr first $at_once} {
+        set pipes {}
+        for {set run $first} {$run < min($first + $at_once, $runs)} {incr run} {
+            set image [compile $folder plucol_columns_tb.sv [list \
+                -P plucol_columns_tb.COLUMNS=$width -P plucol_columns_tb.FIRST=[expr {$run * $width}]] columns_$run]
+            set path [file join $folder columns_run$run.txt]
+            lappend pipes [open "|vvp -n $image +params=$params +frames=$frames +seed=$seed \
+                +offset_sigma_uv=$mismatch_sigma +out=$path 2>@1" r] $path
         }
-        set result [column_offsets $path $frames $vtlo $vthi $vref $nominals]
-        lappend drawn {*}[dict get $result drawn]
-        foreach gain {high low} {
-            lappend means($gain) {*}[dict get $result $gain means]
-            lappend variances($gain) {*}[dict get $result $gain variances]
+        foreach {pipe path} $pipes {
+            set log [read $pipe]
+            if {[catch {close $pipe} message]} {
+                error "column run $path failed: $message $log"
+            }
+            set result [column_offsets $path $frames $vtlo $vthi $vref $nominals]
+            lappend drawn {*}[dict get $result drawn]
+            foreach gain {high low} {
+                lappend means($gain) {*}[dict get $result $gain means]
+                lappend variances($gain) {*}[dict get $result $gain variances]
+            }
         }
     }
     set count [llength $drawn]
