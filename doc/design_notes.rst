@@ -204,6 +204,30 @@ Cf plate switch had a dead zone
    amplify-phase crossover. An lvt pair (nfet W = 2, L = 0.15, pfet W = 4, L = 0.35) brings the worst case
    to 5.6 kOhm.
 
+High gain lost 1.6 % when Cf2 was wired
+   The first layout with Cf2 on sum and plate2 read a high gain error of 2.20 % at tt, from
+   0.60 %. In high-gain rows plate2 is open, so about 0.9 of whatever it couples to reaches sum
+   through Cf2 in series. It saw 1.53 fF to out and 0.98 fF to the Cf plate, where the out line ran
+   under a Cf2 unit and the plate lines ran along the Cf2 units. Cf2 now fills the top rows of the
+   array behind a row of dummies, out rises beside the array under the vdd strap, the east Cf2 unit
+   bridges to its west twin so plate2 has one line, and the switch to out (Mout2) is minimum size
+   with no metal1 joins. plate2 now sees about 0.14 fF to out and 0.10 fF to the Cf plate, and the
+   high gain error on the core is 0.50 to 0.75 %.
+
+p1e_buf reached sum through the open plate2
+   Before plate2's join to Mout2 was shielded, the edge of p1e_buf coupled onto plate2 and from
+   there through Cf2 onto sum, which moved the high-gain offset from 2.9 to 2.1 mV. vss metal2 on
+   both sides of the join restored it (2.75 mV at tt on the core).
+
+plate2's vref switch leaves its charge on the open plate in dual rows
+   In a dual row plate2 leaves vref at cycle 13 and stays open through the high-gain sample, so
+   the channel charge of its vref switch stays on it and reaches out through Cf2/Cf. With the
+   switch sized as Cf's (pfet W 4, nfet W 1) the schematic's dual high-gain output of a dark row
+   sat 7.5 mV below the high-gain row's at tt, and a minimum switch cut that to 2.6 mV of the other
+   sign. The W 4 switch was kept, because it leaves less noise on sum in the reset phase. The shift
+   is common to every column, the tester reads it in the dual offset, and the dual rows are judged
+   with it (function_dual and function_dual_row).
+
 Sequencer and co-simulation
 ---------------------------
 
@@ -244,6 +268,19 @@ A step of light onto a floating photodiode stalled the time step
    stopped ngspice with "timestep too small" at pd. The eclipse bench's light has 20 ns edges, and
    the bench uses Gear integration, because trapezoidal steps stalled on the photodiode's forward
    junction at 600 nA and 85 C.
+
+Keywords as names
+   release and before are SystemVerilog keywords, so a task and a variable of those names in the
+   synchroniser case stopped compilation. They are enable and old_code.
+
+Icarus has no unpacked structs
+   Icarus 13 refused the row plans as arrays of unpacked structs, so the plans are parallel
+   arrays.
+
+Testbenches connected by .* broke on new ports
+   The model testbenches and the timing dump connect plucol_seq by .*, so the mode input and the
+   strobe output stopped every one of them from compiling. An undriven mode input would make every
+   output unknown, so each testbench declares mode and drives it.
 
 Read noise
 ----------
@@ -332,6 +369,27 @@ Gain error grew on the extraction
    drain strips (0.66 fF in S1 alone), against the 0.2 fF that the schematic estimated. That is
    0.75 % of Cf. The binding row (3 %) holds with more than 2 % of margin, and the testlevel stretch
    row (1 %) still holds at 0.92 %, so S1 was left as drawn.
+
+Inverters of the upper band reached vdd through the well only
+   The first band with the p1l and p2l inverters and plate2's switches failed LVS, because four
+   inverters whose tap rings sat at an uneven pitch met vdd only through the n-well. A full-width
+   metal1 vdd band joins every ring.
+
+Notches between via pads
+   Via pads 0.04 um apart on metal2 and on the metal3 plate2 bar failed the spacing rules. A fill
+   rectangle closes each gap.
+
+Magic couples across 2 um
+   The technology's sidehalo is 8 um. Mout2's plate2 join on metal2 took 0.2 fF from the out line
+   2 um away and 0.17 fF from p1e_buf. vss metal2 on both sides of the join removed both.
+
+S1's strips still coupled sum to out
+   S1's source and drain strips put 0.35 fF between sum and out in the stage alone. Contacts over
+   the middle quarter of each strip (diffcov 25) cut it to 0.23 fF. The partial contacts left
+   metal1 slivers and notches (met1.1, met1.2), so the out stack sits on the contacted middle. The
+   generator anchors a positive coverage at the bottom of the strip and a negative one at the top.
+   The extraction does not model the longer unsilicided path, estimated at 0.3 kOhm.
+
 
 Column strip
 ~~~~~~~~~~~~
@@ -442,3 +500,32 @@ Charge run's light overlapped the slow release
    back from vdd. The charge run then read 11.54 fF against the sense run's 10.92 fF, and the
    model's step per charge disagreed by 5.1 % at tt. The light now runs from cycle 5 to cycle 7
    at 9 nA, the same 1.8 fC, and the disagreement is 0.69 % at tt.
+
+Model high gain 1.7 % off with plate2 open
+   On the first Cf2 layout the stage read a high gain of 3.910 and the model 3.977. plate2 is open
+   in high-gain rows, and its strays (about 2.5 fF to out and Cf's plate, 1.2 fF to col) act
+   through Cf2 in series. The model now solves the charge of sum and of every open plate, and the
+   model bench reads plate2's strays from the netlist (plate2_out_ff, plate2_col_ff,
+   plate2_rest_ff). The agreement became 0.018 %.
+
+Model output ran away before the first row
+   With every plate open the strays alone entered the output's target equation as if they were
+   feedback. The output now holds while no feedback plate is on out.
+
+Photon transfer curve's sense-node check failed at full scale
+   Once the fit ran to full scale, the sense node from the curve missed its tolerance (5.2 %
+   against 5.0 %). The tolerance under-counted the bias of C(V), since the variance slope at a
+   depth d corresponds to C0 + 3kd, and the slope error taken from the residuals ignored that
+   bright levels scatter far more. The check now compares with the value that the same fit gives
+   on the sense run's C(V), and the slope error comes from each variance's sampling error,
+   2 v^2 / (frames - 1).
+
+Model loop too slow for 2000 frames
+   The column record took 3.5 ms a column and row, from automatic tasks, 10 ns steps down to
+   0.1 uV of settling, two updates at each input edge and repeated system calls. Static tasks, the
+   exact slew and exponential solution with steps that double after each change, and one update an
+   edge make it about eight times faster, 0.45 ms a column and dual row.
+
+Icarus limits in the model
+   A case statement on a string compiled and then failed at run time, so the model uses if and
+   else. Subroutine ports that are unpacked arrays are not supported, so they are packed vectors.
