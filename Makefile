@@ -83,16 +83,21 @@ PLOT_CORNERS := tt slow_cold fast_hot
 PLOT_RUN = make plots at $(shell git describe --always --dirty)
 
 plots: build
-	signoff sim $(CONFIG) linearity noise testlevel --corner tt,slow_cold,fast_hot --samples 0 \
-		--out $(PLOTS)/benches -j 2
+	signoff sim $(CONFIG) linearity linearity_low noise testlevel testlevel_low --corner tt,slow_cold,fast_hot \
+		--samples 0 --out $(PLOTS)/benches -j 2
 	@mkdir -p $(PLOTS)/data
 	for corner in $(PLOT_CORNERS); do \
-		tclsh scripts/plot_data.tcl linearity $(PLOTS)/benches/spec/linearity/$$corner/linearity.dat \
-			$(PLOTS)/data/linearity_$$corner.dat || exit 1; \
-		tclsh scripts/plot_data.tcl settling $(PLOTS)/benches/spec/testlevel/$$corner/testlevel.dat \
-			$(PLOTS)/data/settling_$$corner.dat || exit 1; \
+		for gain in high low; do \
+			suffix=$$( [ $$gain = low ] && echo _low ); \
+			tclsh scripts/plot_data.tcl linearity $(PLOTS)/benches/spec/linearity$$suffix/$$corner/linearity$$suffix.dat \
+				$(PLOTS)/data/linearity_$${gain}_$$corner.dat || exit 1; \
+			tclsh scripts/plot_data.tcl settling $(PLOTS)/benches/spec/testlevel$$suffix/$$corner/testlevel$$suffix.dat \
+				$(PLOTS)/data/settling_$${gain}_$$corner.dat || exit 1; \
+		done; \
 	done
 	tclsh scripts/plot_data.tcl noise $(PLOTS)/data/noise.dat \
+		$(foreach corner,$(PLOT_CORNERS),$(corner) $(PLOTS)/benches/spec/noise/$(corner)/post.log)
+	tclsh scripts/plot_data.tcl totals $(PLOTS)/data/noise_totals.dat \
 		$(foreach corner,$(PLOT_CORNERS),$(corner) $(PLOTS)/benches/spec/noise/$(corner)/post.log)
 	iverilog -g2012 -o $(PLOTS)/timing.vvp rtl/plucol_seq.sv doc/plots/timing_dump.sv
 	vvp -n $(PLOTS)/timing.vvp > $(PLOTS)/timing_dump.txt
@@ -101,7 +106,9 @@ plots: build
 		gnuplot -e "run='$(PLOT_RUN)'" doc/plots/$$plot.gp || exit 1; \
 	done
 	@test -s $(BUILD)/model/ptc.dat || { echo "no $(BUILD)/model/ptc.dat, run make ptc first"; exit 1; }
-	tclsh scripts/plot_data.tcl histogram $(BUILD)/model/columns.dat $(PLOTS)/data/columns.dat 40
+	@test -s $(BUILD)/model/columns_low.dat || { echo "no $(BUILD)/model/columns_low.dat, run make columns first"; exit 1; }
+	tclsh scripts/plot_data.tcl histogram $(BUILD)/model/columns.dat $(PLOTS)/data/columns_high.dat 40
+	tclsh scripts/plot_data.tcl histogram $(BUILD)/model/columns_low.dat $(PLOTS)/data/columns_low.dat 40
 	gnuplot -e "run='$(PLOT_RUN)'" doc/plots/ptc.gp
 	gnuplot -e "run='$(PLOT_RUN)'" doc/plots/columns.gp
 

@@ -8,7 +8,7 @@ set full_scale 0.8
 
 proc usage {} {
     puts stderr "usage: plot_data.tcl linearity WAVEFORM OUT | settling WAVEFORM OUT\
-        | noise OUT CORNER LOG ... | timing DUMP OUT FIRST COUNT | histogram DATA OUT BINS"
+        | noise OUT CORNER LOG ... | totals OUT CORNER LOG ... | timing DUMP OUT FIRST COUNT | histogram DATA OUT BINS"
     exit 2
 }
 
@@ -129,6 +129,41 @@ proc noise {out pairs} {
 
 # sequencer dump, one line a clock cycle: rows start where p1e rises, and rows FIRST to
 # FIRST + COUNT - 1 (from 0) are kept, with the cycle counted from the first of them
+# read noise totals of each gain mode at each corner
+proc totals {out pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "totals needs CORNER LOG pairs"
+    }
+    set modes {
+        read_noise_uv "high gain"
+        read_noise_low_uv "low gain"
+        read_noise_dual_uv "dual, high gain"
+    }
+    set corners {}
+    foreach {corner path} $pairs {
+        lappend corners $corner
+        set figures [read_figures $path]
+        foreach {name label} $modes {
+            if {![dict exists $figures $name]} {
+                error "$path has no $name"
+            }
+            lappend value($corner) [dict get $figures $name]
+        }
+    }
+
+    set lines {}
+    set index 0
+    foreach {name label} $modes {
+        set line "\"$label\""
+        foreach corner $corners {
+            append line " " [lindex $value($corner) $index]
+        }
+        lappend lines $line
+        incr index
+    }
+    write_lines $out "# mode $corners" $lines
+}
+
 proc timing {dump out first count} {
     if {![file readable $dump]} {
         error "no sequencer dump $dump"
@@ -246,6 +281,10 @@ switch -- $command {
     noise {
         if {[llength $arguments] < 3} usage
         noise [lindex $arguments 0] [lrange $arguments 1 end]
+    }
+    totals {
+        if {[llength $arguments] < 3} usage
+        totals [lindex $arguments 0] [lrange $arguments 1 end]
     }
     timing {
         if {[llength $arguments] != 4} usage

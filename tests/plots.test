@@ -122,6 +122,28 @@ tcltest::test plot-noise-5 {a missing log fails} -body {
     plot_run noise [plot_path noise_none.dat] tt [plot_path no_such.log]
 } -match glob -result {1 {no bench log *}}
 
+proc plot_totals_log {name high low dual} {
+    plot_write $name "read_noise_uv = $high\nread_noise_low_uv = $low\nread_noise_dual_uv = $dual\n"
+}
+
+tcltest::test plot-totals-1 {each mode's total lands in its corner's column in the order given} -body {
+    plot_totals_log totals_a.log 170 214 204
+    plot_totals_log totals_b.log 191 239 227
+    lassign [plot_run totals [plot_path totals_ab.dat] tt [plot_path totals_a.log] fast_hot [plot_path totals_b.log]] first
+    lassign [plot_run totals [plot_path totals_ba.dat] tt [plot_path totals_b.log] fast_hot [plot_path totals_a.log]] second
+    list $first $second [plot_lines totals_ab.dat] [lindex [plot_lines totals_ba.dat] 2]
+} -result {0 0 {{# mode tt fast_hot} {"high gain" 170 191} {"low gain" 214 239} {"dual, high gain" 204 227}} {"low gain" 239 214}}
+
+tcltest::test plot-totals-2 {a log without the dual total fails} -body {
+    plot_write totals_short.log "read_noise_uv = 170\nread_noise_low_uv = 214\n"
+    plot_run totals [plot_path totals_short.dat] tt [plot_path totals_short.log]
+} -match glob -result {1 {* has no read_noise_dual_uv}}
+
+tcltest::test plot-totals-3 {a garbled total fails} -body {
+    plot_totals_log totals_garbled.log 170 2l4 204
+    plot_run totals [plot_path totals_garbled.dat] tt [plot_path totals_garbled.log]
+} -match glob -result {1 {read_noise_low_uv in * is not a number: 2l4}}
+
 # rows of six cycles with p1e high in cycles 0 and 1; sel marks the row number's lowest bit
 proc plot_dump {name {bad ""}} {
     set text "cycle sel load rst_b p1e p1 p2 p1l p2l tlo thi strobe\n"
