@@ -409,82 +409,152 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - Unit
      - Source
    * - Gain from the test levels
-     - 3.973 (fast_hot)
-     - 3.977
-     - 3.980 (slow_cold)
+     - 3.975 (fast_hot)
+     - 3.979
+     - 3.981 (slow_cold)
      -
      - V/V
      - extracted, testlevel bench
    * - Gain error against 4
-     - 0.50 (slow_cold)
-     - 0.57
-     - 0.68 (fast_hot)
-     - at most 3
+     - 0.47 (slow_cold)
+     - 0.53
+     - 0.63 (fast_hot)
+     - at most 3, and 1
      - %
      - extracted, testlevel bench
    * - Gain error, worst of 30 mismatch samples
      -
-     - 0.71
+     - 0.68
      -
-     - at most 3
+     - at most 3, and 1
      - %
      - extracted, testlevel bench
    * - Input offset sigma, 30 mismatch samples
      -
-     - 7.0
+     - 7.2
      -
      - at most 100
      - uV
      - extracted, testlevel bench
    * - Systematic input offset Vos
-     - 2.14 (slow_cold)
-     - 2.83
-     - 3.71 (fast_hot)
+     - 2.03 (slow_cold)
+     - 2.68
+     - 3.49 (fast_hot)
      -
      - mV
      - extracted, testlevel bench
    * - Settling to 0.1 % of a 0.8 V step into 2 pF
-     - 518 (slow_cold)
-     - 520
-     - 559 (fast_hot)
+     - 532 (slow_cold)
+     - 539
+     - 580 (fast_hot)
      - at most 1000
      - ns
      - extracted, testlevel bench
+   * - Low gain from the test levels
+     - 1.597 (tt)
+     - 1.597
+     - 1.598 (slow_cold)
+     -
+     - V/V
+     - extracted, testlevel_low bench
+   * - Low gain error against 1.6
+     - 0.15 (slow_cold)
+     - 0.17
+     - 0.21 (fast_hot)
+     - at most 3, and 1
+     - %
+     - extracted, testlevel_low bench
+   * - Low gain error, worst of 30 mismatch samples
+     -
+     - 0.27
+     -
+     - at most 3, and 1
+     - %
+     - extracted, testlevel_low bench
+   * - Low-gain input offset sigma, 30 mismatch samples
+     -
+     - 7.9
+     -
+     - at most 100
+     - uV
+     - extracted, testlevel_low bench
+   * - Low-gain systematic input offset
+     - 2.17 (slow_cold)
+     - 2.87
+     - 3.79 (fast_hot)
+     -
+     - mV
+     - extracted, testlevel_low bench
+   * - Low-gain settling to 0.1 % of full scale, 0.8 V step into 2 pF
+     - 334 (fast_hot)
+     - 338
+     - 360 (slow_cold)
+     - at most 1000
+     - ns
+     - extracted, testlevel_low bench
    * - Core gain error against 4
-     - 0.53 (slow_cold)
-     - 0.60
-     - 0.80 (fast_hot)
+     - 0.50 (tt)
+     - 0.50
+     - 0.75 (fast_hot)
      - at most 3
      - %
      - extracted core, core bench
    * - Core systematic input offset
-     - 2.19 (slow_cold)
-     - 2.91
-     - 3.86 (fast_hot)
+     - 2.07 (slow_cold)
+     - 2.75
+     - 3.65 (fast_hot)
      - -5 to 5
      - mV
      - extracted core, core bench
    * - Core settling
-     - 510 (slow_cold)
-     - 524
-     - 569 (fast_hot)
+     - 523 (slow_cold)
+     - 539
+     - 589 (fast_hot)
      - at most 1000
      - ns
      - extracted core, core bench
+   * - Core low gain error against 1.6
+     - 0.14 (slow_cold)
+     - 0.17
+     - 0.20 (fast_hot)
+     - at most 3
+     - %
+     - extracted core, core_low bench
+   * - Core low-gain systematic input offset
+     - 2.13 (slow_cold)
+     - 2.82
+     - 3.76 (fast_hot)
+     - -5 to 5
+     - mV
+     - extracted core, core_low bench
+   * - Core low-gain settling
+     - 334 (fast_hot)
+     - 335
+     - 348 (slow_cold)
+     - at most 1000
+     - ns
+     - extracted core, core_low bench
    * - Clock coupling onto the summing node
      -
-     - 0.070
+     - 0.051
      -
      - at most 0.2
      - fF
      - extracted core, coupling bench
    * - Nonlinearity over the 0.8 V output span
-     - 0.003 (fast_hot)
-     - 0.003
+     - 0.002 (fast_hot)
+     - 0.004
      - 0.004 (slow_cold)
      - at most 0.5
      - % FS
      - extracted, linearity bench
+   * - Low-gain nonlinearity over the 0.8 V output span
+     - 0.002 (fast_hot)
+     - 0.005
+     - 0.005 (tt)
+     - at most 0.5
+     - % FS
+     - extracted, linearity_low bench
    * - Read noise at the column input, estimate
      - 155 (slow_cold)
      - 171
@@ -492,17 +562,45 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - at most 250
      - uV rms
      - extracted, noise bench
+   * - Low-gain read noise at the column input, estimate
+     - 194 (slow_cold)
+     - 214
+     - 239 (fast_hot)
+     - at most 250
+     - uV rms
+     - extracted, noise bench
+   * - Dual high-gain read noise at the column input, estimate
+     - 185 (slow_cold)
+     - 204
+     - 227 (fast_hot)
+     - at most 250
+     - uV rms
+     - extracted, noise bench
    * - Phase margin, reset phase
-     - 85.3 (fast_hot)
+     - 85.2 (fast_hot)
      - 85.9
-     - 87.2 (slow_cold)
+     - 87.1 (slow_cold)
      - at least 60
      - degrees
      - extracted, stability bench
    * - Phase margin, amplify phase, worst of three output levels
-     - 87.3 (slow_cold)
-     - 87.8
+     - 87.4 (slow_cold)
+     - 87.9
      - 88.1 (fast_hot)
+     - at least 60
+     - degrees
+     - extracted, stability bench
+   * - Low-gain phase margin, reset phase with Cf2 at vref
+     - 85.0 (fast_hot)
+     - 85.5
+     - 86.4 (slow_cold)
+     - at least 60
+     - degrees
+     - extracted, stability bench
+   * - Low-gain phase margin, amplify phase, worst of three output levels
+     - 79.3 (slow_cold)
+     - 83.1
+     - 84.0 (fast_hot)
      - at least 60
      - degrees
      - extracted, stability bench
@@ -514,43 +612,71 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - uW
      - extracted, power bench
    * - Bias start-up from en rising
-     - 0.26 (slow_cold)
+     - 0.25 (slow_cold)
      - 0.26
      - 0.27 (fast_hot)
      - at most 2
      - us
      - extracted, wake bench
    * - Whole channel, dark and full-scale rows, worst
-     - 1.05 (slow_cold)
-     - 1.39
-     - 1.81 (fast_hot)
+     - 0.99 (slow_cold)
+     - 1.31
+     - 1.71 (fast_hot)
      - at most 3
      - % FS
      - extracted, row bench
    * - Whole channel, frame of eight rows, worst
      -
-     - 1.47
+     - 1.51
      -
      - at most 3
      - % FS
      - extracted, frame bench
    * - Spread of the offset rows in the frame
      -
-     - 0.0002
+     - 0.0001
      -
      - at most 0.4
      - mV
      - extracted, frame bench
+   * - Dual rows, dark and bright, both outputs, worst
+     - 1.07 (slow_cold)
+     - 1.55
+     - 2.21 (fast_hot)
+     - at most 3
+     - % FS
+     - extracted, row_dual bench
+   * - Dual frame of six rows, both outputs, worst
+     -
+     - 1.55
+     -
+     - at most 3
+     - % FS
+     - extracted, frame_dual bench
+   * - Frame that changes mode, worst row
+     -
+     - 1.52
+     -
+     - at most 3
+     - % FS
+     - extracted, mode_change bench
+   * - Tester gain after a change of mode, worst error
+     -
+     - 0.53
+     -
+     - at most 3
+     - %
+     - extracted, mode_change bench
    * - Held output of a row in sunlight, 6 nA and 600 nA, worst
-     - 1.7e-5 (fast_hot)
-     - 2.2e-5
-     - 3.1e-5 (slow_cold)
+     - 1.7e-05 (fast_hot)
+     - 2.0e-05
+     - 3.0e-05 (slow_cold)
      - at most 0.41
      - V
      - extracted, eclipse bench
    * - Dark row after a sun row against the first dark row, worst
      - 0.64 (fast_hot)
-     - 0.66
+     - 0.64
      - 1.01 (slow_cold)
      - at most 3
      - % FS
@@ -563,37 +689,37 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      -
      - extracted, pixel bench
    * - Injector column step error
-     - 1e-6 (tt)
-     - 1e-6
-     - 7e-6 (slow_cold)
+     - 1e-06 (tt)
+     - 1e-06
+     - 7e-06 (slow_cold)
      - at most 0.1
      - %
      - extracted, inject bench
    * - Strip gain error against 4
-     - 0.50 (slow_cold)
-     - 0.57
-     - 0.68 (fast_hot)
+     - 0.46 (slow_cold)
+     - 0.53
+     - 0.63 (fast_hot)
      - at most 3
      - %
      - extracted strip, column bench
    * - Strip settling
-     - 519 (slow_cold)
-     - 523
-     - 562 (fast_hot)
+     - 534 (slow_cold)
+     - 542
+     - 581 (fast_hot)
      - at most 1000
      - ns
      - extracted strip, column bench
    * - Strip with the drawn pixel, dark and full-scale rows, worst
-     - 1.02 (slow_cold)
-     - 1.36
-     - 1.79 (fast_hot)
+     - 0.97 (slow_cold)
+     - 1.28
+     - 1.68 (fast_hot)
      - at most 3
      - % FS
      - extracted strip, column bench
    * - Strip bias start-up from en rising
-     - 0.285 (tt)
-     - 0.285
-     - 0.293 (slow_cold, fast_hot)
+     - 0.288 (tt)
+     - 0.288
+     - 0.297 (fast_hot)
      - at most 2
      - us
      - extracted strip, column bench
@@ -626,13 +752,21 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - fF
      - extracted strip, lines bench
 
-Whole-channel errors compare the held output with VREF - 4 (Vrst - Vsig) for the sampled column
-levels, so they include Vos and the gain error. Full scale (FS) is the 0.8 V output span from
-1.2 V down to 0.4 V, which a column step of 0.2 V reaches.
+Whole-channel errors compare the held output with VREF - G (Vrst - Vsig) for the sampled column
+levels, with G = 4 in high-gain rows and slots and G = 1.6 in low-gain ones, so they include Vos and
+the gain error. Full scale (FS) is the 0.8 V output span from 1.2 V down to 0.4 V, which a column
+step of 0.2 V reaches in high gain and 0.5 V in low gain. A bright row steps the column by 0.3 to
+0.55 V. Its high-gain sample must clip at or below the bottom of the span and is scored by how far
+it stays above it, and its low-gain sample is scored like any other.
 
 The systematic offset comes from the gate overlap of S1 as its gate rises. It is part of V0 in the
-tester procedure, so the dark output sits 8 to 15 mV below VREF. Most of the gain error is the
-0.52 fF that the extraction puts between sum and out, across Cf, about 0.5 % of Cf.
+tester procedure, so the dark output sits 8 to 15 mV below VREF in high gain. The gain error comes
+from parasitics that add to Cf in the extraction: 0.29 fF between sum and out, and plate2's strays
+to out and to Cf's plate, which act through Cf2 in series while plate2 is open. In low gain they
+are a smaller part of Cf + Cf2. In the high-gain sample of a dual row plate2 also holds the charge
+that its vref switch left at cycle 13, which moves the output by a few mV against a high-gain row
+(a dark row reads 1.2133 V in the row_dual bench and 1.2152 V in the row bench at tt, and
+1.2058 V against 1.2098 V at fast_hot).
 
 A dark pixel row reads a column step of about -6 mV, the photodiode's release step. The reset
 pfet's gate overlap and 0.04 fF of wire from rst_b lift the photodiode as rst_b rises at cycle
@@ -642,54 +776,72 @@ about 0.21 V. The first pixel row after the wake or a test row integrates from c
 
 .. figure:: plots/linearity.png
 
-   Held output against the column step at tt, and its deviation from the best-fit line at the
-   three corners. Linearity bench on the extracted leaves, ``make plots``.
+   Held output against the column step at tt in each gain, and its deviation from the best-fit line
+   at the three corners. Linearity and linearity_low benches on the extracted leaves,
+   ``make plots``.
 
 .. figure:: plots/settling.png
 
-   Output of the gain row from the rise of p2, with the 0.1 % band around the held value. The
-   0.8 V step starts when thi rises 200 ns later. Testlevel bench on the extracted leaves
-   at the three corners, ``make plots``.
+   Output of the gain row from the rise of p2 in each gain, with the 0.1 % band around the held
+   value. The 0.8 V step starts when thi rises 200 ns later. Testlevel and testlevel_low benches
+   on the extracted leaves at the three corners, ``make plots``.
 
 Read noise
 ----------
 
 The read noise is an estimate from .noise spectra weighted by the double sampling, plus the sampled
-kT/C of Cin and Cf, which stands in for the noise of S1. ngspice has no periodic noise analysis,
-and its devices make no noise in a transient run. The parts below add in quadrature to the read
-noise of the electrical characteristics. The pixel reset kTC is not in them.
+kT/C of the capacitors stored at vref when S1 opens, which stands in for the noise of S1 and the
+plate switches. ngspice has no periodic noise analysis, and its devices make no noise in a
+transient run. The parts below add in quadrature to the read noise of the electrical
+characteristics. The pixel reset kTC is not in them.
+
+Low gain and dual rows store Cf2 with Cin and Cf, so their kT/C is that of 650 fF referred through
+Cin, and the OTA noise frozen on the summing node is scaled by the larger summing-node
+capacitance. In low gain the amplify-phase noise is referred through Cf + Cf2 and taken over the
+wider closed-loop band of the larger feedback factor. The high-gain sample of a dual row keeps
+plate2 open, so the kT/C frozen on plate2 when its vref switch opens returns to sum through Cf2,
+kT times Cf2 in series with the rest of the summing node, referred through Cin.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 28 24 24 24
 
-   * - Part at the column input (uV rms)
-     - slow_cold
-     - tt
-     - fast_hot
-   * - kT/C of Cin and Cf
-     - 104.5
-     - 113.8
-     - 124.3
+   * - Part at the column input (uV rms), slow_cold, tt, fast_hot
+     - High gain
+     - Low gain
+     - Dual, high gain
+   * - kT/C of the stored capacitors
+     - 104.5, 113.8, 124.3
+     - 119.2, 129.8, 141.7
+     - 119.2, 129.8, 141.7
    * - OTA noise frozen on the summing node when S1 opens
-     - 73.3
-     - 82.6
-     - 94.5
+     - 72.8, 82.1, 93.9
+     - 99.0, 110.4, 124.4
+     - 99.0, 110.4, 124.4
    * - Column line, sampled twice
-     - 70.2
-     - 77.2
-     - 87.2
+     - 70.2, 77.2, 87.2
+     - 70.2, 77.2, 87.2
+     - 70.2, 77.2, 87.2
    * - OTA noise in the amplify phase
-     - 51.8
-     - 58.5
-     - 66.8
+     - 52.5, 59.4, 68.0
+     - 93.1, 104.6, 118.2
+     - 52.5, 59.4, 68.0
+   * - kT/C frozen on the open plate2
+     -
+     -
+     - 50.5, 55.0, 60.1
+   * - Total
+     - 154.6, 170.8, 191.0
+     - 193.9, 214.3, 239.1
+     - 185.0, 203.8, 226.7
 
-The parts are from the noise bench on the extracted leaves, in the same closing run.
+The parts are from the noise bench on the extracted leaves, in the same closing run. The low gain
+has 11 uV of margin at fast_hot, the tightest row of the channel.
 
 .. figure:: plots/noise.png
 
-   Read-noise parts and total at the three corners. Noise bench estimate on the extracted leaves,
-   ``make plots``.
+   Read-noise parts of the high gain at the three corners, and the total in each gain mode. Noise
+   bench estimate on the extracted leaves, ``make plots``.
 
 Pixel reset noise
 -----------------
@@ -782,12 +934,18 @@ against a dark row. Both are runs of the model bench.
      - 14.78
      - extracted, charge run
    * - Conversion gain at the output (uV/e-)
-     - 42.87
-     - 49.89
-     - 58.78
+     - 42.89
+     - 49.92
+     - 58.82
      - extracted, charge run
+   * - Conversion gain at the output in low gain (uV/e-)
+     - 17.19
+     - 20.01
+     - 23.61
+     - extracted, column conversion gain of the charge run times the low gain of the
+       testlevel_low run
 
-Every leaf of the sense and charge runs is a capacitance extraction, so the drawn pixel's wires
+The charge run is made in high gain. Every leaf of the sense and charge runs is a capacitance extraction, so the drawn pixel's wires
 (about 1.5 fF on pd) are in the sense node. The charge run lights the photodiode from cycle 5 to
 cycle 7 of its row, once the reset released at cycle 47 of the row before is fully off.
 
@@ -796,16 +954,23 @@ Channel model
 
 plucol_channel_model is a real-number SystemVerilog model of the whole channel, driven by the
 sequencer's outputs, the photocurrent and the three bench levels, for records too long for
-transistor simulation. Its held output is
+transistor simulation. The stage is modelled by its charges. When S1 opens, the charge of the
+summing node is stored, and while S1 stays open it is conserved whatever the plates do. Each
+feedback plate is at vref (p1, p1l), on out (p2, p2l) or open, and an open plate keeps its own
+charge, so its capacitor acts in series with the plate's strays to out, col and the fixed nets.
+With a plate on out the OTA holds the summing node at -out/A, which gives
 
    out = VREF - G (Vrst - Vsig) - G Vos,   G = (Cin/Cf) / (1 + (Cin + Cf + Csum)/(A Cf))
 
+in high gain, the same with Cf + Cf2 in place of Cf in low gain, and in a dual row first the high
+gain and then, once plate2 joins out, the low gain from the same stored charge. The output is
 reached through the OTA's slew rate and then a first-order settling with the time constant
-1/(2 pi beta fu), beta = Cf/(Cin + Cf + Csum). The photodiode integrates its photocurrent with
-Poisson shot noise on the sense node's C(V), gets a fresh kT/C draw at each reset, and drives the
-column through the follower's gain. Each row adds the read noise at the input. Every parameter
-comes from the model bench at the corner, which simulates the blocks through the corner's models
-and netlists and prints each figure with its source.
+1/(2 pi beta fu), where beta follows the capacitors on out in each mode. The photodiode integrates
+its photocurrent with Poisson shot noise on the sense node's C(V), gets a fresh kT/C draw at each
+reset, and drives the column through the follower's gain. Each reading adds the read noise of its
+mode at the input, and low-gain readings take the low gain's offset. Every parameter comes from the
+model bench at the corner, which simulates the blocks through the corner's models and netlists and
+prints each figure with its source.
 
 .. list-table::
    :header-rows: 1
@@ -817,59 +982,72 @@ and netlists and prints each figure with its source.
      - fast_hot
      - Source
    * - A, OTA gain over the output span (dB)
-     - 78.2
-     - 76.8
-     - 72.2
+     - 79.1
+     - 78.7
+     - 75.2
      - OTA run, harmonic mean at 1.2, 0.8 and 0.4 V out
    * - fu, OTA unity-gain frequency (MHz)
-     - 12.8
-     - 12.0
-     - 10.8
-     - OTA run, 2.08 pF load
+     - 12.7
+     - 11.9
+     - 10.9
+     - OTA run, 2 pF load
    * - OTA slew rate (V/us)
-     - 5.20
-     - 5.39
-     - 5.56
+     - 4.91
+     - 5.12
+     - 5.29
      - OTA run, lower of rise and fall
    * - OTA input noise at 1 MHz (nV/rtHz)
-     - 19.7
-     - 23.0
-     - 27.5
+     - 19.4
+     - 22.6
+     - 27.0
      - OTA run, printed only, because the model takes the read noise below
-   * - Cin, Cf, Csum (fF)
-     - 477.9, 120.2, 11.6
-     - 419.9, 105.7, 11.6
-     - 366.4, 92.3, 11.6
+   * - Cin, Cf, Cf2, Csum (fF)
+     - 484.0, 121.3, 181.6, 15.1
+     - 420.9, 105.6, 157.9, 15.1
+     - 363.5, 91.2, 136.4, 15.1
      - corner's netlist of the extracted stage and OTA
-   * - Vos, offset that S1 leaves (mV)
-     - 2.08
-     - 2.75
-     - 3.56
-     - testlevel run
-   * - Read noise at the input (uV rms)
-     - 155.5
-     - 171.8
-     - 191.9
+   * - plate2's strays to out, col and the rest (fF)
+     - 0.23, 0.20, 18.8
+     - 0.23, 0.20, 18.8
+     - 0.23, 0.20, 18.8
+     - corner's netlist of the extracted stage
+   * - Vos, offset that S1 leaves, high and low gain (mV)
+     - 2.03, 2.16
+     - 2.68, 2.87
+     - 3.49, 3.79
+     - testlevel and testlevel_low runs
+   * - Read noise at the input, high, low and dual (uV rms)
+     - 154.6, 193.8, 185.0
+     - 170.8, 214.3, 203.8
+     - 191.1, 239.1, 226.8
      - noise run, estimate
    * - Sense node, follower gain
-     - 11.67 fF, 0.865
-     - 10.20 fF, 0.875
-     - 8.67 fF, 0.881
+     - 12.39 fF, 0.853
+     - 10.92 fF, 0.871
+     - 9.39 fF, 0.880
      - sense run
    * - Gain against the transistors (%)
-     - 0.011
-     - 0.018
-     - 0.018
+     - 0.016
+     - 0.004
+     - 0.004
      - model_gain row, at most 2
+   * - Low gain against the transistors (%)
+     - 0.026
+     - 0.016
+     - 0.021
+     - model_gain_low row, at most 2
    * - Output step per injected charge against the transistors (%)
-     - 0.52
-     - 0.17
-     - 0.16
+     - 1.33
+     - 0.68
+     - 0.46
      - model_charge row, at most 2
 
-The model's gain is compared with the stage's gain from the two test levels on transistors, and
-its output step for 1.8 fC at the photodiode with the charge run's. Neither transistor figure
-enters the model.
+The model's gain in each mode is compared with the stage's gain from the two test levels on
+transistors, and its output step for 1.8 fC at the photodiode with the charge run's. Neither
+transistor figure enters the model. A dual row's low-gain reading shares all the noise drawn when
+S1 opens with its high-gain reading, although the amplify-phase noise of the two samples is
+independent in the circuit, so the model overstates their correlation. The model has no output
+clip, and it takes each column's mismatch offset as the same in both gains.
 
 Photon transfer curve and column offsets
 ----------------------------------------
@@ -976,6 +1154,9 @@ The figures above hold for the sources and loads of the benches.
      - 1 ns edge through 1 kohm with 20 fF, rising between clock edges
    * - test
      - through 1 kohm, settled two clock cycles before the row starts
+   * - mode1, mode0
+     - through 1 kohm each, settled three clock cycles before the row starts; the mode change
+       bench moves both bits on the same edge
    * - col
      - 1.5 pF of column line
    * - out
@@ -1013,8 +1194,9 @@ rising edge. Figures are given as slow_cold, tt and fast_hot.
      - Capacitance a strip (fF)
      - Charge a strip a row
    * - vref
-     - 76.6, 74.7, 73.7
-     - 0.020, 0.026, 0.024 pC over a pixel row (Cf's plate and the OTA input)
+     - 122.1, 117.9, 115.8
+     - 0.021, 0.027, 0.025 pC over a high-gain pixel row (Cf's plate and the OTA input). The
+       capacitance is that of a low-gain reset phase, with Cf2 on vref through its plate switch
    * - vtlo
      - 16.1, 15.6, 15.1
      - 0.75, 2.12, 3.22 pC returned by the column in the first offset row after a pixel row, up
@@ -1022,12 +1204,12 @@ rising edge. Figures are given as slow_cold, tt and fast_hot.
    * - vthi
      - 16.5, 16.1, 15.5
      - 1.44, 1.32, 1.20 pC over a gain row
-   * - en, load, p1e, p1, p2, tlo, thi
-     - 8.5 to 9.9 at every corner
+   * - en, load, p1e, p1, p2, p1l, p2l, tlo, thi
+     - 8.5 to 10.0 at every corner
      - C times vdd at each rising edge, about 18 fC
    * - vdd
      -
-     - 55.0, 56.4, 59.2 uA a strip, about 29 mA for 512 strips on one edge
+     - 55.0, 56.4, 59.5 uA a strip, about 29 mA for 512 strips on one edge
 
 Layout and area
 ---------------
@@ -1036,7 +1218,7 @@ Layout and area
 
 .. image:: plucol_pixel_layout.png
 
-plucol_column is one strip 20.0 um wide and 543.7 um tall, so two strips serve two pixel columns
+plucol_column is one strip 20.0 um wide and 555.3 um tall, so two strips serve two pixel columns
 of 10 um, one strip at each edge of the array. The leaves are stacked from the array edge: the
 injector, the column load with its 4.5 pF band limit, the stage with its capacitor array and 6 pF
 reset-phase load, the OTA, and the strip's own bias generator. Every layer of a leaf lies inside
@@ -1048,10 +1230,13 @@ track. plucol_column_pair, two strips placed side by side by a short script, pas
 which shows that the edges join. ``make layout`` also writes a LEF of the strip with its pins and
 the inside covered by obstructions.
 
-The stage's array has 18 units of 50 fF in nine rows of two. The two Cf units fill the middle row
-and the eight Cin units the two rows on each side of it, so both share one centroid, with the
-summing node on the top plates. The 3 units kept for the low-gain Cf2, tied as dummies for now,
-and 3 plain dummies close the ends. sum and out run up to the OTA on neighbouring metal4
+The stage's array has 18 units of 50 fF in nine rows of two. From the array edge they are a row of
+dummies, two rows of Cin, the two Cf units, two rows of Cin, a row of dummies, and the three Cf2
+units with one dummy at the far end. Cin and Cf share one centroid, with the summing node on the
+top plates. Cf2 sits beyond the ends of the col and plate lines behind a row of dummies, because
+plate2 is open in high-gain rows and everything it couples to reaches sum through Cf2. Its east
+unit bridges to its west twin, so plate2 has one line. The p1l and p2l inverters and plate2's
+switches sit in a band of their own above the vdd line of the stage's switches. sum and out run up to the OTA on neighbouring metal4
 tracks with a vss shield between them. The pixel is 10 um square with a 3 x 3 um photodiode window
 left empty at its north-east corner. rst_b runs on metal3 along its bottom edge, the vdd and sel
 lines above it, and col and vss on metal2 from edge to edge, so pixels abut in rows and columns.
@@ -1081,10 +1266,14 @@ The pictures are rendered by ``make pictures`` from the GDS that ``make layout``
      - metal5
      - full width
      - 340.5, 343.7, 346.9 and 350.1, each 1.6 tall
+   * - p1l, p2l
+     - metal5
+     - full width
+     - 356.5 and 359.7, each 1.6 tall
    * - en
      - metal5
      - full width
-     - 532.85 to 534.45
+     - 544.45 to 546.05
    * - col
      - metal4
      - 9.7 to 10.3
@@ -1092,7 +1281,7 @@ The pictures are rendered by ``make pictures`` from the GDS that ``make layout``
    * - out, ibias
      - metal4
      - 13.3 to 13.9, 16.6 to 17.2
-     - at the far edge, 543.7
+     - at the far edge, 555.3
 
 The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/plucol_column.toml``.
 
@@ -1109,14 +1298,14 @@ The areas are the ``CELL.area_um2`` figures of ``signoff run signoff/plucol_colu
    * - plucol_colload
      - 2802 (20.0 x 140.1 um)
    * - plucol_sc
-     - 5224 (20.0 x 261.2 um)
+     - 5456 (20.0 x 272.8 um)
    * - plucol_ota
      - 1628 (20.0 x 81.4 um)
    * - plucol_core
-     - 6852 (20.0 x 342.6 um)
+     - 7084 (20.0 x 354.2 um)
    * - plucol_bias
      - 832 (20.0 x 41.6 um)
    * - plucol_column
-     - 10874 (20.0 x 543.7 um)
+     - 11106 (20.0 x 555.3 um)
    * - plucol_column_pair
-     - 21748 (40.0 x 543.7 um)
+     - 22212 (40.0 x 555.3 um)

@@ -3,10 +3,11 @@
 plucol is one column readout channel for a CMOS image sensor on SKY130. A 3T pixel drives a column
 line, and a switched-capacitor amplifier with a 400 fF input capacitor and a 100 fF feedback
 capacitor takes the difference between the pixel's signal and reset levels (delta double sampling).
-The OTA offset is stored on both capacitors during the reset phase, so the held output is
-VREF - 4 (Vrst - Vsig) with no offset term to first order. A test mode switches the column to two
-bench levels, so that a production tester can read each column's gain and offset without light.
-A SystemVerilog sequencer runs the row timing.
+The OTA offset is stored on the capacitors during the reset phase, so the held output is
+VREF - 4 (Vrst - Vsig) with no offset term to first order. A second feedback capacitor of 150 fF
+gives a low gain of 1.6, and a dual mode reads one exposure in both gains in the same row. A test
+mode switches the column to two bench levels, so that a production tester can read each column's
+gain and offset in each gain without light. A SystemVerilog sequencer runs the row timing.
 
 ```
  bench PD - plucol_pixel -+- col (1.5 pF) -+- Cin 400f -+--------------+
@@ -16,8 +17,9 @@ A SystemVerilog sequencer runs the row timing.
              plucol_inject (vtlo/vthi)     |  vref |+      |    |
                                            |       +-------+    |
                                            |   Cf 100f: p1 -> vref, p2 -> out
+                                           |   Cf2 150f: p1l -> vref, p2l -> out
  ibias - plucol_bias - vbn vbnc vbp vbpc - en
- clk, en, test - plucol_seq (SystemVerilog) - sel load rst_b p1e p1 p2 tlo thi
+ clk, en, test, mode[1:0] - plucol_seq (SystemVerilog) - sel load rst_b p1e p1 p2 p1l p2l tlo thi strobe
 ```
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The review of the plan and the bench for
@@ -28,83 +30,113 @@ design in [doc/design_notes.rst](doc/design_notes.rst).
 
 Every block is drawn in Magic Tcl (`layout/`): the pixel at a 10 um pitch, and the injector,
 column load, stage, OTA and bias generator stacked into one column strip, plucol_column, 20.0 um
-wide and 543.7 um tall, that abuts its neighbours. Every bench of the channel simulates the
+wide and 555.3 um tall, that abuts its neighbours. Every bench of the channel simulates the
 capacitance extractions of the leaves. The reset level is read with the hard reset on, so a pixel
 in sunlight reads full scale. In the table, "extracted" marks a figure from a bench on the
 extracted leaves, "extracted core" one from the core bench on the extraction of the whole drawn
 plucol_core, "extracted strip" one from a bench on the extraction of the whole strip, and "model"
 one from the real-number model. The figures come from `signoff run` of `signoff/plucol.toml`,
 `signoff/plucol_core.toml` and `signoff/plucol_column.toml`, the runs that `make test` makes, in
-the closing run of `.ci/run` on a clean clone.
+the closing run of `.ci/run` on a clean clone. High gain is judged in high-gain rows, low gain in
+low-gain rows, and "dual" marks a figure of a dual row.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Gain error (%) | at most 3 | 0.57 | 0.50 | 0.68 | extracted, testlevel bench |
-| Offset sigma at the column input, 30 samples (uV) | at most 100 | 7.0 | | | extracted, testlevel bench |
-| Systematic input offset, no mismatch (mV) | | 2.83 | 2.14 | 3.71 | extracted, testlevel bench |
-| Settling to 0.1 % of a 0.8 V step into 2 pF (ns) | at most 1000 | 520 | 518 | 559 | extracted, testlevel bench |
-| Core gain error (%) | at most 3 | 0.60 | 0.53 | 0.80 | extracted core, core bench |
-| Core systematic input offset (mV) | within 5 | 2.91 | 2.19 | 3.86 | extracted core, core bench |
-| Core settling (ns) | at most 1000 | 524 | 510 | 569 | extracted core, core bench |
-| Clock coupling onto the summing node (fF) | at most 0.2 | 0.070 | | | extracted core, coupling bench |
-| Nonlinearity (% of full scale) | at most 0.5 | 0.003 | 0.004 | 0.003 | extracted, linearity bench |
+| Gain error (%) | at most 3, and 1 | 0.53 | 0.47 | 0.63 | extracted, testlevel bench |
+| Gain error, worst of 30 samples (%) | at most 3, and 1 | 0.68 | | | extracted, testlevel bench |
+| Offset sigma at the column input, 30 samples (uV) | at most 100 | 7.2 | | | extracted, testlevel bench |
+| Systematic input offset, no mismatch (mV) | | 2.68 | 2.03 | 3.49 | extracted, testlevel bench |
+| Settling to 0.1 % of a 0.8 V step into 2 pF (ns) | at most 1000 | 539 | 532 | 580 | extracted, testlevel bench |
+| Low gain error against 1.6 (%) | at most 3, and 1 | 0.17 | 0.15 | 0.21 | extracted, testlevel_low bench |
+| Low gain error, worst of 30 samples (%) | at most 3, and 1 | 0.27 | | | extracted, testlevel_low bench |
+| Low-gain offset sigma at the column input, 30 samples (uV) | at most 100 | 7.9 | | | extracted, testlevel_low bench |
+| Low-gain systematic input offset, no mismatch (mV) | | 2.87 | 2.16 | 3.79 | extracted, testlevel_low bench |
+| Low-gain settling, 0.8 V step into 2 pF (ns) | at most 1000 | 338 | 360 | 335 | extracted, testlevel_low bench |
+| Core gain error (%) | at most 3 | 0.50 | 0.50 | 0.75 | extracted core, core bench |
+| Core systematic input offset (mV) | within 5 | 2.75 | 2.07 | 3.65 | extracted core, core bench |
+| Core settling (ns) | at most 1000 | 539 | 523 | 589 | extracted core, core bench |
+| Core low gain error (%) | at most 3 | 0.17 | 0.14 | 0.20 | extracted core, core_low bench |
+| Core low-gain systematic input offset (mV) | within 5 | 2.82 | 2.13 | 3.76 | extracted core, core_low bench |
+| Core low-gain settling (ns) | at most 1000 | 335 | 348 | 334 | extracted core, core_low bench |
+| Clock coupling onto the summing node (fF) | at most 0.2 | 0.051 | | | extracted core, coupling bench |
+| Nonlinearity (% of full scale) | at most 0.5 | 0.004 | 0.004 | 0.002 | extracted, linearity bench |
+| Low-gain nonlinearity (% of full scale) | at most 0.5 | 0.005 | 0.004 | 0.002 | extracted, linearity_low bench |
 | Read noise at the column input, estimate (uV rms) | at most 250 | 171 | 155 | 191 | extracted, noise bench |
-| Reset-phase margin (degrees) | at least 60 | 85.9 | 87.2 | 85.3 | extracted, stability bench |
-| Amplify-phase margin, worst of three output levels (degrees) | at least 60 | 87.8 | 87.3 | 88.1 | extracted, stability bench |
+| Low-gain read noise, estimate (uV rms) | at most 250 | 214 | 194 | 239 | extracted, noise bench |
+| Dual high-gain read noise, estimate (uV rms) | at most 250 | 204 | 185 | 227 | extracted, noise bench |
+| Reset-phase margin (degrees) | at least 60 | 85.9 | 87.1 | 85.2 | extracted, stability bench |
+| Amplify-phase margin, worst of three output levels (degrees) | at least 60 | 87.9 | 87.4 | 88.1 | extracted, stability bench |
+| Low-gain reset-phase margin (degrees) | at least 60 | 85.5 | 86.4 | 85.0 | extracted, stability bench |
+| Low-gain amplify-phase margin, worst of three levels (degrees) | at least 60 | 83.1 | 79.3 | 84.0 | extracted, stability bench |
 | Power (uW) | at most 270 | 101 | | | extracted, power bench |
-| Whole-channel frame, worst of eight rows (% of full scale) | at most 3 | 1.47 | | | extracted, frame bench |
-| Offset rows of the frame, spread (mV) | at most 0.4 | 0.0002 | | | extracted, frame bench |
-| Whole-channel dark and full-scale rows, worst (% of full scale) | at most 3 | 1.39 | 1.05 | 1.81 | extracted, row bench |
-| Held output of a row in sunlight, 6 nA and 600 nA (V) | at most 0.41 | 2.2e-5 | 3.1e-5 | 1.7e-5 | extracted, eclipse bench |
-| Dark row after a sun row (% of full scale) | at most 3 | 0.66 | 1.01 | 0.64 | extracted, eclipse bench |
-| Bias start-up (us) | at most 2 | 0.26 | 0.26 | 0.27 | extracted, wake bench |
+| Whole-channel frame, worst of eight rows (% of full scale) | at most 3 | 1.51 | | | extracted, frame bench |
+| Offset rows of the frame, spread (mV) | at most 0.4 | 0.0001 | | | extracted, frame bench |
+| Whole-channel dark and full-scale rows, worst (% of full scale) | at most 3 | 1.31 | 0.99 | 1.71 | extracted, row bench |
+| Dual frame, both outputs of six rows, worst (% of full scale) | at most 3 | 1.55 | | | extracted, frame_dual bench |
+| Dual dark and bright rows, both outputs, worst (% of full scale) | at most 3 | 1.55 | 1.07 | 2.21 | extracted, row_dual bench |
+| Frame changing mode between and inside test rows, worst row (% of full scale) | at most 3 | 1.52 | | | extracted, mode_change bench |
+| Tester gain after a change of mode, worst error (%) | at most 3 | 0.53 | | | extracted, mode_change bench |
+| Held output of a row in sunlight, 6 nA and 600 nA (V) | at most 0.41 | 2.0e-5 | 3.0e-5 | 1.7e-5 | extracted, eclipse bench |
+| Dark row after a sun row (% of full scale) | at most 3 | 0.64 | 1.01 | 0.64 | extracted, eclipse bench |
+| Bias start-up (us) | at most 2 | 0.26 | 0.25 | 0.27 | extracted, wake bench |
 | Column step over photodiode step, least | at least 0.75 | 0.857 | 0.823 | 0.876 | extracted, pixel bench |
 | Injector column step error (%) | at most 0.1 | 1e-6 | 7e-6 | 3e-6 | extracted, inject bench |
-| Strip gain error (%) | at most 3 | 0.57 | 0.50 | 0.68 | extracted strip, column bench |
-| Strip settling (ns) | at most 1000 | 523 | 519 | 562 | extracted strip, column bench |
-| Strip with the drawn pixel, dark and full-scale rows, worst (% of full scale) | at most 3 | 1.36 | 1.02 | 1.79 | extracted strip, column bench |
-| Strip bias start-up (us) | at most 2 | 0.285 | 0.293 | 0.293 | extracted strip, column bench |
+| Strip gain error (%) | at most 3 | 0.53 | 0.46 | 0.63 | extracted strip, column bench |
+| Strip settling (ns) | at most 1000 | 542 | 534 | 581 | extracted strip, column bench |
+| Strip with the drawn pixel, dark and full-scale rows, worst (% of full scale) | at most 3 | 1.28 | 0.97 | 1.68 | extracted strip, column bench |
+| Strip bias start-up (us) | at most 2 | 0.288 | 0.294 | 0.297 | extracted strip, column bench |
 | Column sink current at 0.6 V (uA) | 4 to 6 | 4.89 | 5.19 | 4.71 | extracted, sink bench |
 | Column sink output resistance (MOhm) | at least 10 | 90 | 196 | 43 | extracted, sink bench |
 | Bias start-up alone (us) | at most 2 | 0.070 | 0.068 | 0.066 | extracted, bias_wake bench |
 | Sequencer line load a strip, worst line (fF) | at most 12 | 9.94 | 9.93 | 9.95 | extracted strip, lines bench |
-| Model gain against the transistors (%) | at most 2 | 0.014 | 0.008 | 0.006 | model against extracted, model bench |
-| Model output step per injected charge against the transistors (%) | at most 2 | 0.69 | 1.34 | 0.47 | model against extracted, model bench |
+| Model gain against the transistors (%) | at most 2 | 0.004 | 0.016 | 0.004 | model against extracted, model bench |
+| Model low gain against the transistors (%) | at most 2 | 0.016 | 0.026 | 0.021 | model against extracted, model bench |
+| Model output step per injected charge against the transistors (%) | at most 2 | 0.68 | 1.33 | 0.46 | model against extracted, model bench |
 | OTA gain over the output span, the model's A (dB) | at least 66 | 78.7 | 79.1 | 75.2 | extracted, model bench |
 | Sense node at the reset level (fF) | | 10.92 | 12.39 | 9.39 | extracted, model bench |
 | Conversion gain at the photodiode, column and output (uV/e-) | | 14.5, 12.5, 49.9 | 12.8, 10.8, 42.9 | 16.9, 14.8, 58.8 | extracted, model bench |
-| Sequencer bench around the model, failures | at most 0 | 0 | | | seqbench bench |
+| Sequencer bench around the model, failures over 46 rows | at most 0 | 0 | | | seqbench bench |
 | Sequencer reset test, unknowns and mismatches | at most 0 | 0, 0 | | | seqbench bench |
 | TEST synchroniser case, split rows | at most 0 | 0 | | | seqbench bench |
+| Mode synchroniser case, rows of a wrong mode or split type | at most 0 | 0 | | | seqbench bench |
 | Sequencer routed violations | at most 0 | 0 | | | flow bench |
-| Sequencer setup and hold slack, worst of slow and fast (ns) | at least 0 | 3.513, 0.167 | | | flow bench |
+| Sequencer setup and hold slack, worst of slow and fast (ns) | at least 0 | 3.138, 0.160 | | | flow bench |
 
-`signoff run signoff/plucol_column.toml` and `signoff run signoff/plucol_core.toml` end SIGNOFF
-PASS: every leaf, the core, the strip and the two-strip pair are drawn by scripts with zero DRC
-errors and an LVS match, and the strip's LEF passes the lef check. `signoff run
-signoff/plucol.toml` passes every row and ends SIGNOFF OPEN, because one planted fault is a listed
-miss there (see below).
+The gain rows of 1 % hold each gain to the specification's stretch goal at every corner and in
+every mismatch sample; they are project rows and gate CI.
 
-The planted faults: cin_three_units is caught by the gain row (25.4 % at tt),
-fold_source_resistor_short by the model's OTA gain row (64.5 dB at fast_hot), thi_in_offset_row by
-the sequencer bench (17 failures), reset_released_early by the eclipse row (the sun rows read 1.23
-to 1.91 V), and, in the core's configuration, pair_fingers_swapped by LVS. reference_mirror_doubled, a slip in the bias
-schematic alone, is a listed miss in `signoff/plucol.toml`: every bench there simulates the drawn
-bias generator, which the slip leaves unchanged, so no figure moves. LVS catches the same patch in
-`signoff/plucol_column.toml`.
+Every configuration ends SIGNOFF PASS. `signoff run signoff/plucol_column.toml` and `signoff run
+signoff/plucol_core.toml` check every leaf, the core, the strip and the two-strip pair, drawn by
+scripts with zero DRC errors and an LVS match, and the strip's LEF with its lef check.
+
+The planted faults, each in the configuration whose checks read what it patches:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| cin_three_units | two Cin units tied to vss in the stage's schematic and layout | gain row of plucol.toml (25.3 to 25.5 %) |
+| fold_source_resistor_short | the resistor that sets vbpc three segments long instead of five, in the bias schematic and layout | model's OTA gain row of plucol.toml (64.5 dB at fast_hot) |
+| thi_in_offset_row | thi decoded from the test bit alone, so it rises in offset rows | sequencer bench of plucol.toml (45 failures) |
+| reset_released_early | the reset of high and low rows ending at cycle 24 | eclipse row of plucol.toml (the sun rows read 1.23 to 1.91 V) |
+| pair_fingers_swapped | two input-pair fingers swapped in the OTA layout | LVS in plucol_core.toml |
+| cf2_unit_left_as_dummy | one Cf2 unit tied as a dummy in the stage's schematic and layout | core_gain_low row of plucol_core.toml (24.2 to 24.7 %) |
+| reference_mirror_doubled | the bias reference nfet twice as wide, in the schematic alone | LVS in plucol_column.toml |
+
+reference_mirror_doubled moved from plucol.toml to plucol_column.toml. Its patch changes the bias
+schematic alone, and every bench of plucol.toml simulates the drawn bias generator, so no figure
+there can move; LVS in plucol_column.toml reads that schematic.
 
 The long records run on the model at tt outside CI and were last made by `make ptc columns`; the
 datasheet gives both records and the run that made them.
 
 The cells measure 100 um2 (plucol_pixel, 10.0 x 10.0 um), 388 um2 (plucol_inject), 2802 um2
-(plucol_colload), 5224 um2 (plucol_sc), 1628 um2 (plucol_ota), 6852 um2 (plucol_core), 832 um2
-(plucol_bias) and 10874 um2 (plucol_column, 20.0 x 543.7 um), the `CELL.area_um2` figures of the
+(plucol_colload), 5456 um2 (plucol_sc), 1628 um2 (plucol_ota), 7084 um2 (plucol_core), 832 um2
+(plucol_bias) and 11106 um2 (plucol_column, 20.0 x 555.3 um), the `CELL.area_um2` figures of the
 strip's run. `make pictures` renders the strip and the pixel into
 [doc/plucol_column_layout.png](doc/plucol_column_layout.png) and
 [doc/plucol_pixel_layout.png](doc/plucol_pixel_layout.png).
 
-`signoff/pending` holds the listed fault miss and the later work that is not built yet: the low
-conversion gain, its two review cases, and the column ADC. `make test` prints it.
+`signoff/pending` holds the later work that is not built yet, the column ADC. `make test` prints
+it.
 
 ## Tools
 
@@ -133,8 +165,9 @@ outside CI, and `make pictures` redraws the layout pictures.
 
 `make model-params` runs the model bench at typical and writes the model's parameters to
 `build/model/tt.params`, which the sequencer's bench and the long records read. The long records run
-on the model outside CI: `make ptc` (the photon transfer curve) and `make columns` (the offsets of
-1024 columns against the temporal read noise). They write `build/model/ptc.txt` and
+on the model outside CI: `make ptc` (the photon transfer curve of dual rows in both gains) and
+`make columns` (the offsets of 1024 columns in both gains, measured over 2000 dual test-row pairs,
+against the temporal read noise). They write `build/model/ptc.txt` and
 `build/model/columns.txt`, failures included. `make seqbench` runs the sequencer's Icarus benches
 and `make flow` takes the sequencer through the stock OpenROAD flow alone. `make plots` redraws the
 datasheet's plots in `doc/plots/` from fresh bench runs and the two records.
