@@ -354,7 +354,13 @@ The standard levels of 0.70 V and 0.90 V step the output by 0.8 V in high gain a
 gain. For a full-span step in low gain VTLO is lowered to 0.40 V, as the low-gain testlevel bench
 does.
 
-TEST_MODE_EXAMPLE
+At tt the testlevel bench holds V0 = 1.1893 V and V1 = 0.3936 V with VREF = 1.2000 V,
+VTLO = 0.7000 V and VTHI = 0.9000 V. The gain is then (1.1893 - 0.3936)/0.2000 = 3.979, a gain
+error of 0.53 %, and the input offset is (1.2000 - 1.1893)/3.979 = 2.69 mV. In low gain the
+testlevel_low bench holds V0 = 1.1954 V and V1 = 0.3968 V with VTLO = 0.4000 V, so the gain is
+(1.1954 - 0.3968)/0.5000 = 1.597, a gain error of 0.17 %, and the input offset is
+(1.2000 - 1.1954)/1.597 = 2.88 mV. The benches print these from their unrounded levels as
+2.683 mV and 2.872 mV.
 
 Electrical characteristics
 --------------------------

@@ -228,6 +228,15 @@ plate2's vref switch leaves its charge on the open plate in dual rows
    is common to every column, the tester reads it in the dual offset, and the dual rows are judged
    with it (function_dual and function_dual_row).
 
+Rows that moved when Cf2 was wired
+   Against the closing run of the strip before the low gain, every row still holds. Settling grew
+   in every high-gain bench, by 19 ns at tt on the testlevel bench (520 to 539 ns) and by 21 ns at
+   fast_hot (559 to 580 ns), with the core and the strip alike. plate2 is open in high-gain rows,
+   and Cf2 in series with plate2's 19 fF of strays adds about 17 fF to the summing node, which by
+   estimate lowers the feedback factor by 3 % and slows the linear settling by about 16 ns. The
+   frame's worst row went from 1.47 to 1.51 % FS (the full-scale row after the test rows), which
+   was not traced further. The gain error, the clock coupling and the row bench improved.
+
 Sequencer and co-simulation
 ---------------------------
 

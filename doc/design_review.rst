@@ -5,14 +5,17 @@ The plan was reviewed against the specification before design, and a second read
 added two cases. A review of the channel as built and of the plan for its layout added cases 9 to
 13, and the model and sequencer work added cases 14 and 15. A third review, of the signed-off
 channel and of the plan for the column strip, sun protection and the low gain, added cases 16 to
-20. Each finding below gives the failing
+20, and a fourth, of the drawn strip and the plan for the column ADC, added R3, R4 and cases 21 to
+25. Each finding below gives the failing
 case, its severity, the fix and the bench or run that covers it. Results of entries 1 to 8, R1 and
 R2 are from ``signoff run signoff/plucol.toml`` on the schematic (tt, slow_cold and fast_hot) before
 the core was drawn, unless the entry names another run. Entries 9 to 15 are from the closing runs of
 ``signoff/plucol.toml`` and ``signoff/plucol_core.toml``, in which the OTA and the stage are
 capacitance extractions, and from the model's records where the entry says so. Entries 16 to 18
 are from ``signoff run`` of ``signoff/plucol.toml``, in which every leaf is a capacitance
-extraction, and of ``signoff/plucol_column.toml``, which holds the extracted strip. The crossing runs are
+extraction, and of ``signoff/plucol_column.toml``, which holds the extracted strip. Entries 19, 20, R3
+and R4 are from ``signoff run`` of all three configurations on the design with the low gain. The
+crossing runs are
 ``signoff sim`` runs outside CI, made once with ``--at`` at the corner named.
 
 .. list-table::
@@ -238,17 +241,50 @@ extraction, and of ``signoff/plucol_column.toml``, which holds the extracted str
      - With Cf2 on the summing node the read noise reaches about 240 uV in low gain against 250 uV.
      - moderate
      - 50 fF units (8 Cin, 2 Cf, 3 Cf2), and Cf2's plate left open in high-gain rows.
-     - not built yet: the three Cf2 units are drawn as dummies, and the low gain with the noise
-       row in each mode stands in signoff/pending.
-     - The array holds the three units, so the low gain needs no new drawing of the array.
+     - noise bench at every corner, judged in each mode (read_noise, read_noise_low and
+       read_noise_dual rows).
+     - The case held: the low gain reads 193.9, 214.3 and 239.1 uV at slow_cold, tt and fast_hot,
+       the dual row's high gain 185.0, 203.8 and 226.7 uV, and the high gain keeps 154.6, 170.8
+       and 191.0 uV. The dual figure carries 50 to 60 uV of kT/C that stays on the open plate2
+       through the high-gain sample, which the plan's estimate did not count.
    * - 20
      - A two-bit mode input can start a row in a mode that was never asked for, or pair an offset
        row of one gain with a gain row of the other.
      - moderate
      - A new mode is taken only when two successive synchronised words agree, and a change of
        mode restarts the offset and gain alternation.
-     - not built yet: the Icarus cases come with the mode input, which stands in signoff/pending.
-     - None yet.
+     - Icarus synchroniser case (sequencer_mode_sync row), reset test in each mode, the
+       self-checking bench around the model, and the mode_change frame on the extracted leaves.
+     - The synchroniser case moves both bits at 18 offsets around the row start and the
+       synchroniser's edges, together and apart, over 162 frames, and finds no row of a wrong mode
+       or split type. Run once outside CI on copies of the RTL, it finds 53 such rows without the
+       agreement and 127 without the restart, where the self-checking bench reads a tester gain of
+       -1.59. The mode_change frame changes both bits on
+       one edge and the mode after an offset row, and every row reads within 1.52 % FS of its own
+       gain, with tester gains within 0.53 %.
+   * - R3
+     - signoff run of the channel's configuration ended SIGNOFF OPEN, because reference_mirror_doubled,
+       a slip in the bias schematic alone, was a listed miss there. No bench of that configuration
+       simulates the bias schematic once every leaf is drawn.
+     - serious
+     - The fault's entry moved to the strip's configuration, whose LVS reads that schematic.
+     - signoff run of signoff/plucol.toml and signoff/plucol_column.toml.
+     - plucol.toml ends SIGNOFF PASS, and LVS of plucol_bias in plucol_column.toml catches the
+       fault (the reference nfet is W 4 in the schematic and W 2 in the layout).
+   * - R4
+     - x/ held three compiled Icarus programs with an absolute interpreter path.
+     - lesser
+     - Removed; compiled output stays under build/.
+     - the clean-clone run of .ci/run, which builds them.
+     - No compiled program is tracked.
+   * - 21 to 25
+     - The column ADC's readout chain, count window, ramp load, comparator-side noise and offset,
+       and dual rows (fourth review).
+     - fatal to serious
+     - The plan's ADC section as corrected.
+     - not built yet: the column ADC stands in signoff/pending.
+     - The dual row already takes two row slots with the high-gain sample at cycle 46 and the
+       low-gain sample at cycle 94, and strobe marks both, as case 25 asks.
 
 Crossing runs
 -------------
