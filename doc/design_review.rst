@@ -352,6 +352,12 @@ on the schematic.
        18 uV or less and the dark rows after them within 0.85 % FS, margins 85.9 and 87.9 degrees or
        more, read noise 182 uV, start-up 0.27 us, nonlinearity 0.005 %, injector step error 3e-6 %,
        step ratio 0.876 at the least
+   * - testlevel_low, row_dual, linearity_low, stability and noise at both crossings, with every
+       leaf extracted and the low gain wired
+     - ss, low RC, cold: low gain error 0.20 %, low-gain settling 310 ns, dual rows within
+       1.42 % FS, margins 85.5 (reset) and 80.2 degrees (amplify) or more in low gain, read noise
+       162, 203 and 193 uV (high, low, dual), low-gain nonlinearity 0.003 %. ff, high RC, hot:
+       0.15 %, 382 ns, 1.71 % FS, 85.7 and 83.6 degrees, 182, 228 and 217 uV, 0.007 %.
    * - column, sink and bias_wake on the extracted strip at both crossings
      - ss, low RC, cold: column gain error 0.67 %, settling 482 ns, function error 0.61 and 1.32 %,
        start-up 0.27 us, sink 5.42 uA with 99 MOhm, bias alone 0.063 us. ff, high RC, hot: 0.50 %,
@@ -362,6 +368,7 @@ The passives-against-transistors runs are ``make crossing``, whose configuration
 ``signoff/crossing/plucol_crossing.toml`` and ``signoff/crossing/plucol_column_crossing.toml`` add
 the two corners to ``signoff/plucol.toml`` and ``signoff/plucol_column.toml``. The first two of
 these rows are from the schematic as it stood before the core was drawn, with its estimated wire
-loads, the next two from the same runs once the OTA and the stage were drawn, and the last three
-from the design with every leaf drawn and the strip assembled. Every row held at both crossings,
+loads, the next two from the same runs once the OTA and the stage were drawn, the next three
+from the design with every leaf drawn and the strip assembled, except the row of the low-gain
+benches, which is from the design with the low gain. Every row held at both crossings,
 so no project row was added for them.
