@@ -664,6 +664,28 @@ proc ::plucol::measure::mim_value {words mim_values} {
     return [expr {$count * [dict get $mim_values $size]}]
 }
 
+# the two nodes and the value in F of a capacitor line, or nothing for any other line; with a
+# node given, a MIM that does not touch it is passed over before its size is looked up
+proc ::plucol::measure::capacitor_terms {words mim_values {node ""}} {
+    set name [lindex $words 0]
+    if {[string match c* $name]} {
+        if {[llength $words] < 4} {
+            error "capacitor line with no value: $words"
+        }
+        lassign $words name first second text
+        regexp {^c=(.*)$} $text -> text
+        return [list $first $second [::plucol::netlist::spice_value $text]]
+    }
+    if {[string match x* $name] && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
+        lassign $words name first second
+        if {$node ne "" && $node ni [list $first $second]} {
+            return {}
+        }
+        return [list $first $second [mim_value $words $mim_values]]
+    }
+    return {}
+}
+
 # capacitors on the summing node of the stage and the OTA, in F: Cin to col, Cf to the
 # plate and to out (the plate joins out while the output is held), Cf2 to plate2, and the rest
 # as Csum. mim_values maps "W L" of each MIM size to its value at the corner
@@ -671,20 +693,11 @@ proc ::plucol::measure::summing_capacitors {stage ota mim_values} {
     set totals [dict create cin 0.0 cf 0.0 cf2 0.0 csum 0.0]
     foreach {elements sum feedback} [list $stage sum {plate out} $ota inn {out}] {
         foreach words $elements {
-            set name [lindex $words 0]
-            if {[string match c* $name]} {
-                if {[llength $words] < 4} {
-                    error "capacitor line with no value: $words"
-                }
-                lassign $words name first second text
-                regexp {^c=(.*)$} $text -> text
-                set value [::plucol::netlist::spice_value $text]
-            } elseif {[string match x* $name] && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
-                lassign $words name first second
-                set value [mim_value $words $mim_values]
-            } else {
+            set terms [capacitor_terms $words $mim_values]
+            if {$terms eq {}} {
                 continue
             }
+            lassign $terms first second value
             if {$first eq $sum && $second ne $sum} {
                 set other $second
             } elseif {$second eq $sum && $first ne $sum} {
@@ -734,23 +747,11 @@ proc ::plucol::measure::plate_strays {stage plate mim_values} {
     set totals [dict create out 0.0 col 0.0 rest 0.0]
     set found 0
     foreach words $stage {
-        set name [lindex $words 0]
-        if {[string match c* $name]} {
-            if {[llength $words] < 4} {
-                error "capacitor line with no value: $words"
-            }
-            lassign $words name first second text
-            regexp {^c=(.*)$} $text -> text
-            set value [::plucol::netlist::spice_value $text]
-        } elseif {[string match x* $name] && [lindex $words 3] eq "sky130_fd_pr__cap_mim_m3_1"} {
-            lassign $words name first second
-            if {$plate ni [list $first $second]} {
-                continue
-            }
-            set value [mim_value $words $mim_values]
-        } else {
+        set terms [capacitor_terms $words $mim_values $plate]
+        if {$terms eq {}} {
             continue
         }
+        lassign $terms first second value
         if {$first eq $plate && $second ne $plate} {
             set other $second
         } elseif {$second eq $plate && $first ne $plate} {

@@ -307,6 +307,18 @@ proc compile {folder testbench {options {}} {name {}}} {
     return $image
 }
 
+# a record's report closes with its wall time and verdict, and a failed record exits non-zero
+proc finish_record {path report started verdict} {
+    lappend report \
+        "wall_time_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]" \
+        "result = $verdict"
+    write_result $path $report
+    puts [join $report \n]
+    if {$verdict ne "pass"} {
+        exit 1
+    }
+}
+
 # photon transfer curve in dual rows: variance against mean of each gain's held output at
 # sixteen photocurrents. The high-gain reading is used while its output stays a margin above the
 # bottom of the output span, and the low-gain reading beyond that light.
@@ -406,14 +418,8 @@ proc ptc {params folder} {
         "dynamic range is full well over the dark noise floor in electrons, combined is the low gain's full well over the high gain's floor" \
         "full well is the light at which the mean output reaches the bottom of the span" \
         "expected is the sense node that the same fit gives on the shot noise of the sense run's C(V) at the fitted levels" \
-        "tolerance is three standard errors of the slope" \
-        "wall_time_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]" \
-        "result = $verdict"
-    write_result [file join $folder ptc.txt] $report
-    puts [join $report \n]
-    if {$verdict ne "pass"} {
-        exit 1
-    }
+        "tolerance is three standard errors of the slope"
+    finish_record [file join $folder ptc.txt] $report $started $verdict
 }
 
 # column offsets as a tester reads them, in dual test rows so that each frame gives both
@@ -498,14 +504,8 @@ proc columns {params mismatch folder} {
     lappend report \
         "read_noise_model_uv = [dict get $parameters read_noise_dual_uv] (dual, high gain), [dict get $parameters read_noise_low_uv] (low gain)" \
         "fpn_measured is the spread of the column means less the temporal part, temporal^2 / frames, and must lie within 20 % of fpn_drawn" \
-        "the uncertainty is that of the spread^2, spread^2 sqrt(2 / (columns - 1))" \
-        "wall_time_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]" \
-        "result = $verdict"
-    write_result [file join $folder columns.txt] $report
-    puts [join $report \n]
-    if {$verdict ne "pass"} {
-        exit 1
-    }
+        "the uncertainty is that of the spread^2, spread^2 sqrt(2 / (columns - 1))"
+    finish_record [file join $folder columns.txt] $report $started $verdict
 }
 
 set command [lindex $argv 0]

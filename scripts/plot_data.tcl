@@ -83,6 +83,22 @@ proc settling {waveform out} {
     write_lines $out $header $lines
 }
 
+# one line a figure, its quoted label and then its value at each corner in turn; values maps
+# each corner to its figures in the order of names
+proc corner_lines {names corners values} {
+    set lines {}
+    set index 0
+    foreach {name label} $names {
+        set line "\"$label\""
+        foreach corner $corners {
+            append line " " [lindex [dict get $values $corner] $index]
+        }
+        lappend lines $line
+        incr index
+    }
+    return $lines
+}
+
 # read-noise parts in uV rms, one column a corner; the parts must add up to the total
 proc noise {out pairs} {
     if {[llength $pairs] == 0 || [llength $pairs] % 2} {
@@ -114,17 +130,7 @@ proc noise {out pairs} {
         set value($corner) $values
     }
 
-    set lines {}
-    set index 0
-    foreach {name label} $parts {
-        set line "\"$label\""
-        foreach corner $corners {
-            append line " " [lindex $value($corner) $index]
-        }
-        lappend lines $line
-        incr index
-    }
-    write_lines $out "# part $corners" $lines
+    write_lines $out "# part $corners" [corner_lines $parts $corners [array get value]]
 }
 
 # sequencer dump, one line a clock cycle: rows start where p1e rises, and rows FIRST to
@@ -151,17 +157,7 @@ proc totals {out pairs} {
         }
     }
 
-    set lines {}
-    set index 0
-    foreach {name label} $modes {
-        set line "\"$label\""
-        foreach corner $corners {
-            append line " " [lindex $value($corner) $index]
-        }
-        lappend lines $line
-        incr index
-    }
-    write_lines $out "# mode $corners" $lines
+    write_lines $out "# mode $corners" [corner_lines $modes $corners [array get value]]
 }
 
 proc timing {dump out first count} {
