@@ -1058,80 +1058,124 @@ clip, and it takes each column's mismatch offset as the same in both gains.
 Photon transfer curve and column offsets
 ----------------------------------------
 
-Both records run on the model with the parameters of the model bench at tt, and are made by
-``make ptc`` and ``make columns`` outside CI.
+Both records run on the model with the parameters of the model bench at tt, in dual rows, and
+are made by ``make ptc`` and ``make columns`` outside CI. The figures below are from the run of
+``make ptc columns`` on the design of this datasheet.
 
-The photon transfer curve sweeps the photocurrent over nine levels from 0 to 1.6 nA, lit from the
-end of one row to the next signal sample (1.3 us), with 3000 rows a level and a fixed seed. The
-variance of the held output rises with its mean by the conversion gain at the output. Its slope
-gives q/C of the sense node once the amplifier's gain and the follower's are divided out. The
-tolerance is three standard errors of the slope plus the change of C(V) over half the swing.
+The photon transfer curve sweeps the photocurrent over 16 levels from 0 to 6 nA, lit from the end of
+one row to the next signal sample (1.3 us), with 3000 dual rows a level and a fixed seed, and reads
+both gains of every row. In each gain the variance of the held output rises with its mean by the
+conversion gain at the output, over the levels inside the span. The slope gives q/C of the sense
+node once the amplifier's gain and the follower's are divided out, and is compared with the value
+that the same fit gives on the shot noise of the sense run's C(V), within three standard errors
+of the slope. Full well is the light at which the mean output reaches the bottom of the span, and
+the dynamic range is full well over the dark noise floor, in electrons. A reader of dual rows uses
+the high-gain reading while it stays above 0.48 V, 10 % of full scale above the bottom of the span,
+and the low-gain reading times G_H/G_L beyond it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 52 16 16 16
 
    * - Figure
-     - tt
+     - High gain
+     - Low gain
      - Source
    * - Conversion gain at the output, from the curve's slope (uV/e-)
-     - 48.7
+     - 48.3
+     - 19.1
      - model, ``make ptc``
-   * - Conversion gain at the output, charge run (uV/e-)
-     - 49.9
-     - extracted, model bench
-   * - Sense node from the slope, against the sense run (fF)
-     - 11.40, 10.92
+   * - Sense node from the slope, against the same fit on the sense run (fF)
+     - 11.48, 11.35
+     - 11.67, 12.01
      - model, ``make ptc``
    * - Difference, and its tolerance (%)
-     - 4.4, 10.5 (pass)
+     - 1.2, 6.6 (pass)
+     - 2.8, 4.9 (pass)
      - model, ``make ptc``
-   * - Noise floor at the output, dark (mV rms)
-     - 2.37
+   * - Dark noise floor at the output (mV rms)
+     - 2.24
+     - 0.90
+     - model, ``make ptc``
+   * - Dark noise floor (e-)
+     - 46.3
+     - 47.4
+     - model, ``make ptc``
+   * - Full well (e-)
+     - 15780
+     - 40551
+     - model, ``make ptc``
+   * - Dynamic range (dB)
+     - 50.6
+     - 58.7
      - model, ``make ptc``
 
+The two gains together span 58.8 dB, the low gain's full well over the high gain's floor, and the
+read switches from high to low gain at 14155 electrons (1.74 nA over the 1.3 us exposure). The
+floor in electrons is nearly the same in both gains, because the pixel's reset noise, which the
+model draws once a release as sqrt(kT/C) of the sense node, dominates it. Dual rows therefore add
+only 0.2 dB to the low gain alone in this record. The channel's own read noise differs more:
+171 uV at the column input in high gain against 214 uV in low gain at tt.
+
 The column record draws each of 1024 columns' offsets with a fixed seed from the sigma of the
-30-sample mismatch run of the testlevel bench at tt, runs eight offset and gain row pairs on every
-column, and computes each column's offset by the tester procedure.
+30-sample mismatch run of the testlevel bench at tt, runs 2000 dual offset and gain row pairs on
+every column, and computes each column's offset in each gain by the tester procedure. The spread of
+the column means less their temporal part, temporal^2/2000, is the measured fixed pattern noise,
+which must lie within 20 % of the drawn spread. The columns run in eight Icarus runs of 128, four at
+a time, and the record took 652 s of wall time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 52 16 16 16
 
    * - Figure
-     - tt
+     - High gain
+     - Low gain
      - Source
    * - Offset sigma of the mismatch run, 30 samples (uV)
-     - 7.03
+     - 7.25
+     - 7.25
      - extracted, testlevel bench
    * - Column fixed pattern noise, sigma of the 1024 drawn offsets (uV)
-     - 6.91
+     - 7.13
+     - 7.13
+     - model, ``make columns``
+   * - Measured fixed pattern noise (uV)
+     - 7.15
+     - 7.04
+     - model, ``make columns``
+   * - Measured spread squared and its uncertainty (uV^2)
+     - 51.2, 3.2
+     - 49.6, 3.2
+     - model, ``make columns``
+   * - Measured against drawn (%)
+     - 0.4
+     - -1.2
      - model, ``make columns``
    * - Temporal noise of one offset reading (uV rms)
-     - 173.6
+     - 206.5
+     - 217.5
      - model, ``make columns``
    * - Fixed pattern noise over temporal noise
-     - 0.040
+     - 0.035
+     - 0.032
      - model, ``make columns``
 
-The fixed pattern noise is about a twenty-fifth of the temporal noise, far below visibility. Eight
-row pairs average the temporal noise only down to about 60 uV a column, so the spread of the
-column means cannot resolve the 7 uV of fixed pattern by itself. The record says so, and quotes the
-drawn offsets. The dark noise floor of the curve holds the pixel's reset noise, which the model
-draws once a release as sqrt(kT/C) of the sense node, so it is lower than it was with a reset
-level taken from a new release.
+The fixed pattern noise is about a thirtieth of the temporal noise, far below visibility, in both
+gains. The model takes each column's mismatch offset as the same in both gains, from the high-gain
+mismatch run, and the low-gain run of 30 samples gives a sigma of 7.9 uV.
 
 .. figure:: plots/ptc.png
 
-   Variance of the held output against its mean, real-number model at tt, ``make ptc`` and
-   ``make plots``.
+   Variance of the held output against its mean in each gain of dual rows, real-number model at
+   tt, ``make ptc`` and ``make plots``.
 
 .. figure:: plots/columns.png
 
-   Input offsets of 1024 columns as the tester procedure reads them, each the mean of eight offset
-   and gain row pairs, real-number model at tt, ``make columns`` and ``make plots``. The spread of
-   about 61 uV is the temporal noise of eight readings. The drawn column offsets alone spread by
-   6.9 uV around the 2.83 mV systematic offset.
+   Input offsets of 1024 columns in each gain as the tester procedure reads them, each the mean of
+   2000 dual offset and gain row pairs, real-number model at tt, ``make columns`` and
+   ``make plots``. The drawn offsets spread by 7.1 uV around the systematic offset of each gain,
+   and the temporal noise adds about 4.6 uV to each mean.
 
 Interface requirements
 ----------------------
