@@ -891,8 +891,8 @@ model draws at each release. No transient noise run was made, so the frozen figu
 between the two rows and no closer. The third row is the column's noise with the reset on less
 its noise with the photodiode held by an ideal source, the part of the held reset level that the
 double sampling does not share with the signal level. At tt the pixel's reset noise is thus
-0.52 to 0.62 mV at the photodiode and 1.8 to 2.1 mV at the output, up to about three times the read
-noise there. A read that took its reset level from a new release would carry sqrt(2) times as much.
+0.52 to 0.62 mV at the photodiode and 1.8 to 2.1 mV at the output in high gain (0.7 to 0.9 mV in
+low gain), up to about three times the read noise there. A read that took its reset level from a new release would carry sqrt(2) times as much.
 
 Conversion gain
 ---------------
