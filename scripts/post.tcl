@@ -4,13 +4,14 @@ source [file join [file dirname [info script]] measure.tcl]
 source [file join [file dirname [info script]] netlist.tcl]
 namespace import ::plucol::measure::* ::plucol::netlist::*
 
-set nominal_gain 4.0
+# nominal capacitors, and the gain of each row slot in each mode, Cin/Cf and Cin/(Cf + Cf2)
+set cin 400e-15
+set cf 100e-15
+set cf2 150e-15
+set nominal_gain [expr {$cin / $cf}]
+set low_gain [expr {$cin / ($cf + $cf2)}]
+set mode_gains [dict create high $nominal_gain low $low_gain dual [list $nominal_gain $low_gain]]
 set full_scale 0.8
-
-# gain of each row slot in each mode, Cin/Cf and Cin/(Cf + Cf2)
-set high_gain 4.0
-set low_gain 1.6
-set mode_gains [dict create high $high_gain low $low_gain dual [list $high_gain $low_gain]]
 set settle_band [expr {0.001 * $full_scale}]
 
 # from the signal sample (p1e falls, cycle 12) to the held output (cycle 46.5) at 10 MHz
@@ -128,8 +129,11 @@ proc strip {} {
 
 # the core alone: gain against its nominal (4 unless given) and input offset from the held
 # output before and after the column step, and the settling from the step
-proc core {{nominal 4.0}} {
-    global settle_band
+proc core {{nominal {}}} {
+    global nominal_gain settle_band
+    if {$nominal eq {}} {
+        set nominal $nominal_gain
+    }
     if {![string is double -strict $nominal] || $nominal <= 0} {
         error "nominal gain $nominal is not a positive number"
     }
@@ -263,14 +267,11 @@ proc wake {} {
 # mode have Cf2 at vref through the reset phase; dual mode samples its high gain with Cf2's
 # plate open, which keeps the kT/C frozen on that plate.
 proc noise {} {
-    global env sample_period
+    global env sample_period cin cf cf2
     if {![info exists env(SIGNOFF_TEMP)]} {
         error "SIGNOFF_TEMP is not set"
     }
     set kelvin [expr {$env(SIGNOFF_TEMP) + 273.15}]
-    set cin 400e-15
-    set cf 100e-15
-    set cf2 150e-15
     set parasitic 25e-15
 
     foreach {name file weight} {
