@@ -1,0 +1,69 @@
+plucol whole channel from a power-up: the first test pair and the first pixel rows after the supply ramp
+
+.param t_ramp=10n t_enable=1.01u t_row0=3.1u row=4.8u cycle=0.1u
+.param i_lit=8 full_drop=0.225
+
+.include benches/include/plucol_seq.inc
+.include build/xschem/plucol_core.spice
+.include cells/plucol_column.spice
+.include cells/plucol_channel.spice
+.include benches/include/high_gain.inc
+
+* supply, references and bias currents rise together from zero
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vss vss 0 0
+vvref vref_source 0 pwl(0 0 {t_ramp} 1.2)
+rvref vref_source vref 200
+cvref vref 0 20p
+vvtlo vtlo_source 0 pwl(0 0 {t_ramp} 0.7)
+rvtlo vtlo_source vtlo 200
+cvtlo vtlo 0 20p
+vvthi vthi_source 0 pwl(0 0 {t_ramp} 0.9)
+rvthi vthi_source vthi 200
+cvthi vthi 0 20p
+ibench vdd ibias pwl(0 0 {t_ramp} 5u)
+irowbias row_bias 0 pwl(0 0 {t_ramp} 0.15u)
+
+* enable 1 us after the ramp
+.include benches/include/clock.inc
+.include benches/include/enable.inc
+
+.include benches/include/photodiode.inc
+ccol col 0 1.5p
+cadc out 0 2p
+
+xchannel vdd vss ibias row_bias vref vtlo vthi clk en test mode1 mode0 col pd out plucol_channel
+
+* rows: 0 offset, 1 gain, 2 dark, 3 full, 4 dark, 5 full, 6 dark
+vtest test_source 0 pwl(0 0 {t_ramp} {vdd} {t_row0 + row + 24*cycle} {vdd} {t_row0 + row + 24*cycle + 1n} 0)
+rtest test_source test 1k
+ctest test 0 20f
+
+* light from each lit row's release at cycle 47 of the row before to its signal sample
+vlight light 0 pwl(0 0 {t_row0 + 2*row + 47.5*cycle} 0 {t_row0 + 2*row + 47.5*cycle + 1n} {i_lit}
++ {t_row0 + 3*row + 11*cycle} {i_lit} {t_row0 + 3*row + 11*cycle + 1n} 0
++ {t_row0 + 4*row + 47.5*cycle} 0 {t_row0 + 4*row + 47.5*cycle + 1n} {i_lit}
++ {t_row0 + 5*row + 11*cycle} {i_lit} {t_row0 + 5*row + 11*cycle + 1n} 0)
+vstop stop 0 {full_drop}
+.include benches/include/light.inc
+
+* every node starts at zero, as at a power-up, so there is no operating point
+.tran 2n 36.8u uic
+
+.control
+run
+let p1e = v(xchannel.p1e)
+let p2 = v(xchannel.p2)
+let strobe = v(xchannel.strobe)
+let col = v(col)
+let out = v(out)
+let vref = v(vref)
+let vtlo = v(vtlo)
+let vthi = v(vthi)
+let plate2 = v(xchannel.xcolumn.xcore.xsc.plate2)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata powerup.dat p1e p2 strobe col out vref vtlo vthi plate2
+.endc
+.end
