@@ -155,7 +155,8 @@ frame: build
 	@cat $(BUILD)/signoff/plucol.sim.frame/spec/frame/tt/post.log
 
 # shortest benches at the passives-against-transistors crossings, outside CI
-CROSSING_BENCHES := testlevel testlevel_low row row_dual eclipse stability noise wake linearity linearity_low inject pixel
+CROSSING_BENCHES := testlevel testlevel_low row row_dual eclipse stability noise wake linearity linearity_low inject pixel \
+	powerup powerup_pixel
 STRIP_CROSSING_BENCHES := column sink bias_wake
 
 crossing: build

@@ -61,8 +61,9 @@ cstrobe strobe 0 5f
 .meas tran load_test_max max v(load) from=7.9u to=17.4u
 .meas tran thi_offset_max max v(thi) from=7.9u to=12.6u
 .meas tran t_strobe_row0 when v(strobe)={vdd/2} rise=1
-.meas tran t_p1l_rise when v(p1l)={vdd/2} rise=1
-.meas tran t_p1l_fall when v(p1l)={vdd/2} fall=1
+.meas tran t_p1l_fall_high when v(p1l)={vdd/2} fall=1
+.meas tran t_p1l_rise when v(p1l)={vdd/2} rise=5
+.meas tran t_p1l_fall when v(p1l)={vdd/2} fall=5
 .meas tran t_p2l_rise when v(p2l)={vdd/2} rise=1
 .meas tran t_p2l_fall when v(p2l)={vdd/2} fall=1
 .meas tran t_strobe_high when v(strobe)={vdd/2} rise=5
@@ -72,7 +73,7 @@ cstrobe strobe 0 5f
 .meas tran p1e_dual_middle_max max v(p1e) from=26.95u to=27.15u
 
 * edge positions in clock cycles (expected 20, 5, 12, 0, 47, 15, 16 and 0, then 46 for the
-* strobe, and 0, 13, 48, 95, 46, 94 and 95 in the dual row)
+* strobe and 11 for p1l's fall in high gain, and 0, 13, 48, 95, 46, 94 and 95 in the dual row)
 .meas tran wake_cycles param='(t_row0 - t_edge1) / period'
 .meas tran rst_b_rise_cycle param='(t_rst_b_rise - t_row0) / period'
 .meas tran p1e_fall_cycle param='(t_p1e_fall - t_row0) / period'
@@ -82,6 +83,7 @@ cstrobe strobe 0 5f
 .meas tran thi_rise_cycle param='(t_thi_rise - t_row2) / period'
 .meas tran sel_rise_cycle_row3 param='(t_sel_rise_row3 - t_row3) / period'
 .meas tran strobe_cycle param='(t_strobe_row0 - t_row0) / period'
+.meas tran p1l_fall_cycle_high param='(t_p1l_fall_high - t_row0) / period'
 .meas tran p1l_rise_cycle param='(t_p1l_rise - t_row4) / period'
 .meas tran p1l_fall_cycle param='(t_p1l_fall - t_row4) / period'
 .meas tran p2l_rise_cycle param='(t_p2l_rise - t_row4) / period'
@@ -94,7 +96,8 @@ cstrobe strobe 0 5f
 + + (abs(tlo_rise_cycle) > 0.1) + (abs(tlo_fall_cycle_offset - 47) > 0.1) + (abs(tlo_fall_cycle_gain - 15) > 0.1)
 + + (abs(thi_rise_cycle - 16) > 0.1) + (abs(sel_rise_cycle_row3) > 0.1)
 + + (rst_b_wake_max > 0.1) + (load_test_max > 0.1) + (thi_offset_max > 0.1)
-+ + (abs(strobe_cycle - 46) > 0.1) + (abs(p1l_rise_cycle) > 0.1) + (abs(p1l_fall_cycle - 13) > 0.1)
++ + (abs(strobe_cycle - 46) > 0.1) + (abs(p1l_fall_cycle_high - 11) > 0.1)
++ + (abs(p1l_rise_cycle) > 0.1) + (abs(p1l_fall_cycle - 13) > 0.1)
 + + (abs(p2l_rise_cycle - 48) > 0.1) + (abs(p2l_fall_cycle - 95) > 0.1) + (abs(strobe_high_cycle - 46) > 0.1)
 + + (abs(strobe_low_cycle - 94) > 0.1) + (abs(dual_cycles - 96) > 0.1) + (abs(rst_b_rise_cycle_dual - 95) > 0.1)
 + + (low_high_max > 0.1) + (p1e_dual_middle_max > 0.1)'

@@ -29,7 +29,7 @@ rdc sum dc_tap 1g
 vdc dc_tap out {v_offset}
 
 .control
-* high gain, then low gain with Cf2 at vref in the reset phase and across the OTA after it
+* Cf2 open, then at vref in the reset phase and across the OTA after it as in low gain
 let run = 0
 foreach offset 0 0 0.4 0.8 0 0 0.4 0.8
   if run = 0 or run = 4
@@ -79,6 +79,10 @@ foreach offset 0 0 0.4 0.8 0 0 0.4 0.8
   if run = 0 or run = 4
     echo "$reset_name = $&pm"
     echo "reset loop, $gain_label gain, crossover $&crossover Hz, gain at 10 kHz $&dc_gain_db dB"
+    * a high-gain row holds Cf2 at vref up to cycle 11, so its reset phase has both loops
+    if run = 4
+      echo "pm_reset_deg = $&pm"
+    end
   else
     echo "$amplify_name = $&pm"
     echo "amplify loop, $gain_label gain, output at vref - $offset V: crossover $&crossover Hz, gain at 10 kHz $&dc_gain_db dB"

@@ -252,4 +252,4 @@ T {p1l and p2l enter through their own minimum inverters, like p1 and p2, so eac
 T {plate2 to vref as the Cf plate, W 4 pfet for the noise it leaves on sum in the reset phase} 150 80 0 0 0.2 0.2 {}
 T {minimum lvt pair to out: plate2 floats across it in high gain, so its strip capacitance adds to Cf there} 150 100 0 0 0.2 0.2 {}
 T {35 kOhm at worst (0.8 V at ss, 1.62 V, -20 C), so 5 ns into Cf2, which low-gain settling and margin absorb} 150 140 0 0 0.2 0.2 {}
-T {both low in high-gain rows, so plate2 floats and high gain keeps its feedback factor and noise} 150 120 0 0 0.2 0.2 {}
+T {high-gain rows hold plate2 at vref to cycle 10 and open it before S1, so high gain keeps its feedback factor and noise} 150 120 0 0 0.2 0.2 {}

@@ -171,6 +171,10 @@ row).
      - high 14 to 46
      - high 14 to 46
      - high 14 to 46
+   * - p1l
+     - high 0 to 10
+     - high 0 to 10
+     - high 0 to 10
    * - tlo
      - low
      - high 0 to 46
@@ -184,7 +188,7 @@ row).
      - high in cycle 46
      - high in cycle 46
 
-The table gives high-gain rows, in which p1l and p2l stay low. In low-gain rows p1l follows p1
+The table gives high-gain rows, in which p2l stays low. In low-gain rows p1l follows p1
 (high 0 to 12) and p2l follows p2 (high 14 to 46).
 
 The row type is decided at cycle 0 from the synchronised test input, so test must be settled two
@@ -199,9 +203,11 @@ Gain modes
 
 The gain mode is taken at the start of each row. Cf2's plate (plate2) switches like Cf's plate. It
 sits at vref while p1l is high, so Cf2 stores the OTA offset with Cin and Cf, and joins out while
-p2l is high. In high-gain rows p1l and p2l stay low, plate2 is open for the whole row, and the
-summing node sees Cf2 only in series with plate2's strays, so high gain keeps its feedback factor,
-settling and noise.
+p2l is high. In high-gain rows plate2 is held at vref from cycle 0 to 10 and opens at cycle 11, a
+cycle before S1, and p2l stays low. S1 then opens on a summing node that sees Cf2 only in series
+with plate2's strays, and the charge and kT/C that plate2's vref switch leaves stay on plate2, so
+high gain keeps its feedback factor, settling, offset and noise. Because plate2 starts every row at
+vref, the first rows after a power-up read like any later row.
 
 .. list-table::
    :header-rows: 1
@@ -770,7 +776,8 @@ tester procedure, so the dark output sits 8 to 15 mV below VREF in high gain. Th
 from parasitics that add to Cf in the extraction: 0.29 fF between sum and out, and plate2's strays
 to out and to Cf's plate, which act through Cf2 in series while plate2 is open. In low gain they
 are a smaller part of Cf + Cf2. In the high-gain sample of a dual row plate2 also holds the charge
-that its vref switch left at cycle 13, which moves the output by a few mV against a high-gain row
+that its vref switch left at cycle 13, which moves the output by a few mV against a high-gain row,
+whose plate2 opens before S1 and keeps that charge
 (a dark row reads 1.2133 V in the row_dual bench and 1.2152 V in the row bench at tt, and
 1.2058 V against 1.2098 V at fast_hot).
 
@@ -806,7 +813,8 @@ Cin, and the OTA noise frozen on the summing node is scaled by the larger summin
 capacitance. In low gain the amplify-phase noise is referred through Cf + Cf2 and taken over the
 wider closed-loop band of the larger feedback factor. The high-gain sample of a dual row keeps
 plate2 open, so the kT/C frozen on plate2 when its vref switch opens returns to sum through Cf2,
-kT times Cf2 in series with the rest of the summing node, referred through Cin.
+kT times Cf2 in series with the rest of the summing node, referred through Cin. A high-gain row
+opens plate2 a cycle before S1 (see Gain modes), so its parts are those of plate2 open.
 
 .. list-table::
    :header-rows: 1
@@ -1189,7 +1197,9 @@ The figures above hold for the sources and loads of the benches.
    * - Signal
      - Source or load in the benches
    * - vdd
-     - ideal source, 1.62 to 1.98 V
+     - ideal source, 1.62 to 1.98 V. The powerup benches ramp it from 0 V in 10 ns with no
+       operating point, vref, vtlo, vthi and both bias currents rising with it, and raise en 1 us
+       later
    * - ibias
      - 5 uA from an ideal current source, counted in the power
    * - row_bias
@@ -1245,8 +1255,9 @@ rising edge. Figures are given as slow_cold, tt and fast_hot.
      - Charge a strip a row
    * - vref
      - 122.1, 117.9, 115.8
-     - 0.021, 0.027, 0.025 pC over a high-gain pixel row (Cf's plate and the OTA input). The
-       capacitance is that of a low-gain reset phase, with Cf2 on vref through its plate switch
+     - 0.021, 0.027, 0.025 pC over a high-gain pixel row (both feedback plates and the OTA
+       input). The capacitance is that of the reset phase before cycle 11, with Cf2 on vref
+       through its plate switch
    * - vtlo
      - 16.1, 15.6, 15.1
      - 0.75, 2.12, 3.22 pC returned by the column in the first offset row after a pixel row, up
@@ -1284,8 +1295,8 @@ The stage's array has 18 units of 50 fF in nine rows of two. From the array edge
 dummies, two rows of Cin, the two Cf units, two rows of Cin, a row of dummies, and the three Cf2
 units with one dummy at the far end. Cin and Cf share one centroid, with the summing node on the
 top plates. Cf2 sits beyond the ends of the col and plate lines behind a row of dummies, because
-plate2 is open in high-gain rows and everything it couples to reaches sum through Cf2. Its east
-unit bridges to its west twin, so plate2 has one line. The p1l and p2l inverters and plate2's
+plate2 is open through most of a high-gain row and everything it couples to reaches sum through
+Cf2. Its east unit bridges to its west twin, so plate2 has one line. The p1l and p2l inverters and plate2's
 switches sit in a band of their own above the vdd line of the stage's switches. sum and out run up to the OTA on neighbouring metal4
 tracks with a vss shield between them. The pixel is 10 um square with a 3 x 3 um photodiode window
 left empty at its north-east corner. rst_b runs on metal3 along its bottom edge, the vdd and sel

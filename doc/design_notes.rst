@@ -237,6 +237,36 @@ Rows that moved when Cf2 was wired
    frame's worst row went from 1.47 to 1.51 % FS (the full-scale row after the test rows), which
    was not traced further. The gain error, the clock coupling and the row bench improved.
 
+plate2 started near the supply after a power-up
+   Every bench started from an operating point with the supply already on, where plate2 sits with
+   sum, so none showed that nothing drove plate2 in high-gain rows. The powerup
+   and powerup_pixel benches ramp the supply, the references and both bias currents from 0 V in
+   10 ns with no operating point and raise en 1 us later. Through the wake S1 is open and out
+   rails at 1.97 V, and at fast_hot the off plate2 switches leaked plate2 up to 1.96 V by the
+   first row. From there they leaked it down again, by 190 mV over the first row, and that charge
+   reached sum through Cf2. On the extracted leaves at fast_hot the first offset row held 1.2699 V
+   against 1.1861 V from an operating point, the first test pair read a gain 4.30 % high and an
+   input offset of -16.8 mV, and the first dark row of powerup_pixel held 1.2917 V, 8.54 % FS off.
+   plate2 was still at 1.69 V 34 us after the ramp. tt and slow_cold held the rows (0.53 and
+   0.47 %, 1.31 % FS at most).
+
+   A first mend held plate2 at vref through cycle 12 of every row, as a dual row does. The first
+   rows then read true, but the charge that plate2's vref switch leaves on the open plate after S1
+   has opened reached out as in a dual row. At fast_hot the high-gain systematic input offset
+   moved from 3.49 to 4.55 mV on the testlevel bench, against the core's 5 mV row, and the worst
+   row of the powerup benches read 2.24 % FS.
+
+   A high-gain row now holds plate2 at vref from cycle 0 to cycle 10 and opens it at cycle 11, a
+   cycle before S1 opens. The switch's charge and kT/C are then fixed on plate2 before the summing
+   node's charge is frozen, and in the amplify phase sum returns to the level at which S1 opened,
+   so the charge on Cf2 is what it was and none of it reaches out. At fast_hot the first test pair
+   reads 0.63 % with 3.50 mV of input offset and every row of both benches is within 1.72 % FS, the
+   figures of the benches that start from an operating point. Once outside CI at fast_hot the same
+   holds with a 50 us ramp, with en tied to the supply and with the time step halved (0.63 % and
+   1.73 % FS at most), at fast_hot with vdd = 1.62 (0.68 %, 1.29 % FS) and at both crossings of
+   ``make crossing`` (0.62 % and 1.37 % FS at most). For the 30 samples at tt the offset sigma
+   stays 7.2 uV. Low-gain and dual rows are unchanged.
+
 Sequencer and co-simulation
 ---------------------------
 

@@ -240,7 +240,7 @@ crossing runs are
    * - 19
      - With Cf2 on the summing node the read noise reaches about 240 uV in low gain against 250 uV.
      - moderate
-     - 50 fF units (8 Cin, 2 Cf, 3 Cf2), and Cf2's plate left open in high-gain rows.
+     - 50 fF units (8 Cin, 2 Cf, 3 Cf2), and Cf2's plate open before S1 opens in high-gain rows.
      - noise bench at every corner, judged in each mode (read_noise, read_noise_low and
        read_noise_dual rows).
      - The case held: the low gain reads 193.9, 214.3 and 239.1 uV at slow_cold, tt and fast_hot,

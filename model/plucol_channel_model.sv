@@ -387,9 +387,10 @@ module plucol_channel_model #(
         end
 
     // signal sample: S1 opens and the summing node keeps the charge of the sampled column
-    // A row with Cf2 at vref draws the read noise of the high-gain reading of a dual row, and
-    // Cf2 adds the rest of the low-gain noise when it joins out, so both readings of a dual
-    // row share the part frozen here.
+    // A row with Cf2 at vref as S1 opens draws the read noise of the high-gain reading of a
+    // dual row, and Cf2 adds the rest of the low-gain noise when it joins out, so both
+    // readings of a dual row share the part frozen here. A high-gain row has opened Cf2 by
+    // then and draws the high-gain noise.
     always @(negedge p1e)
         if (ready) begin
             advance();

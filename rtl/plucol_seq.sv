@@ -31,6 +31,9 @@ module plucol_seq (
     localparam logic [6:0] SAMPLE_LOW = 7'd94;
     localparam logic [6:0] DUAL_LOW_START = 7'd48;
 
+    // plate2's last cycle at vref in a high-gain row, which opens it a cycle before S1
+    localparam logic [6:0] HIGH_PLATE2_END = 7'd10;
+
     localparam logic [1:0] HIGH_GAIN = 2'b00;
     localparam logic [1:0] LOW_GAIN = 2'b01;
     localparam logic [1:0] DUAL_GAIN = 2'b10;
@@ -148,6 +151,10 @@ module plucol_seq (
     // rise by up to 50 mV.
     // A dual row samples the high gain at cycle 46 and keeps S1 open at cycle 47.
     // Cf2 joins at cycle 48, once the converter has swapped its capacitors.
+    // Cf2's plate goes to vref at the start of every row, high gain included, since
+    // a plate left open from the power-up sits near the supply and leaks onto sum.
+    // A high-gain row releases it at cycle 11, before S1 opens, so its switch charge
+    // and kT/C stay on the open plate and never reach the output.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             sel <= 1'b0;
@@ -169,7 +176,7 @@ module plucol_seq (
             p1e <= active && (cycle_next <= 11 || cycle_next == last_next);
             p1 <= active && cycle_next <= 12;
             p2 <= active && cycle_next >= 14 && cycle_next <= amplify_end;
-            p1l <= active && cf2_next && cycle_next <= 12;
+            p1l <= active && cycle_next <= (cf2_next ? 7'd12 : HIGH_PLATE2_END);
             p2l <= active && cf2_next && cycle_next >= (dual_next ? DUAL_LOW_START : 7'd14)
                 && cycle_next <= amplify_end;
             tlo <= active && test_next && cycle_next <= (gain_row_next ? 14 : amplify_end);

@@ -14,7 +14,7 @@ function automatic logic [10:0] expected(int cycle, byte kind, byte gain, bit fi
     p1e_x = cycle <= 11 || cycle == last;
     p1_x = cycle <= 12;
     p2_x = cycle >= 14 && cycle <= sampled;
-    p1l_x = gain != "h" && cycle <= 12;
+    p1l_x = cycle <= (gain == "h" ? 10 : 12);
     p2l_x = (gain == "l" && cycle >= 14 && cycle <= 46) || (gain == "d" && cycle >= 48 && cycle <= 94);
     tlo_x = (kind == "o" && cycle <= sampled) || (kind == "g" && cycle <= 14);
     thi_x = kind == "g" && cycle >= 16 && cycle <= sampled;

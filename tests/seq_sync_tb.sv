@@ -294,7 +294,7 @@ module seq_sync_tb;
         end
     endtask
 
-    // one frame; each row's length is read from its own outputs at cycles 5 and 20,
+    // one frame; each row's length is read from its own outputs at cycles 11 and 20,
     // so the next row's changes are placed against the edge at which it really starts
     task automatic mode_frame();
         logic [1:0] code;
@@ -308,7 +308,7 @@ module seq_sync_tb;
 
         for (int row = 0; row < MODE_ROWS; row++) begin
             row_starts[row] = start;
-            wait_until(start + 5.5 * PERIOD);
+            wait_until(start + 11.5 * PERIOD);
             length = p1l === 1'b1 ? 96 : 48;
             wait_until(start + 20.5 * PERIOD);
             if (p2l === 1'b1)
