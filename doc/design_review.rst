@@ -13,8 +13,8 @@ the core was drawn, unless the entry names another run. Entries 9 to 15 are from
 ``signoff/plucol.toml`` and ``signoff/plucol_core.toml``, in which the OTA and the stage are
 capacitance extractions, and from the model's records where the entry says so. Entries 16 to 18
 are from ``signoff run`` of ``signoff/plucol.toml``, in which every leaf is a capacitance
-extraction, and of ``signoff/plucol_column.toml``, which holds the extracted strip. Entries 19, 20, R3
-and R4 are from ``signoff run`` of all three configurations on the design with the low gain. The
+extraction, and of ``signoff/plucol_column.toml``, which holds the extracted strip. Entries 19, 20 and
+R3 to R5 are from ``signoff run`` of all three configurations on the design with the low gain. The
 crossing runs are
 ``signoff sim`` runs outside CI, made once with ``--at`` at the corner named.
 
@@ -277,6 +277,12 @@ crossing runs are
      - Removed; compiled output stays under build/.
      - the clean-clone run of .ci/run, which builds them.
      - No compiled program is tracked.
+   * - R5
+     - After a 0 V supply ramp plate2 sat near vdd, so the first fast_hot test pair read 4.30 %.
+     - serious
+     - plate2 at vref to cycle 10 of high-gain rows.
+     - powerup benches, every corner.
+     - Worst 0.63 % and 1.72 % FS.
    * - 21 to 25
      - The column ADC's readout chain, count window, ramp load, comparator-side noise and offset,
        and dual rows (fourth review).

@@ -105,6 +105,10 @@ low-gain rows, and "dual" marks a figure of a dual row.
 The gain rows of 1 % hold each gain to the specification's stretch goal at every corner and in
 every mismatch sample; they are project rows and gate CI.
 
+The power-up rows ramp the supply, the references and both bias currents from 0 V in 10 ns with no
+operating point, raise en 1 us later, and judge the first test pair and the first pixel rows in high
+gain. They are project rows and gate CI.
+
 Every configuration ends SIGNOFF PASS. `signoff run signoff/plucol_column.toml` and `signoff run
 signoff/plucol_core.toml` check every leaf, the core, the strip and the two-strip pair, drawn by
 scripts with zero DRC errors and an LVS match, and the strip's LEF with its lef check.
