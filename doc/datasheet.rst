@@ -1110,7 +1110,7 @@ and the low-gain reading times G_H/G_L beyond it.
      - 47.4
      - model, ``make ptc``
    * - Full well (e-)
-     - 15780
+     - 15781
      - 40551
      - model, ``make ptc``
    * - Dynamic range (dB)
@@ -1119,7 +1119,7 @@ and the low-gain reading times G_H/G_L beyond it.
      - model, ``make ptc``
 
 The two gains together span 58.8 dB, the low gain's full well over the high gain's floor, and the
-read switches from high to low gain at 14155 electrons (1.74 nA over the 1.3 us exposure). The
+read switches from high to low gain at 14156 electrons (1.745 nA over the 1.3 us exposure). The
 floor in electrons is nearly the same in both gains, because the pixel's reset noise, which the
 model draws once a release as sqrt(kT/C) of the sense node, dominates it. Dual rows therefore add
 only 0.2 dB to the low gain alone in this record. The channel's own read noise differs more:
@@ -1130,7 +1130,7 @@ The column record draws each of 1024 columns' offsets with a fixed seed from the
 every column, and computes each column's offset in each gain by the tester procedure. The spread of
 the column means less their temporal part, temporal^2/2000, is the measured fixed pattern noise,
 which must lie within 20 % of the drawn spread. The columns run in eight Icarus runs of 128, four at
-a time, and the record took 652 s of wall time.
+a time, and the record took 610 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -1141,20 +1141,20 @@ a time, and the record took 652 s of wall time.
      - Low gain
      - Source
    * - Offset sigma of the mismatch run, 30 samples (uV)
-     - 7.25
-     - 7.25
+     - 7.23
+     - 7.23
      - extracted, testlevel bench
    * - Column fixed pattern noise, sigma of the 1024 drawn offsets (uV)
-     - 7.13
-     - 7.13
+     - 7.11
+     - 7.11
      - model, ``make columns``
    * - Measured fixed pattern noise (uV)
-     - 7.15
-     - 7.04
+     - 7.13
+     - 7.02
      - model, ``make columns``
    * - Measured spread squared and its uncertainty (uV^2)
-     - 51.2, 3.2
-     - 49.6, 3.2
+     - 50.9, 3.2
+     - 49.3, 3.2
      - model, ``make columns``
    * - Measured against drawn (%)
      - 0.4
