@@ -319,7 +319,7 @@ and a 5 % derate at both corners.
      - 0
      - 0
    * - Worst setup slack, ss 100 C 1.60 V and ff -40 C 1.95 V (ns)
-     - 3.138 (slow)
+     - 3.134 (slow)
      - at least 0
    * - Worst hold slack, both corners (ns)
      - 0.160 (fast)
@@ -360,13 +360,13 @@ The standard levels of 0.70 V and 0.90 V step the output by 0.8 V in high gain a
 gain. For a full-span step in low gain VTLO is lowered to 0.40 V, as the low-gain testlevel bench
 does.
 
-At tt the testlevel bench holds V0 = 1.1893 V and V1 = 0.3936 V with VREF = 1.2000 V,
-VTLO = 0.7000 V and VTHI = 0.9000 V. The gain is then (1.1893 - 0.3936)/0.2000 = 3.979, a gain
-error of 0.53 %, and the input offset is (1.2000 - 1.1893)/3.979 = 2.69 mV. In low gain the
+At tt the testlevel bench holds V0 = 1.1894 V and V1 = 0.3936 V with VREF = 1.2000 V,
+VTLO = 0.7000 V and VTHI = 0.9000 V. The gain is then (1.1894 - 0.3936)/0.2000 = 3.979, a gain
+error of 0.53 %, and the input offset is (1.2000 - 1.1894)/3.979 = 2.66 mV. In low gain the
 testlevel_low bench holds V0 = 1.1954 V and V1 = 0.3968 V with VTLO = 0.4000 V, so the gain is
 (1.1954 - 0.3968)/0.5000 = 1.597, a gain error of 0.17 %, and the input offset is
 (1.2000 - 1.1954)/1.597 = 2.88 mV. The benches print these from their unrounded levels as
-2.683 mV and 2.872 mV.
+2.665 mV and 2.872 mV.
 
 Electrical characteristics
 --------------------------
@@ -449,15 +449,15 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - uV
      - extracted, testlevel bench
    * - Systematic input offset Vos
-     - 2.03 (slow_cold)
-     - 2.68
-     - 3.49 (fast_hot)
+     - 2.01 (slow_cold)
+     - 2.67
+     - 3.50 (fast_hot)
      -
      - mV
      - extracted, testlevel bench
    * - Settling to 0.1 % of a 0.8 V step into 2 pF
-     - 532 (slow_cold)
-     - 539
+     - 527 (slow_cold)
+     - 535
      - 580 (fast_hot)
      - at most 1000
      - ns
@@ -505,8 +505,8 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - ns
      - extracted, testlevel_low bench
    * - Core gain error against 4
-     - 0.50 (tt)
-     - 0.50
+     - 0.51 (slow_cold)
+     - 0.53
      - 0.75 (fast_hot)
      - at most 3
      - %
@@ -519,8 +519,8 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - mV
      - extracted core, core bench
    * - Core settling
-     - 523 (slow_cold)
-     - 539
+     - 521 (slow_cold)
+     - 538
      - 589 (fast_hot)
      - at most 1000
      - ns
@@ -554,8 +554,8 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - fF
      - extracted core, coupling bench
    * - Nonlinearity over the 0.8 V output span
-     - 0.002 (fast_hot)
-     - 0.004
+     - 0.003 (tt)
+     - 0.003
      - 0.004 (slow_cold)
      - at most 0.5
      - % FS
@@ -588,10 +588,10 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - at most 250
      - uV rms
      - extracted, noise bench
-   * - Phase margin, reset phase
-     - 85.2 (fast_hot)
-     - 85.9
-     - 87.1 (slow_cold)
+   * - Phase margin, reset phase, worst of Cf2 open and at vref
+     - 85.0 (fast_hot)
+     - 85.5
+     - 86.4 (slow_cold)
      - at least 60
      - degrees
      - extracted, stability bench
@@ -631,15 +631,15 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - us
      - extracted, wake bench
    * - Whole channel, dark and full-scale rows, worst
-     - 0.99 (slow_cold)
-     - 1.31
-     - 1.71 (fast_hot)
+     - 0.98 (slow_cold)
+     - 1.30
+     - 1.70 (fast_hot)
      - at most 3
      - % FS
      - extracted, row bench
    * - Whole channel, frame of eight rows, worst
      -
-     - 1.51
+     - 1.50
      -
      - at most 3
      - % FS
@@ -667,7 +667,7 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - extracted, frame_dual bench
    * - Frame that changes mode, worst row
      -
-     - 1.52
+     - 1.50
      -
      - at most 3
      - % FS
@@ -679,6 +679,27 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - at most 3
      - %
      - extracted, mode_change bench
+   * - Tester gain of the first test pair after a power-up, error
+     - 0.47 (slow_cold)
+     - 0.53
+     - 0.63 (fast_hot)
+     - at most 3
+     - %
+     - extracted, powerup bench
+   * - First seven rows after a power-up, test pair first, worst
+     - 0.99 (slow_cold)
+     - 1.30
+     - 1.72 (fast_hot)
+     - at most 3
+     - % FS
+     - extracted, powerup bench
+   * - First five pixel rows after a power-up, worst
+     - 0.99 (slow_cold)
+     - 1.30
+     - 1.72 (fast_hot)
+     - at most 3
+     - % FS
+     - extracted, powerup_pixel bench
    * - Held output of a row in sunlight, 6 nA and 600 nA, worst
      - 1.7e-05 (fast_hot)
      - 2.0e-05
@@ -689,7 +710,7 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
    * - Dark row after a sun row against the first dark row, worst
      - 0.64 (fast_hot)
      - 0.64
-     - 1.01 (slow_cold)
+     - 1.00 (slow_cold)
      - at most 3
      - % FS
      - extracted, eclipse bench
@@ -715,15 +736,15 @@ on a clean clone. The plots are drawn by ``make plots``, which runs the benches 
      - %
      - extracted strip, column bench
    * - Strip settling
-     - 534 (slow_cold)
-     - 542
-     - 581 (fast_hot)
+     - 530 (slow_cold)
+     - 536
+     - 583 (fast_hot)
      - at most 1000
      - ns
      - extracted strip, column bench
    * - Strip with the drawn pixel, dark and full-scale rows, worst
-     - 0.97 (slow_cold)
-     - 1.28
+     - 0.96 (slow_cold)
+     - 1.27
      - 1.68 (fast_hot)
      - at most 3
      - % FS
@@ -778,8 +799,8 @@ to out and to Cf's plate, which act through Cf2 in series while plate2 is open. 
 are a smaller part of Cf + Cf2. In the high-gain sample of a dual row plate2 also holds the charge
 that its vref switch left at cycle 13, which moves the output by a few mV against a high-gain row,
 whose plate2 opens before S1 and keeps that charge
-(a dark row reads 1.2133 V in the row_dual bench and 1.2152 V in the row bench at tt, and
-1.2058 V against 1.2098 V at fast_hot).
+(a dark row reads 1.2133 V in the row_dual bench and 1.2151 V in the row bench at tt, and
+1.2058 V against 1.2096 V at fast_hot).
 
 A dark pixel row reads a column step of about -6 mV, the photodiode's release step. The reset
 pfet's gate overlap and 0.04 fF of wire from rst_b lift the photodiode as rst_b rises at cycle
@@ -1026,9 +1047,9 @@ prints each figure with its source.
      - 0.23, 0.20, 18.8
      - corner's netlist of the extracted stage
    * - Vos, offset that S1 leaves, high and low gain (mV)
-     - 2.03, 2.16
-     - 2.68, 2.87
-     - 3.49, 3.79
+     - 2.01, 2.16
+     - 2.67, 2.87
+     - 3.50, 3.79
      - testlevel and testlevel_low runs
    * - Read noise at the input, high, low and dual (uV rms)
      - 154.6, 193.8, 185.0
@@ -1053,7 +1074,7 @@ prints each figure with its source.
    * - Output step per injected charge against the transistors (%)
      - 1.33
      - 0.68
-     - 0.46
+     - 0.45
      - model_charge row, at most 2
 
 The model's gain in each mode is compared with the stage's gain from the two test levels on

@@ -260,7 +260,7 @@ crossing runs are
        or split type. Run once outside CI on copies of the RTL, it finds 53 such rows without the
        agreement and 127 without the restart, where the self-checking bench reads a tester gain of
        -1.59. The mode_change frame changes both bits on
-       one edge and the mode after an offset row, and every row reads within 1.52 % FS of its own
+       one edge and the mode after an offset row, and every row reads within 1.50 % FS of its own
        gain, with tester gains within 0.53 %.
    * - R3
      - signoff run of the channel's configuration ended SIGNOFF OPEN, because reference_mirror_doubled,

@@ -45,53 +45,56 @@ low-gain rows, and "dual" marks a figure of a dual row.
 | Gain error (%) | at most 3, and 1 | 0.53 | 0.47 | 0.63 | extracted, testlevel bench |
 | Gain error, worst of 30 samples (%) | at most 3, and 1 | 0.68 | | | extracted, testlevel bench |
 | Offset sigma at the column input, 30 samples (uV) | at most 100 | 7.2 | | | extracted, testlevel bench |
-| Systematic input offset, no mismatch (mV) | | 2.68 | 2.03 | 3.49 | extracted, testlevel bench |
-| Settling to 0.1 % of a 0.8 V step into 2 pF (ns) | at most 1000 | 539 | 532 | 580 | extracted, testlevel bench |
+| Systematic input offset, no mismatch (mV) | | 2.67 | 2.01 | 3.50 | extracted, testlevel bench |
+| Settling to 0.1 % of a 0.8 V step into 2 pF (ns) | at most 1000 | 535 | 527 | 580 | extracted, testlevel bench |
 | Low gain error against 1.6 (%) | at most 3, and 1 | 0.17 | 0.15 | 0.21 | extracted, testlevel_low bench |
 | Low gain error, worst of 30 samples (%) | at most 3, and 1 | 0.27 | | | extracted, testlevel_low bench |
 | Low-gain offset sigma at the column input, 30 samples (uV) | at most 100 | 7.9 | | | extracted, testlevel_low bench |
 | Low-gain systematic input offset, no mismatch (mV) | | 2.87 | 2.16 | 3.79 | extracted, testlevel_low bench |
 | Low-gain settling, 0.8 V step into 2 pF (ns) | at most 1000 | 338 | 360 | 335 | extracted, testlevel_low bench |
-| Core gain error (%) | at most 3 | 0.50 | 0.50 | 0.75 | extracted core, core bench |
+| Core gain error (%) | at most 3 | 0.53 | 0.51 | 0.75 | extracted core, core bench |
 | Core systematic input offset (mV) | within 5 | 2.75 | 2.07 | 3.65 | extracted core, core bench |
-| Core settling (ns) | at most 1000 | 539 | 523 | 589 | extracted core, core bench |
+| Core settling (ns) | at most 1000 | 538 | 521 | 589 | extracted core, core bench |
 | Core low gain error (%) | at most 3 | 0.17 | 0.14 | 0.20 | extracted core, core_low bench |
 | Core low-gain systematic input offset (mV) | within 5 | 2.82 | 2.13 | 3.76 | extracted core, core_low bench |
 | Core low-gain settling (ns) | at most 1000 | 335 | 348 | 334 | extracted core, core_low bench |
 | Clock coupling onto the summing node (fF) | at most 0.2 | 0.051 | | | extracted core, coupling bench |
-| Nonlinearity (% of full scale) | at most 0.5 | 0.004 | 0.004 | 0.002 | extracted, linearity bench |
+| Nonlinearity (% of full scale) | at most 0.5 | 0.003 | 0.004 | 0.003 | extracted, linearity bench |
 | Low-gain nonlinearity (% of full scale) | at most 0.5 | 0.005 | 0.004 | 0.002 | extracted, linearity_low bench |
 | Read noise at the column input, estimate (uV rms) | at most 250 | 171 | 155 | 191 | extracted, noise bench |
 | Low-gain read noise, estimate (uV rms) | at most 250 | 214 | 194 | 239 | extracted, noise bench |
 | Dual high-gain read noise, estimate (uV rms) | at most 250 | 204 | 185 | 227 | extracted, noise bench |
-| Reset-phase margin (degrees) | at least 60 | 85.9 | 87.1 | 85.2 | extracted, stability bench |
+| Reset-phase margin, worst of Cf2 open and at vref (degrees) | at least 60 | 85.5 | 86.4 | 85.0 | extracted, stability bench |
 | Amplify-phase margin, worst of three output levels (degrees) | at least 60 | 87.9 | 87.4 | 88.1 | extracted, stability bench |
 | Low-gain reset-phase margin (degrees) | at least 60 | 85.5 | 86.4 | 85.0 | extracted, stability bench |
 | Low-gain amplify-phase margin, worst of three levels (degrees) | at least 60 | 83.1 | 79.3 | 84.0 | extracted, stability bench |
 | Power (uW) | at most 270 | 101 | | | extracted, power bench |
-| Whole-channel frame, worst of eight rows (% of full scale) | at most 3 | 1.51 | | | extracted, frame bench |
+| Whole-channel frame, worst of eight rows (% of full scale) | at most 3 | 1.50 | | | extracted, frame bench |
 | Offset rows of the frame, spread (mV) | at most 0.4 | 0.0001 | | | extracted, frame bench |
-| Whole-channel dark and full-scale rows, worst (% of full scale) | at most 3 | 1.31 | 0.99 | 1.71 | extracted, row bench |
+| Whole-channel dark and full-scale rows, worst (% of full scale) | at most 3 | 1.30 | 0.98 | 1.70 | extracted, row bench |
 | Dual frame, both outputs of six rows, worst (% of full scale) | at most 3 | 1.55 | | | extracted, frame_dual bench |
 | Dual dark and bright rows, both outputs, worst (% of full scale) | at most 3 | 1.55 | 1.07 | 2.21 | extracted, row_dual bench |
-| Frame changing mode between and inside test rows, worst row (% of full scale) | at most 3 | 1.52 | | | extracted, mode_change bench |
+| Frame changing mode between and inside test rows, worst row (% of full scale) | at most 3 | 1.50 | | | extracted, mode_change bench |
 | Tester gain after a change of mode, worst error (%) | at most 3 | 0.53 | | | extracted, mode_change bench |
+| Power-up, tester gain of the first test pair, error (%) | at most 3 | 0.53 | 0.47 | 0.63 | extracted, powerup bench |
+| Power-up, first seven rows from the test pair on, worst (% of full scale) | at most 3 | 1.30 | 0.99 | 1.72 | extracted, powerup bench |
+| Power-up, first five pixel rows, worst (% of full scale) | at most 3 | 1.30 | 0.99 | 1.72 | extracted, powerup_pixel bench |
 | Held output of a row in sunlight, 6 nA and 600 nA (V) | at most 0.41 | 2.0e-5 | 3.0e-5 | 1.7e-5 | extracted, eclipse bench |
-| Dark row after a sun row (% of full scale) | at most 3 | 0.64 | 1.01 | 0.64 | extracted, eclipse bench |
+| Dark row after a sun row (% of full scale) | at most 3 | 0.64 | 1.00 | 0.64 | extracted, eclipse bench |
 | Bias start-up (us) | at most 2 | 0.26 | 0.25 | 0.27 | extracted, wake bench |
 | Column step over photodiode step, least | at least 0.75 | 0.857 | 0.823 | 0.876 | extracted, pixel bench |
 | Injector column step error (%) | at most 0.1 | 1e-6 | 7e-6 | 3e-6 | extracted, inject bench |
 | Strip gain error (%) | at most 3 | 0.53 | 0.46 | 0.63 | extracted strip, column bench |
-| Strip settling (ns) | at most 1000 | 542 | 534 | 581 | extracted strip, column bench |
-| Strip with the drawn pixel, dark and full-scale rows, worst (% of full scale) | at most 3 | 1.28 | 0.97 | 1.68 | extracted strip, column bench |
-| Strip bias start-up (us) | at most 2 | 0.288 | 0.294 | 0.297 | extracted strip, column bench |
+| Strip settling (ns) | at most 1000 | 536 | 530 | 583 | extracted strip, column bench |
+| Strip with the drawn pixel, dark and full-scale rows, worst (% of full scale) | at most 3 | 1.27 | 0.96 | 1.68 | extracted strip, column bench |
+| Strip bias start-up (us) | at most 2 | 0.288 | 0.292 | 0.297 | extracted strip, column bench |
 | Column sink current at 0.6 V (uA) | 4 to 6 | 4.89 | 5.19 | 4.71 | extracted, sink bench |
 | Column sink output resistance (MOhm) | at least 10 | 90 | 196 | 43 | extracted, sink bench |
 | Bias start-up alone (us) | at most 2 | 0.070 | 0.068 | 0.066 | extracted, bias_wake bench |
 | Sequencer line load a strip, worst line (fF) | at most 12 | 9.94 | 9.93 | 9.95 | extracted strip, lines bench |
 | Model gain against the transistors (%) | at most 2 | 0.004 | 0.016 | 0.004 | model against extracted, model bench |
 | Model low gain against the transistors (%) | at most 2 | 0.016 | 0.026 | 0.021 | model against extracted, model bench |
-| Model output step per injected charge against the transistors (%) | at most 2 | 0.68 | 1.33 | 0.46 | model against extracted, model bench |
+| Model output step per injected charge against the transistors (%) | at most 2 | 0.68 | 1.33 | 0.45 | model against extracted, model bench |
 | OTA gain over the output span, the model's A (dB) | at least 66 | 78.7 | 79.1 | 75.2 | extracted, model bench |
 | Sense node at the reset level (fF) | | 10.92 | 12.39 | 9.39 | extracted, model bench |
 | Conversion gain at the photodiode, column and output (uV/e-) | | 14.5, 12.5, 49.9 | 12.8, 10.8, 42.9 | 16.9, 14.8, 58.8 | extracted, model bench |
@@ -100,7 +103,7 @@ low-gain rows, and "dual" marks a figure of a dual row.
 | TEST synchroniser case, split rows | at most 0 | 0 | | | seqbench bench |
 | Mode synchroniser case, rows of a wrong mode or split type | at most 0 | 0 | | | seqbench bench |
 | Sequencer routed violations | at most 0 | 0 | | | flow bench |
-| Sequencer setup and hold slack, worst of slow and fast (ns) | at least 0 | 3.138, 0.160 | | | flow bench |
+| Sequencer setup and hold slack, worst of slow and fast (ns) | at least 0 | 3.134, 0.160 | | | flow bench |
 
 The gain rows of 1 % hold each gain to the specification's stretch goal at every corner and in
 every mismatch sample; they are project rows and gate CI.
@@ -179,7 +182,7 @@ datasheet's plots in `doc/plots/` from fresh bench runs and the two records.
 `make test` builds everything from source, the layout and the model's parameters included, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the Tcl
 tests, which end with a line `N passed, N failed`. `.ci/run` installs what is missing and calls
-`make test`. The closing run on a clean clone with an empty HOME took 7 min 53 s on 8 cores.
+`make test`. The closing run on a clean clone with an empty HOME took 8 min 39 s on 8 cores.
 
 | Folder | Contents |
 |---|---|
