@@ -267,6 +267,14 @@ plate2 started near the supply after a power-up
    ``make crossing`` (0.62 % and 1.37 % FS at most). For the 30 samples at tt the offset sigma
    stays 7.2 uV. Low-gain and dual rows are unchanged.
 
+   Two rows moved the wrong way, though both hold. The core bench now drives p1l as the sequencer
+   does, and its gain error went from 0.50 to 0.53 % at tt and from 0.50 to 0.51 % at slow_cold
+   (0.75 % at fast_hot either way). plate2 now opens from vref instead of from the level that it
+   took at the operating point, so its junction strays sit at another bias, but this cause was not
+   isolated. The reset-phase margin is now the worse of the loop with Cf2 open and the loop with
+   Cf2 at vref, since a high-gain reset phase holds both, so it reads 85.5 degrees at tt where the
+   open loop alone gave 85.9.
+
 Sequencer and co-simulation
 ---------------------------
 
