@@ -237,10 +237,13 @@ vref, the first rows after a power-up read like any later row.
 
 A dual row takes two row slots, so that a column ADC that converts one sample in each slot on
 alternate sampling capacitors can take both. The summing node's charge is frozen when S1 opens at
-cycle 12 and is conserved through both samples. Cf2's plate leaves vref at cycle 13 and stays open
-through the high-gain sample, and when it joins out at cycle 48 the output moves to the low gain.
-A pixel that swings the column past the high gain's 0.2 V clips the high-gain sample at the bottom
-of the span and still reads true in the low-gain sample. A dual frame runs at half the row rate.
+cycle 12 and is conserved through both samples. Plate2 is not frozen with it. It leaves vref at
+cycle 13, so it also keeps what the column's movement in cycle 12 put on Cf2, and it stays open
+through the high-gain sample. When it joins out at cycle 48 the output moves to the low gain, which
+no longer depends on plate2's own charge. Under steady light this sets the high-gain sample apart
+from a high-gain row (see the gain error in Electrical characteristics). A pixel that swings the
+column past the high gain's 0.2 V clips the high-gain sample at the bottom of the span and still
+reads true in the low-gain sample. A dual frame runs at half the row rate.
 
 .. list-table::
    :header-rows: 1
@@ -797,10 +800,17 @@ tester procedure, so the dark output sits 8 to 15 mV below VREF in high gain. Th
 from parasitics that add to Cf in the extraction: 0.29 fF between sum and out, and plate2's strays
 to out and to Cf's plate, which act through Cf2 in series while plate2 is open. In low gain they
 are a smaller part of Cf + Cf2. In the high-gain sample of a dual row plate2 also holds the charge
-that its vref switch left at cycle 13, which moves the output by a few mV against a high-gain row,
-whose plate2 opens before S1 and keeps that charge
-(a dark row reads 1.2133 V in the row_dual bench and 1.2151 V in the row bench at tt, and
-1.2058 V against 1.2096 V at fast_hot).
+that its vref switch left at cycle 13. In the dark this moves the output by a few mV against a
+high-gain row, whose plate2 opens before S1 and keeps that charge (a dark row reads 1.2133 V in the
+row_dual bench and 1.2151 V in the row bench at tt, and 1.2058 V against 1.2096 V at fast_hot).
+Under steady light plate2 also keeps the column's movement in cycle 12, after S1 has frozen sum
+and before plate2 leaves vref. By the charge balance this adds Cf2 Cin / (Cin + Cf + Cf2 + Csum)
+times the column's fall in that cycle to the signal charge of the high-gain sample, and nothing to
+the low-gain sample, whose plate2 joins out. The high-gain sample then holds more signal than a
+high-gain row under the same light, and the ratio of the two samples lies above the ratio of the
+tester gains, so joining them through the tester gains leaves a step at the joint. The benches end
+each exposure at cycle 11, so their dual rows do not show this, and no requirement binds the ratio
+of a dual row's two samples.
 
 A dark pixel row reads a column step of about -6 mV, the photodiode's release step. The reset
 pfet's gate overlap and 0.04 fF of wire from rst_b lift the photodiode as rst_b rises at cycle
@@ -1241,7 +1251,11 @@ The figures above hold for the sources and loads of the benches.
    * - col
      - 1.5 pF of column line
    * - out
-     - 2 pF ADC input
+     - 2 pF ADC input, which stays on out in every phase of every row, because the phase margins
+       hold only with it. At cycle 47 (95 in a dual row) S1 closes while both feedback plates are
+       open and the 6 pF reset-phase load is off, so the ADC input is then out's only load beside
+       the OTA's own 0.5 pF. An ADC that opens its sampling switch after its sample leaves 2 pF on
+       out in its place.
    * - pd
      - kit diode sky130_fd_pr__diode_pw2nd_05v5 of 10.51 um2 and 12 um perimeter (8.64 fF at the
        1.8 V reset bias of tt) in parallel with the photocurrent

@@ -283,6 +283,13 @@ crossing runs are
      - plate2 at vref to cycle 10 of high-gain rows.
      - powerup benches, every corner.
      - Worst 0.63 % and 1.72 % FS.
+   * - R6
+     - The datasheet let an ADC unload out after sampling and gave plate2's dual-row charge as a
+       few mV, true in the dark only.
+     - lesser
+     - Interface, Gain modes and gain-error text.
+     - reading the datasheet, no run.
+     - Documents only.
    * - 21 to 25
      - The column ADC's readout chain, count window, ramp load, comparator-side noise and offset,
        and dual rows (fourth review).
