@@ -182,7 +182,7 @@ datasheet's plots in `doc/plots/` from fresh bench runs and the two records.
 `make test` builds everything from source, the layout and the model's parameters included, runs
 `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs the Tcl
 tests, which end with a line `N passed, N failed`. `.ci/run` installs what is missing and calls
-`make test`. The closing run on a clean clone with an empty HOME took 8 min 39 s on 8 cores.
+`make test`. The closing run on a clean clone with an empty HOME took 8 min 24 s on 8 cores.
 
 | Folder | Contents |
 |---|---|
